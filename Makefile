@@ -1,0 +1,35 @@
+# bittap: build, simulate and sign off.
+#   make        build everything from source (the controller's d_cosim library; the line's netlist)
+#   make sim    the whole circuit at tt: lock from reset and conversion figures (signoff sim ... lock)
+#   make test   build, pytest, then `signoff run` on each configuration in signoff/
+#   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim test pytest signoff plot clean
+all: build
+
+include rtl/rtl.mk
+
+build: rtl spice/dline.sp
+
+# The line's netlist is generated; the committed file must equal the generator's output (tests/test_netlists.py).
+spice/dline.sp: spice/dline_gen.py
+	$(PYTHON) spice/dline_gen.py $@
+
+sim: build
+	signoff sim signoff/bittap.toml lock --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build pytest signoff
+
+plot:
+	$(PYTHON) -m bittap.plot_lock build/signoff/bittap/spec docs/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+bittap line bench: clock buffer and delay line at every code (DR-1)
+* The line is stepped through codes 0..40, four clock cycles a code; the delay D(code) is PHI0 rising edge r to
+* PHI8 rising edge r, with r the PHI0 edge 5 ns into the code's window (edges counted from the start, so D > T
+* reads as such; D < 11 ns stays inside the window). VAR k falls (unit k on) at the start of window k+1.
+* Each tap carries its real load: the next stage (inside the line), one sampler clock pin, and on PHI0 and PHI8 a
+* phase-detector input; the line's bank drivers are fed through 200 ohm with 100 ps edges.
+* Writes line.txt (code, d_ns); bittap.measure turns it into max_step_ps, lock_step_ps, d0_ns, d40_ns.
+.include ../spice/clkbuf.sp
+.include ../spice/dline.sp
+.include ../spice/sampler.sp
+.include ../spice/bbpd.sp
+.param tw=16n t0w=20n
+
+vdd vdd 0 {vdd}
+* CLK: 250 MHz, 100 ps edges, through 200 ohm and 10 fF
+vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rclk clks clk 200
+cclk clk 0 10f
+xcb clk phi0 ckl ck ckn ckc vdd 0 clkbuf
+cckc ckc 0 20f
+xdl ckl phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 dline
+* Loads: one sampler on every tap (and a dummy on PHI8), the phase detector on PHI8 and PHI0
+vd dsrc 0 0
+rd dsrc d 200
+
+xs0 d phi0 ck q0 vdd 0 sampler
+xs1 d phi1 ck q1 vdd 0 sampler
+xs2 d phi2 ck q2 vdd 0 sampler
+xs3 d phi3 ck q3 vdd 0 sampler
+xs4 d phi4 ck q4 vdd 0 sampler
+xs5 d phi5 ck q5 vdd 0 sampler
+xs6 d phi6 ck q6 vdd 0 sampler
+xs7 d phi7 ck q7 vdd 0 sampler
+xs8 d phi8 ck q8 vdd 0 sampler
+xpd phi8 phi0 ckn up half vdd 0 bbpd
+vv0 vs0 0 pwl(0 {vdd} {t0w+tw*1} {vdd} {t0w+tw*1+100p} 0)
+rv0 vs0 var0 200
+vv1 vs1 0 pwl(0 {vdd} {t0w+tw*2} {vdd} {t0w+tw*2+100p} 0)
+rv1 vs1 var1 200
+vv2 vs2 0 pwl(0 {vdd} {t0w+tw*3} {vdd} {t0w+tw*3+100p} 0)
+rv2 vs2 var2 200
+vv3 vs3 0 pwl(0 {vdd} {t0w+tw*4} {vdd} {t0w+tw*4+100p} 0)
+rv3 vs3 var3 200
+vv4 vs4 0 pwl(0 {vdd} {t0w+tw*5} {vdd} {t0w+tw*5+100p} 0)
+rv4 vs4 var4 200
+vv5 vs5 0 pwl(0 {vdd} {t0w+tw*6} {vdd} {t0w+tw*6+100p} 0)
+rv5 vs5 var5 200
+vv6 vs6 0 pwl(0 {vdd} {t0w+tw*7} {vdd} {t0w+tw*7+100p} 0)
+rv6 vs6 var6 200
+vv7 vs7 0 pwl(0 {vdd} {t0w+tw*8} {vdd} {t0w+tw*8+100p} 0)
+rv7 vs7 var7 200
+vv8 vs8 0 pwl(0 {vdd} {t0w+tw*9} {vdd} {t0w+tw*9+100p} 0)
+rv8 vs8 var8 200
+vv9 vs9 0 pwl(0 {vdd} {t0w+tw*10} {vdd} {t0w+tw*10+100p} 0)
+rv9 vs9 var9 200
+vv10 vs10 0 pwl(0 {vdd} {t0w+tw*11} {vdd} {t0w+tw*11+100p} 0)
+rv10 vs10 var10 200
+vv11 vs11 0 pwl(0 {vdd} {t0w+tw*12} {vdd} {t0w+tw*12+100p} 0)
+rv11 vs11 var11 200
+vv12 vs12 0 pwl(0 {vdd} {t0w+tw*13} {vdd} {t0w+tw*13+100p} 0)
+rv12 vs12 var12 200
+vv13 vs13 0 pwl(0 {vdd} {t0w+tw*14} {vdd} {t0w+tw*14+100p} 0)
+rv13 vs13 var13 200
+vv14 vs14 0 pwl(0 {vdd} {t0w+tw*15} {vdd} {t0w+tw*15+100p} 0)
+rv14 vs14 var14 200
+vv15 vs15 0 pwl(0 {vdd} {t0w+tw*16} {vdd} {t0w+tw*16+100p} 0)
+rv15 vs15 var15 200
+vv16 vs16 0 pwl(0 {vdd} {t0w+tw*17} {vdd} {t0w+tw*17+100p} 0)
+rv16 vs16 var16 200
+vv17 vs17 0 pwl(0 {vdd} {t0w+tw*18} {vdd} {t0w+tw*18+100p} 0)
+rv17 vs17 var17 200
+vv18 vs18 0 pwl(0 {vdd} {t0w+tw*19} {vdd} {t0w+tw*19+100p} 0)
+rv18 vs18 var18 200
+vv19 vs19 0 pwl(0 {vdd} {t0w+tw*20} {vdd} {t0w+tw*20+100p} 0)
+rv19 vs19 var19 200
+vv20 vs20 0 pwl(0 {vdd} {t0w+tw*21} {vdd} {t0w+tw*21+100p} 0)
+rv20 vs20 var20 200
+vv21 vs21 0 pwl(0 {vdd} {t0w+tw*22} {vdd} {t0w+tw*22+100p} 0)
+rv21 vs21 var21 200
+vv22 vs22 0 pwl(0 {vdd} {t0w+tw*23} {vdd} {t0w+tw*23+100p} 0)
+rv22 vs22 var22 200
+vv23 vs23 0 pwl(0 {vdd} {t0w+tw*24} {vdd} {t0w+tw*24+100p} 0)
+rv23 vs23 var23 200
+vv24 vs24 0 pwl(0 {vdd} {t0w+tw*25} {vdd} {t0w+tw*25+100p} 0)
+rv24 vs24 var24 200
+vv25 vs25 0 pwl(0 {vdd} {t0w+tw*26} {vdd} {t0w+tw*26+100p} 0)
+rv25 vs25 var25 200
+vv26 vs26 0 pwl(0 {vdd} {t0w+tw*27} {vdd} {t0w+tw*27+100p} 0)
+rv26 vs26 var26 200
+vv27 vs27 0 pwl(0 {vdd} {t0w+tw*28} {vdd} {t0w+tw*28+100p} 0)
+rv27 vs27 var27 200
+vv28 vs28 0 pwl(0 {vdd} {t0w+tw*29} {vdd} {t0w+tw*29+100p} 0)
+rv28 vs28 var28 200
+vv29 vs29 0 pwl(0 {vdd} {t0w+tw*30} {vdd} {t0w+tw*30+100p} 0)
+rv29 vs29 var29 200
+vv30 vs30 0 pwl(0 {vdd} {t0w+tw*31} {vdd} {t0w+tw*31+100p} 0)
+rv30 vs30 var30 200
+vv31 vs31 0 pwl(0 {vdd} {t0w+tw*32} {vdd} {t0w+tw*32+100p} 0)
+rv31 vs31 var31 200
+vv32 vs32 0 pwl(0 {vdd} {t0w+tw*33} {vdd} {t0w+tw*33+100p} 0)
+rv32 vs32 var32 200
+vv33 vs33 0 pwl(0 {vdd} {t0w+tw*34} {vdd} {t0w+tw*34+100p} 0)
+rv33 vs33 var33 200
+vv34 vs34 0 pwl(0 {vdd} {t0w+tw*35} {vdd} {t0w+tw*35+100p} 0)
+rv34 vs34 var34 200
+vv35 vs35 0 pwl(0 {vdd} {t0w+tw*36} {vdd} {t0w+tw*36+100p} 0)
+rv35 vs35 var35 200
+vv36 vs36 0 pwl(0 {vdd} {t0w+tw*37} {vdd} {t0w+tw*37+100p} 0)
+rv36 vs36 var36 200
+vv37 vs37 0 pwl(0 {vdd} {t0w+tw*38} {vdd} {t0w+tw*38+100p} 0)
+rv37 vs37 var37 200
+vv38 vs38 0 pwl(0 {vdd} {t0w+tw*39} {vdd} {t0w+tw*39+100p} 0)
+rv38 vs38 var38 200
+vv39 vs39 0 pwl(0 {vdd} {t0w+tw*40} {vdd} {t0w+tw*40+100p} 0)
+rv39 vs39 var39 200
+
+.tran 10p 680n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vth = 0.5*v(vdd)[0]
+let ncode = 41
+let dline = vector(ncode)
+let cnum = vector(ncode)
+let c = 0
+* the plot that holds the transient, for the new plot below
+set tranplot = $curplot
+while c < ncode
+  let r = 7 + 4*c
+  meas tran tphi0 when v(phi0)=vth rise=$&r
+  meas tran tphi8 when v(phi8)=vth rise=$&r
+  let dline[c] = (tphi8 - tphi0)*1e9
+  let c = c + 1
+end
+setplot new
+let code = vector(41)
+let d_ns = {$tranplot}.dline
+setscale code
+wrdata line.txt d_ns
+quit
+.endc
+.end

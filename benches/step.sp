@@ -1,0 +1,50 @@
+bittap step bench: a 100 mV supply step and its return, register preset to the locked code
+* Run by bittap.bench, which finds the locked code by the trim search and sets lcode to hi (the limit
+* cycle's code above one period, loaded at reset release). VDD steps by vstep (the corner's parameter,
+* inward from its supply) with a 10 ns edge at 80 ns, and back at 336 ns: 64 cycles after each edge.
+* Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
+.include blocks.inc
+.include ctrl_cosim.inc
+* lcode: the code that load presets at reset release; bittap.bench sets it from its trim search.
+.param lcode=20 vstep=-0.1
+
+vdd vdd 0 pwl(0 {vdd} 80n {vdd} 90n {vdd+vstep} 336n {vdd+vstep} 346n {vdd})
+vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rclk clks clk 200
+cclk clk 0 10f
+vin in_src 0 0
+rin in_src in 200
+cin in 0 10f
+vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
+* load: high through reset release, so the register holds lcode when the controller starts; then tracking
+vload load 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
+vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
+vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}
+vlc3 lc3 0 {vdd*(floor(lcode/8) - 2*floor(lcode/16))}
+vlc4 lc4 0 {vdd*(floor(lcode/16) - 2*floor(lcode/32))}
+vlc5 lc5 0 {vdd*(floor(lcode/32) - 2*floor(lcode/64))}
+xdut clk in q0 q1 q2 q3 q4 q5 q6 q7 ckc up half var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 bittap
+cq0 q0 0 5f
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+
+.tran 20p 592n
+.save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let ck = v(xdut.ck)
+let phi0 = v(xdut.phi0)
+let phi8 = v(xdut.phi8)
+wrdata step.txt ck phi0 phi8 v(vdd)
+quit
+.endc
+.end

@@ -1,0 +1,12 @@
+"""bittap measurement code: turns the benches' saved ngspice waveforms into figures.
+
+Modules:
+    waves    reads wrdata files and finds threshold crossings (edges)
+    decode   decodes the retimed thermometer words Q[7:0] into edge times
+    measure  the benches' figures; `python3 -m bittap.measure BENCH FOLDER`
+"""
+
+
+class MeasureError(ValueError):
+    """Input that can't give a figure: a missing file or column, a garbled value,
+    too few edges, or words that can't be decoded."""

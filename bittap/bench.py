@@ -1,0 +1,121 @@
+"""Command benches that need the locked code before their main run: `codes`, `step` and `power`.
+
+Each runs two ngspice decks in $SIGNOFF_DIR, both on the netlist that the sign-off tool hands over:
+1. the trim search (benches/dnl.sp: the whole circuit with the VAR lines set by the bench and the phase
+   detector deciding), which finds lo and hi, the two codes of the locked limit cycle;
+2. the bench's own deck (benches/BENCH.sp), with the controller acting through d_cosim and `load` presetting
+   the register at reset release to the code that the bench names: lo for `codes` and `power`, hi (the code
+   whose delay is above one period) for `step` - so both codes of the limit cycle are loaded at reset release
+   somewhere in the suite.
+Then it prints the bench's figures (bittap.measure, or the deck's own for `power`).
+
+A deck reaches ngspice as one file: the model header ($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST), and the
+deck with its .include lines written out, $ROOT replaced by the project's root, and any included file that
+only defines cells of the netlist left out (the netlist's copies are the ones simulated). Two separate ngspice
+runs because d_cosim does not restart its model on ngspice's `reset` (seen here: the register kept its state).
+Exits non-zero with a plain message when a run fails or a figure can't be made.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bittap import MeasureError
+from bittap import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LOADED = {"codes": "lo", "step": "hi", "power": "lo"}
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|could not find a valid modelname", re.M)
+
+
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def flatten(path, cells, seen=()):
+    """The lines of a deck file with its .include lines written out (relative to the including file)."""
+    path = Path(path)
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    defined = subckt_names(text)
+    if seen and defined and defined <= cells:
+        return [f"* {path.name}: its cells come from the netlist"]
+    out = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            other = (path.parent / match[1]).resolve()
+            if other in seen:
+                raise MeasureError(f"{path}: includes {other} in a loop")
+            out += flatten(other, cells, (*seen, path.resolve()))
+        else:
+            out.append(line)
+    return out
+
+
+def deck_text(name, header, netlist, extra=()):
+    """A whole deck for ngspice: title, header, netlist, the bench deck without its title, extra lines."""
+    cells = subckt_names(Path(netlist).read_text())
+    body = flatten(BENCHES / f"{name}.sp", cells)
+    if body and body[0].strip().lower() == ".end":
+        raise MeasureError(f"benches/{name}.sp is empty")
+    ends = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
+    cut = ends[-1] if ends else len(body)
+    lines = [f"* bittap {name} deck, written by bittap.bench", f".include {header}", f".include {netlist}",
+             *body[1:cut], *extra, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Run one deck with ngspice in folder; return its log. Fails on an ngspice error or a non-zero exit."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    found = ERROR.search(output)
+    if done.returncode != 0 or found:
+        raise MeasureError(f"ngspice failed on {deck}: {found[0] if found else f'exit {done.returncode}'}; see {log}")
+    return output
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in LOADED:
+        print(f"usage: python3 -m bittap.bench {{{','.join(LOADED)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        env = {key: os.environ.get(f"SIGNOFF_{key.upper()}", "") for key in ("header", "netlist", "dir")}
+        if not all(env.values()):
+            raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run it from signoff)")
+        folder = Path(env["dir"])
+        run_deck(folder, "trim", deck_text("dnl", env["header"], env["netlist"]))
+        lo, hi = measure.trim_codes(folder)
+        code = {"lo": lo, "hi": hi}[LOADED[bench]]
+        print(f"trim_lo = {lo}")
+        print(f"trim_hi = {hi}")
+        print(f"loaded_code = {code}")
+        log = run_deck(folder, bench, deck_text(bench, env["header"], env["netlist"], [f".param lcode={code}"]))
+        if bench == "power":
+            values = re.findall(r"(?m)^power_mw\s*=\s*(\S+)", log)
+            if len(values) != 1:
+                raise MeasureError(f"the power deck printed {len(values)} power_mw lines; see {folder}/power.log")
+            print(f"power_mw = {float(values[0]):.6g}")
+        else:
+            for figure, value in getattr(measure, f"measure_{bench}")(folder):
+                print(f"{figure} = {measure.format_value(value)}")
+                sys.stdout.flush()
+    except MeasureError as error:
+        print(f"bittap.bench {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,549 @@
+"""The benches' figures, from the waveforms their decks saved.
+
+    python3 -m bittap.measure BENCH FOLDER [--vdd V] [--latency N] [--edges N] [--period-ns T]
+
+BENCH is lock, codes, step, dnl or line; FOLDER holds the files the deck wrote.
+Figures go to stdout as `name = value`, one a line; notes and errors go to
+stderr. The exit status is 1 when a figure can't be measured (a missing file or
+column, a garbled value, too few edges): the figures before it are printed, it
+and the rest are not, and none is ever printed as a zero or a default.
+
+Definitions used throughout:
+    T       the clock period, median spacing of CK's rising edges; LSB = T/8.
+    D_k     line delay of cycle k: PHI8 rising edge k - PHI0 rising edge k, edges
+            counted from the start of the file (so D > T reads as such); PHI8
+            edges before the first PHI0 edge are dropped.
+    locked  |D_k - T| <= 150 ps.
+    cycle   one clock period; a cycle's start is its PHI0 rising edge, and a count
+            of cycles between two instants is the number of PHI0 edges between them.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bittap import MeasureError
+from bittap.decode import BITS, END, SHORT, decode, is_thermometric
+from bittap.waves import Waves, clock_period, column_name, crossings, read_table
+
+LOCK_BAND = 150e-12      # s, |D - T| that counts as locked (the row's band)
+LAST_CYCLES = 32         # cycles averaged by delay_periods
+MIN_LOCKED_CYCLES = 32   # cycles after lock that delay_error_ps needs
+Q_COLUMNS = [f"q{i}" for i in range(BITS)]
+TAP_COLUMNS = [f"phi{i}" for i in range(BITS)]
+CODES = 41               # register positions 0..40
+LINE_NEAR_LOCK = 2       # lock_step_ps looks at codes within this many of lock_code
+
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+# ---- line delay and lock -------------------------------------------------------
+
+def line_delays(phi0_rises, phi8_rises):
+    """Line delay of each cycle, D_k = PHI8 edge k - PHI0 edge k.
+
+    Edges are counted from the start of the file; PHI8 edges before the first
+    PHI0 edge are dropped. Returns (PHI0 edge times, D), both of the length of
+    the shorter edge list.
+    """
+    if len(phi0_rises) == 0:
+        raise MeasureError("phi0 has no rising edge")
+    phi8_rises = phi8_rises[phi8_rises >= phi0_rises[0]]
+    count = min(len(phi0_rises), len(phi8_rises))
+    return phi0_rises[:count], phi8_rises[:count] - phi0_rises[:count]
+
+
+def first_settled_cycle(delays, period, band=LOCK_BAND):
+    """Index of the first cycle from which |D - T| <= band to the end of the
+    delays given; None when the last one is outside the band."""
+    outside = np.nonzero(np.abs(delays - period) > band)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(delays) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def reset_release(waves):
+    """Time of the reset release: the one rising crossing of rst_n."""
+    rises = waves.rising_edges("rst_n")
+    if len(rises) != 1:
+        raise MeasureError(f"{waves.name}: rst_n rises {len(rises)} times; one reset release expected")
+    return float(rises[0])
+
+
+def codes_seen(waves, starts, period):
+    """Distinct register codes, read once a cycle at mid-cycle (PHI0 edge + T/2).
+
+    The code column is the number of units on, 0..40; each reading is rounded
+    and must lie within 0.25 of an integer in that range.
+    """
+    times = starts + period / 2
+    times = times[times <= waves.time[-1]]
+    if len(times) == 0:
+        raise MeasureError(f"{waves.name}: no mid-cycle instant to read the code at")
+    values = waves.value_at("code", times)
+    codes = np.rint(values)
+    bad = np.nonzero((np.abs(values - codes) > 0.25) | (codes < 0) | (codes > CODES - 1))[0]
+    if len(bad):
+        raise MeasureError(
+            f"{waves.name}: code reads {values[bad[0]]:.3f} at {times[bad[0]] * 1e9:.3f} ns,"
+            " not a register position 0..40")
+    return sorted(set(codes.astype(int)))
+
+
+# ---- retimed words -------------------------------------------------------------
+
+class RetimedWords:
+    """Q[7:0] of each sample cycle, read from the waveforms when asked for.
+
+    The word of sample cycle n is read at the falling CK edge that follows rising
+    CK edge n + latency (it is valid after that rising edge); cycle n is counted
+    from the first rising CK edge of the file. Only the words asked for are read,
+    and each of their bits must be at a clear logic level there.
+    """
+
+    def __init__(self, waves, ck_rises, latency):
+        self.waves = waves
+        falls = waves.falling_edges("ck")
+        after = np.searchsorted(falls, ck_rises, side="right")
+        times = []
+        for index, rise in enumerate(ck_rises):
+            if after[index] >= len(falls):
+                break
+            fall = falls[after[index]]
+            if index + 1 < len(ck_rises) and fall >= ck_rises[index + 1]:
+                raise MeasureError(
+                    f"{waves.name}: ck has no falling edge after its rise at {rise * 1e9:.3f} ns")
+            times.append(fall)
+        self.times = np.array(times[latency:])
+
+    def __len__(self):
+        return len(self.times)
+
+    def window(self, first, count, edge):
+        """The words of cycles first .. first + count - 1, as an array (count, 8);
+        all must be in the file (`edge`, the in_src edge they are read for, names
+        the failure)."""
+        if first < 0 or first + count > len(self.times):
+            raise MeasureError(
+                f"{self.waves.name}: the words around the in_src edge at {edge * 1e9:.3f} ns"
+                " are not all in the file")
+        times = self.times[first:first + count]
+        return np.column_stack([self.waves.logic_at(q, times) for q in Q_COLUMNS])
+
+
+def phi0_cycles(phi0_rises, ck_rises):
+    """The clock cycle (index of the nearest rising CK edge) of each PHI0 edge."""
+    right = np.clip(np.searchsorted(ck_rises, phi0_rises), 1, len(ck_rises) - 1)
+    left = right - 1
+    nearer_left = np.abs(phi0_rises - ck_rises[left]) <= np.abs(ck_rises[right] - phi0_rises)
+    return np.where(nearer_left, left, right)
+
+
+def edge_cycle(edge, phi0_rises, cycles, name):
+    """The clock cycle whose PHI0 edge is the last one at or before `edge`."""
+    index = int(np.searchsorted(phi0_rises, edge, side="right")) - 1
+    if index < 0:
+        raise MeasureError(f"{name}: in_src edge at {edge * 1e9:.3f} ns comes before the first PHI0 edge")
+    return int(cycles[index])
+
+
+# ---- bench: lock ---------------------------------------------------------------
+
+def conversion_errors(waves, period, ck_rises, phi0_rises, words, edges):
+    """Error of each decoded in_src edge, common offset removed, in LSB.
+
+    Each edge (its in_src crossing is the true time) is decoded from the words of
+    the cycle before its PHI0 cycle to two cycles after it; exactly one rising
+    edge, a full period long, must come out. Its decoded time is the first CK
+    rising edge + (c + z/8 - 1/16) T; error = decoded - true; the mean error over
+    the edges is removed. A mean beyond T/2 means the words are read at the wrong
+    latency, and is an error.
+    """
+    cycles = phi0_cycles(phi0_rises, ck_rises)
+    errors = []
+    for edge in edges:
+        cycle = edge_cycle(edge, phi0_rises, cycles, waves.name)
+        window = words.window(cycle - 1, 4, edge)
+        found = decode(window, first_cycle=cycle - 1)
+        if len(found) != 1:
+            raise MeasureError(
+                f"{waves.name}: in_src edge at {edge * 1e9:.3f} ns decodes to {len(found)} rising edges")
+        time, flags = found[0]
+        if SHORT in flags or END in flags:
+            raise MeasureError(
+                f"{waves.name}: in_src edge at {edge * 1e9:.3f} ns decodes as a pulse shorter than T")
+        errors.append(ck_rises[0] + time * period - edge)
+    errors = np.array(errors)
+    offset = errors.mean()
+    if abs(offset) > period / 2:
+        raise MeasureError(
+            f"{waves.name}: decoded edges lie {offset * 1e9:.3f} ns from the true ones on average;"
+            " is the retime latency right?")
+    return (errors - offset) / (period / BITS)
+
+
+def measure_lock(folder, vdd=None, latency=2, edges=16):
+    """Figures of the `lock` bench (file lock.txt), yielded as (name, value).
+
+    lock_cycles       cycles from the reset release (rst_n rising) to the first
+                      cycle from which the line stays locked to the end of the
+                      run; the run's cycle count + 1 if it never does.
+    delay_periods     mean D over the last 32 cycles, in periods.
+    delay_error_ps    largest |D - T| over the cycles after lock (at least 32).
+    codes_after_lock  distinct register codes read mid-cycle after lock.
+    conv_error_lsb    largest |error| of the in_src edges after lock, decoded
+                      from Q (see conversion_errors), in LSB.
+    edges_decoded     how many edges that was (must be `edges`).
+    """
+    waves = Waves(Path(folder) / "lock.txt",
+                  ["ck", "phi0", "phi8", "rst_n", "in_src", *Q_COLUMNS, "code"], vdd)
+    ck_rises = waves.rising_edges("ck")
+    period = clock_period(ck_rises)
+    phi0_rises = waves.rising_edges("phi0")
+    starts, delays = line_delays(phi0_rises, waves.rising_edges("phi8"))
+    if len(delays) < LAST_CYCLES:
+        raise MeasureError(f"{waves.name}: {len(delays)} cycles of line delay; at least {LAST_CYCLES} needed")
+    release = reset_release(waves)
+    locked = first_settled_cycle(delays, period)
+    if locked is None:
+        note(f"{waves.name}: the line delay never stays within 150 ps of the period to the end of the run")
+        yield "lock_cycles", len(delays) + 1
+    else:
+        first_after_release = int(np.searchsorted(starts, release))
+        yield "lock_cycles", max(0, locked - first_after_release)
+    yield "delay_periods", float(np.mean(delays[-LAST_CYCLES:]) / period)
+    if locked is None:
+        raise MeasureError(f"{waves.name}: no cycles after lock")
+    after = delays[locked:]
+    if len(after) < MIN_LOCKED_CYCLES:
+        raise MeasureError(
+            f"{waves.name}: {len(after)} cycles after lock; at least {MIN_LOCKED_CYCLES} needed")
+    yield "delay_error_ps", float(np.max(np.abs(after - period)) * 1e12)
+    yield "codes_after_lock", len(codes_seen(waves, starts[locked:], period))
+
+    lock_time = starts[locked]
+    in_rises = waves.rising_edges("in_src")
+    in_rises = in_rises[in_rises > lock_time]
+    if len(in_rises) != edges:
+        raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges after lock; {edges} expected")
+    words = RetimedWords(waves, ck_rises, latency)
+    errors = conversion_errors(waves, period, ck_rises, phi0_rises, words, in_rises)
+    yield "conv_error_lsb", float(np.max(np.abs(errors)))
+    yield "edges_decoded", len(errors)
+
+
+# ---- bench: codes --------------------------------------------------------------
+
+def transition_cycle(window, first_cycle):
+    """Cycle of the first 0-to-1 transition, read raw (no vote) in sampling
+    order over the window's words; None when there is none."""
+    stream = [int(bit) for word in window for bit in word]
+    for j in range(1, len(stream)):
+        if stream[j - 1] == 0 and stream[j] == 1:
+            return first_cycle + j // BITS
+    return None
+
+
+def skews(ck_rises, phi0_rises):
+    """CK rising edge - PHI0 rising edge, for each PHI0 edge and its nearest CK edge."""
+    return ck_rises[phi0_cycles(phi0_rises, ck_rises)] - phi0_rises
+
+
+def measure_codes(folder, vdd=None, latency=2, edges=64):
+    """Figures of the `codes` bench (file codes.txt), yielded as (name, value).
+
+    bubbles      number of in_src rising edges with a non-thermometric word among
+                 the cycle holding the transition and its two neighbours. The
+                 transition's cycle is that of the first 0-to-1 transition in
+                 the words from the cycle before the edge's PHI0 cycle to the
+                 cycle after it. A word is thermometric if it reads 0..01..1 in
+                 bit order 0..7.
+    skew_ps      mean of (CK rising - PHI0 rising) over the run.
+    skew_max_ps  largest |CK rising - PHI0 rising| over the run.
+    """
+    waves = Waves(Path(folder) / "codes.txt", ["ck", "phi0", "in_src", *Q_COLUMNS], vdd)
+    ck_rises = waves.rising_edges("ck")
+    clock_period(ck_rises)
+    phi0_rises = waves.rising_edges("phi0")
+    if len(phi0_rises) == 0:
+        raise MeasureError(f"{waves.name}: phi0 has no rising edge")
+    in_rises = waves.rising_edges("in_src")
+    if len(in_rises) != edges:
+        raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges; {edges} expected")
+    words = RetimedWords(waves, ck_rises, latency)
+    cycles = phi0_cycles(phi0_rises, ck_rises)
+
+    bubbles = 0
+    for edge in in_rises:
+        cycle = edge_cycle(edge, phi0_rises, cycles, waves.name)
+        window = words.window(cycle - 1, 3, edge)
+        holding = transition_cycle(window, cycle - 1)
+        if holding is None:
+            raise MeasureError(f"{waves.name}: no 0-to-1 transition in the words around"
+                               f" the in_src edge at {edge * 1e9:.3f} ns")
+        around = words.window(holding - 1, 3, edge)
+        if not all(is_thermometric(word) for word in around):
+            bubbles += 1
+    yield "bubbles", bubbles
+
+    skew = skews(ck_rises, phi0_rises)
+    yield "skew_ps", float(np.mean(skew) * 1e12)
+    yield "skew_max_ps", float(np.max(np.abs(skew)) * 1e12)
+
+
+# ---- bench: step ---------------------------------------------------------------
+
+def first_crossing(time, level, rising, after, what):
+    """The first crossing of `level` through zero later than `after`."""
+    found = crossings(time, level, rising)
+    found = found[found > after]
+    if len(found) == 0:
+        raise MeasureError(f"vdd: {what} not found")
+    return float(found[0])
+
+
+def supply_edges(time, vdd):
+    """Start times of the supply's two edges (the step and its return).
+
+    The step runs from the first value v0 to the plateau v1 (median of the samples
+    more than half-way to the extreme) and back. Each edge is a linear ramp: its
+    start is its 10 % crossing less one eighth of its 10-90 % time.
+    """
+    v0 = vdd[0]
+    extreme = vdd[np.argmax(np.abs(vdd - v0))]
+    if abs(extreme - v0) < 0.02:
+        raise MeasureError("vdd does not step (less than 20 mV from its first value)")
+    v1 = np.median(vdd[np.abs(vdd - v0) > abs(extreme - v0) / 2])
+    fraction = (vdd - v0) / (v1 - v0)
+    t10a = first_crossing(time, fraction - 0.1, True, -np.inf, "the step's 10 % point")
+    t90a = first_crossing(time, fraction - 0.9, True, t10a, "the step's 90 % point")
+    t90b = first_crossing(time, fraction - 0.9, False, t90a, "the return's 90 % point")
+    t10b = first_crossing(time, fraction - 0.1, False, t90b, "the return's 10 % point")
+    return t10a - (t90a - t10a) / 8, t90b - (t10b - t90b) / 8
+
+
+def recovery(starts, delays, period, begin, end):
+    """Cycles from `begin` until |D - T| <= 150 ps and stays so until `end`.
+
+    Counts the cycles starting in [begin, end) before the first one from which
+    every later one in that span is locked; None if the last one is not.
+    """
+    span = (starts >= begin) & (starts < end)
+    if not np.any(span):
+        raise MeasureError(f"no cycle between {begin * 1e9:.3f} ns and {end * 1e9:.3f} ns")
+    return first_settled_cycle(delays[span], period)
+
+
+def measure_step(folder, vdd=None):
+    """Figures of the `step` bench (file step.txt, with a vdd column), yielded as (name, value).
+
+    slips              cycles whose D lies outside 0.5 T .. 1.5 T, over the run.
+    recovery_cycles    for each supply edge, cycles from its start until
+                       |D - T| <= 150 ps and stays so until the next edge starts
+                       (or the run ends); the larger of the two. If an edge never
+                       recovers, its count is its span's cycles + 1.
+    step_error_max_ps  largest |D - T| from the start of the first edge to the end.
+    """
+    waves = Waves(Path(folder) / "step.txt", ["ck", "phi0", "phi8", "vdd"], vdd)
+    period = clock_period(waves.rising_edges("ck"))
+    starts, delays = line_delays(waves.rising_edges("phi0"), waves.rising_edges("phi8"))
+    first, second = supply_edges(waves.time, waves.column("vdd"))
+
+    slips = int(np.sum((delays < 0.5 * period) | (delays > 1.5 * period)))
+    yield "slips", slips
+
+    worst = 0
+    for begin, end in ((first, second), (second, np.inf)):
+        span = int(np.sum((starts >= begin) & (starts < end)))
+        cycles = recovery(starts, delays, period, begin, end)
+        if cycles is None:
+            note(f"{waves.name}: no recovery after the supply edge at {begin * 1e9:.3f} ns")
+            cycles = span + 1
+        worst = max(worst, cycles)
+    yield "recovery_cycles", worst
+
+    disturbed = delays[starts >= first]
+    if len(disturbed) == 0:
+        raise MeasureError(f"{waves.name}: no cycle after the supply step starts")
+    yield "step_error_max_ps", float(np.max(np.abs(disturbed - period)) * 1e12)
+
+
+# ---- bench: dnl ----------------------------------------------------------------
+
+def bin_widths(waves):
+    """The eight code bins of each cycle, averaged over the cycles of the file.
+
+    Bin i (i = 0..6) is tap i+1 - tap i; bin 7 is the next PHI0 edge - tap 7.
+    Tap edges are counted from the start of the file, those before the first
+    PHI0 edge dropped; a cycle counts when all its taps and the next PHI0 edge
+    are in the file. Every bin must be positive.
+    """
+    taps = [waves.rising_edges(name) for name in TAP_COLUMNS]
+    if len(taps[0]) < 2:
+        raise MeasureError(f"{waves.name}: phi0 has fewer than two rising edges")
+    taps = [taps[0]] + [edges[edges >= taps[0][0]] for edges in taps[1:]]
+    cycles = min([len(taps[0]) - 1] + [len(edges) for edges in taps[1:]])
+    if cycles < 1:
+        raise MeasureError(f"{waves.name}: no whole cycle of tap edges")
+    times = np.array([edges[:cycles] for edges in taps] + [taps[0][1:cycles + 1]])
+    widths = np.diff(times, axis=0)
+    if np.any(widths <= 0):
+        raise MeasureError(f"{waves.name}: tap edges out of order")
+    return widths.mean(axis=1)
+
+
+def dnl_of_file(path, vdd):
+    """(largest |bin/LSB - 1| over the 8 bins, |wrap bin/LSB - 1|) of one file."""
+    waves = Waves(path, ["ck", *TAP_COLUMNS], vdd)
+    lsb = clock_period(waves.rising_edges("ck")) / BITS
+    dnl = bin_widths(waves) / lsb - 1
+    return float(np.max(np.abs(dnl))), float(abs(dnl[-1]))
+
+
+def trim_codes(folder):
+    """(lo, hi) from the trim search's trim.txt: lo is the highest code whose phase-detector decision was
+    UP = 1 (line short), hi = lo + 1 the lowest with UP = 0: the two codes of the locked limit cycle.
+
+    Fails when the search did not bracket the lock (D(0) above one period, D(40) below it, or the run limit).
+    """
+    path = Path(folder) / "trim.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: file missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path}: not one line of names and one of values")
+    try:
+        found = dict(zip([column_name(name) for name in lines[0]], [float(word) for word in lines[1]]))
+    except ValueError:
+        raise MeasureError(f"{path}: garbled value") from None
+    if not {"trim_lo", "trim_hi"} <= set(found):
+        raise MeasureError(f"{path}: no trim_lo and trim_hi")
+    lo, hi = found["trim_lo"], found["trim_hi"]
+    if lo != int(lo) or hi != int(hi) or not (0 <= lo < hi <= 40) or hi - lo != 1:
+        raise MeasureError(f"{path}: the trim search did not bracket the lock (lo = {lo:g}, hi = {hi:g})")
+    return int(lo), int(hi)
+
+
+def measure_dnl(folder, vdd=None):
+    """Figures of the `dnl` bench, yielded as (name, value): the trim search's two codes of the limit cycle
+    (trim.txt) and their tap waveforms (trim_c<code>.txt).
+
+    dnl_a_lsb, dnl_b_lsb  largest |bin/LSB - 1| over the 8 bins at the lower (a) and upper (b) code.
+    dnl_lsb               the worse of the two.
+    wrap_bin_lsb          the worse |wrap bin/LSB - 1| (tap 7 to the next PHI0).
+    """
+    lo, hi = trim_codes(folder)
+    yield "trim_lo", lo
+    yield "trim_hi", hi
+    dnl_a, wrap_a = dnl_of_file(Path(folder) / f"trim_c{lo}.txt", vdd)
+    dnl_b, wrap_b = dnl_of_file(Path(folder) / f"trim_c{hi}.txt", vdd)
+    yield "dnl_lsb", max(dnl_a, dnl_b)
+    yield "dnl_a_lsb", dnl_a
+    yield "dnl_b_lsb", dnl_b
+    yield "wrap_bin_lsb", max(wrap_a, wrap_b)
+
+
+# ---- bench: line ---------------------------------------------------------------
+
+def read_line_table(path):
+    """D(code) in ns for codes 0..40, from a file with columns code and d_ns."""
+    columns = read_table(path)
+    for name in ("code", "d_ns"):
+        if name not in columns:
+            raise MeasureError(f"{Path(path).name}: column {name} missing")
+    codes = np.rint(columns["code"])
+    if np.any(np.abs(columns["code"] - codes) > 0.01):
+        raise MeasureError(f"{Path(path).name}: a code that is not an integer")
+    if sorted(codes.astype(int).tolist()) != list(range(CODES)):
+        raise MeasureError(f"{Path(path).name}: codes are not 0..40, each once")
+    delays = np.empty(CODES)
+    delays[codes.astype(int)] = columns["d_ns"]
+    if np.any(delays <= 0):
+        raise MeasureError(f"{Path(path).name}: a line delay that is not positive")
+    return delays
+
+
+def measure_line(folder, period_ns=4.0):
+    """Figures of the `line` bench (file line.txt: code, d_ns), yielded as (name, value).
+
+    d0_ns, d40_ns  D at codes 0 and 40.
+    max_step_ps    largest |D(c+1) - D(c)|.
+    lock_code      the code whose D is nearest T.
+    lock_step_ps   largest |D(c+1) - D(c)| among the steps with c or c+1 within
+                   2 codes of lock_code. If D never reaches T, lock_code is the
+                   code nearest T all the same, and a note says so.
+    """
+    path = Path(folder) / "line.txt"
+    delays = read_line_table(path)
+    steps = np.abs(np.diff(delays)) * 1e3
+    lock_code = int(np.argmin(np.abs(delays - period_ns)))
+    if not delays.min() <= period_ns <= delays.max():
+        note(f"{path.name}: D never reaches T = {period_ns} ns;"
+             f" lock_step_ps is taken around code {lock_code}, nearest T")
+    low = max(0, lock_code - LINE_NEAR_LOCK - 1)
+    high = min(CODES - 2, lock_code + LINE_NEAR_LOCK)
+    yield "d0_ns", float(delays[0])
+    yield "d40_ns", float(delays[-1])
+    yield "max_step_ps", float(steps.max())
+    yield "lock_code", lock_code
+    yield "lock_step_ps", float(steps[low:high + 1].max())
+
+
+# ---- command line --------------------------------------------------------------
+
+BENCHES = {
+    "lock": lambda args: measure_lock(args.folder, args.vdd, args.latency,
+                                      16 if args.edges is None else args.edges),
+    "codes": lambda args: measure_codes(args.folder, args.vdd, args.latency,
+                                        64 if args.edges is None else args.edges),
+    "step": lambda args: measure_step(args.folder, args.vdd),
+    "dnl": lambda args: measure_dnl(args.folder, args.vdd),
+    "line": lambda args: measure_line(args.folder, args.period_ns),
+}
+
+
+def format_value(value):
+    """A figure as a plain number: integers as they are, floats to 6 significant
+    digits in positional notation."""
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not np.isfinite(value):
+        raise MeasureError(f"figure is {value}")
+    return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bittap.measure",
+                                     description="Figures of a bittap bench from its saved waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", type=Path, help="the folder the deck wrote its files in")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="supply for the logic threshold when a file has no vdd column"
+                             " (default: the largest value of ck)")
+    parser.add_argument("--latency", type=int, default=2,
+                        help="cycles from a word's sample cycle to the rising CK edge after which"
+                             " it is valid (default 2)")
+    parser.add_argument("--edges", type=int, default=None,
+                        help="in_src rising edges expected (default: lock 16 after lock, codes 64)")
+    parser.add_argument("--period-ns", type=float, default=4.0,
+                        help="clock period for the line bench (default 4.0)")
+    args = parser.parse_args(argv)
+    if args.latency < 0:
+        parser.error("--latency must not be negative")
+    try:
+        for name, value in BENCHES[args.bench](args):
+            print(f"{name} = {format_value(value)}", flush=True)
+    except MeasureError as error:
+        print(f"bittap.measure {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
