@@ -29,7 +29,7 @@ signoff: build
 test: build pytest signoff
 
 plot:
-	$(PYTHON) -m bittap.plot_lock build/signoff/bittap/spec docs/lock_tt.png
+	$(PYTHON) -m bittap.plot_lock build/signoff/bittap.sim.lock/spec docs/lock_tt.png
 
 clean:
 	rm -rf build

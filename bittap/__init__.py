@@ -4,6 +4,8 @@ Modules:
     waves    reads wrdata files and finds threshold crossings (edges)
     decode   decodes the retimed thermometer words Q[7:0] into edge times
     measure  the benches' figures; `python3 -m bittap.measure BENCH FOLDER`
+    bench    the command benches (codes, step, power): trim search, then the run with the controller
+    plot_lock  the generator of docs/lock_tt.png
 """
 
 

@@ -111,7 +111,7 @@ def main(argv=None):
             for figure, value in getattr(measure, f"measure_{bench}")(folder):
                 print(f"{figure} = {measure.format_value(value)}")
                 sys.stdout.flush()
-    except MeasureError as error:
+    except (MeasureError, OSError) as error:
         print(f"bittap.bench {bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from bittap import MeasureError
-from bittap.decode import BITS, END, SHORT, decode, is_thermometric
+from bittap.decode import BITS, END, SHORT, decode, is_thermometric, word_bits
 from bittap.waves import Waves, clock_period, column_name, crossings, read_table
 
 LOCK_BAND = 150e-12      # s, |D - T| that counts as locked (the row's band)
@@ -76,11 +76,18 @@ def reset_release(waves):
     return float(rises[0])
 
 
-def codes_seen(waves, starts, period):
-    """Distinct register codes, read once a cycle at mid-cycle (PHI0 edge + T/2).
+def first_cycle_after(starts, instant):
+    """Index of the first cycle that starts after `instant` (len(starts) if none does)."""
+    return int(np.searchsorted(starts, instant))
+
+
+def cycle_codes(waves, starts, period):
+    """The register code of each cycle, read at mid-cycle (PHI0 edge + T/2).
 
     The code column is the number of units on, 0..40; each reading is rounded
-    and must lie within 0.25 of an integer in that range.
+    and must lie within 0.25 of an integer in that range. Cycles whose middle
+    lies past the end of the file are left out, so the result may be shorter
+    than `starts`.
     """
     times = starts + period / 2
     times = times[times <= waves.time[-1]]
@@ -93,7 +100,12 @@ def codes_seen(waves, starts, period):
         raise MeasureError(
             f"{waves.name}: code reads {values[bad[0]]:.3f} at {times[bad[0]] * 1e9:.3f} ns,"
             " not a register position 0..40")
-    return sorted(set(codes.astype(int)))
+    return codes.astype(int)
+
+
+def codes_seen(waves, starts, period):
+    """Distinct register codes over the cycles that start at `starts` (cycle_codes)."""
+    return sorted(set(cycle_codes(waves, starts, period).tolist()))
 
 
 # ---- retimed words -------------------------------------------------------------
@@ -215,8 +227,7 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
         note(f"{waves.name}: the line delay never stays within 150 ps of the period to the end of the run")
         yield "lock_cycles", len(delays) + 1
     else:
-        first_after_release = int(np.searchsorted(starts, release))
-        yield "lock_cycles", max(0, locked - first_after_release)
+        yield "lock_cycles", max(0, locked - first_cycle_after(starts, release))
     yield "delay_periods", float(np.mean(delays[-LAST_CYCLES:]) / period)
     if locked is None:
         raise MeasureError(f"{waves.name}: no cycles after lock")
@@ -240,14 +251,22 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
 
 # ---- bench: codes --------------------------------------------------------------
 
-def transition_cycle(window, first_cycle):
-    """Cycle of the first 0-to-1 transition, read raw (no vote) in sampling
-    order over the window's words; None when there is none."""
+def transition_cycle(window, first_cycle, rising=True):
+    """Cycle of the first 0-to-1 (rising) or 1-to-0 (falling) transition, read
+    raw (no vote) in sampling order over the window's words; None when there is none."""
+    before, after = (0, 1) if rising else (1, 0)
     stream = [int(bit) for word in window for bit in word]
     for j in range(1, len(stream)):
-        if stream[j - 1] == 0 and stream[j] == 1:
+        if stream[j - 1] == before and stream[j] == after:
             return first_cycle + j // BITS
     return None
+
+
+def is_falling_thermometric(word):
+    """True if the word reads 1..10..0 in bit order 0..7 (all ones or all zeros included):
+    what a falling edge leaves, the taps before it reading 1 and those after it 0."""
+    bits = word_bits(word)
+    return all(low >= high for low, high in zip(bits, bits[1:]))
 
 
 def skews(ck_rises, phi0_rises):
@@ -255,17 +274,48 @@ def skews(ck_rises, phi0_rises):
     return ck_rises[phi0_cycles(phi0_rises, ck_rises)] - phi0_rises
 
 
+def sweep_edges(waves, column, edges):
+    """The first `edges` edges of `column`, in time order, as (time, rising) pairs.
+
+    The sweep starts with a rising edge, so rising and falling edges alternate
+    (one threshold's crossings always do). Fewer edges than `edges` is an
+    error; edges after them (a pulse source starts its next period before the
+    run ends) are not part of the sweep and are left out, with a note.
+    """
+    if edges < 1:
+        raise MeasureError(f"{waves.name}: a sweep of {edges} {column} edges")
+    rises, falls = waves.rising_edges(column), waves.falling_edges(column)
+    found = sorted([(float(t), True) for t in rises] + [(float(t), False) for t in falls])
+    if len(found) < edges:
+        raise MeasureError(f"{waves.name}: {len(found)} {column} edges ({len(rises)} rising,"
+                           f" {len(falls)} falling); {edges} expected")
+    if found and not found[0][1]:
+        raise MeasureError(f"{waves.name}: {column} starts high (its first edge, at"
+                           f" {found[0][0] * 1e9:.3f} ns, falls); the sweep starts with a rising edge")
+    if len(found) > edges:
+        note(f"{waves.name}: {len(found) - edges} {column} edge(s) from {found[edges][0] * 1e9:.3f} ns on"
+             f" come after the sweep's {edges} and are not read")
+    return found[:edges]
+
+
 def measure_codes(folder, vdd=None, latency=2, edges=64):
     """Figures of the `codes` bench (file codes.txt), yielded as (name, value).
 
-    bubbles      number of in_src rising edges with a non-thermometric word among
-                 the cycle holding the transition and its two neighbours. The
-                 transition's cycle is that of the first 0-to-1 transition in
-                 the words from the cycle before the edge's PHI0 cycle to the
-                 cycle after it. A word is thermometric if it reads 0..01..1 in
-                 bit order 0..7.
-    skew_ps      mean of (CK rising - PHI0 rising) over the run.
-    skew_max_ps  largest |CK rising - PHI0 rising| over the run.
+    The sweep is the first `edges` in_src edges, rising and falling alternately
+    (the bench's 32 pulses give 64, 62.5 ps of phase apart; see sweep_edges).
+
+    bubbles          number of edges, of both kinds, with a non-thermometric word
+                     among the cycle holding the edge's transition and its two
+                     neighbours. The transition is the first 0-to-1 (rising edge)
+                     or 1-to-0 (falling edge) transition in the words from the
+                     cycle before the edge's PHI0 cycle to the cycle after it. A
+                     word is thermometric for a rising edge if it reads 0..01..1
+                     in bit order 0..7, for a falling edge if it reads 1..10..0
+                     (all zeros and all ones are both).
+    bubbles_rising   how many of them are rising edges;
+    bubbles_falling  and how many falling.
+    skew_ps          mean of (CK rising - PHI0 rising) over the run.
+    skew_max_ps      largest |CK rising - PHI0 rising| over the run.
     """
     waves = Waves(Path(folder) / "codes.txt", ["ck", "phi0", "in_src", *Q_COLUMNS], vdd)
     ck_rises = waves.rising_edges("ck")
@@ -273,24 +323,26 @@ def measure_codes(folder, vdd=None, latency=2, edges=64):
     phi0_rises = waves.rising_edges("phi0")
     if len(phi0_rises) == 0:
         raise MeasureError(f"{waves.name}: phi0 has no rising edge")
-    in_rises = waves.rising_edges("in_src")
-    if len(in_rises) != edges:
-        raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges; {edges} expected")
+    sweep = sweep_edges(waves, "in_src", edges)
     words = RetimedWords(waves, ck_rises, latency)
     cycles = phi0_cycles(phi0_rises, ck_rises)
 
-    bubbles = 0
-    for edge in in_rises:
+    bubbles = {True: 0, False: 0}
+    for edge, rising in sweep:
+        kind = "rising" if rising else "falling"
         cycle = edge_cycle(edge, phi0_rises, cycles, waves.name)
         window = words.window(cycle - 1, 3, edge)
-        holding = transition_cycle(window, cycle - 1)
+        holding = transition_cycle(window, cycle - 1, rising)
         if holding is None:
-            raise MeasureError(f"{waves.name}: no 0-to-1 transition in the words around"
-                               f" the in_src edge at {edge * 1e9:.3f} ns")
+            raise MeasureError(f"{waves.name}: no {'0-to-1' if rising else '1-to-0'} transition in the"
+                               f" words around the in_src {kind} edge at {edge * 1e9:.3f} ns")
         around = words.window(holding - 1, 3, edge)
-        if not all(is_thermometric(word) for word in around):
-            bubbles += 1
-    yield "bubbles", bubbles
+        thermometric = is_thermometric if rising else is_falling_thermometric
+        if not all(thermometric(word) for word in around):
+            bubbles[rising] += 1
+    yield "bubbles", bubbles[True] + bubbles[False]
+    yield "bubbles_rising", bubbles[True]
+    yield "bubbles_falling", bubbles[False]
 
     skew = skews(ck_rises, phi0_rises)
     yield "skew_ps", float(np.mean(skew) * 1e12)
@@ -410,7 +462,9 @@ def trim_codes(folder):
     """(lo, hi) from the trim search's trim.txt: lo is the highest code whose phase-detector decision was
     UP = 1 (line short), hi = lo + 1 the lowest with UP = 0: the two codes of the locked limit cycle.
 
-    Fails when the search did not bracket the lock (D(0) above one period, D(40) below it, or the run limit).
+    trim.txt is one line of names (trim_lo trim_hi trim_runs; wrdata may repeat the first as its scale)
+    and one line of values. Fails on a missing or garbled file, and when the search did not bracket the
+    lock (lo = -1: D(0) above one period; hi = 41: D(40) below it; hi - lo != 1: the run limit).
     """
     path = Path(folder) / "trim.txt"
     if not path.is_file():
@@ -418,10 +472,18 @@ def trim_codes(folder):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[0]) != len(lines[1]):
         raise MeasureError(f"{path}: not one line of names and one of values")
-    try:
-        found = dict(zip([column_name(name) for name in lines[0]], [float(word) for word in lines[1]]))
-    except ValueError:
-        raise MeasureError(f"{path}: garbled value") from None
+    found = {}
+    for name, word in zip(lines[0], lines[1]):
+        try:
+            value = float(word)
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: garbled value {word!r}")
+        name = column_name(name)
+        if found.get(name, value) != value:
+            raise MeasureError(f"{path}: two different values named {name}")
+        found[name] = value
     if not {"trim_lo", "trim_hi"} <= set(found):
         raise MeasureError(f"{path}: no trim_lo and trim_hi")
     lo, hi = found["trim_lo"], found["trim_hi"]
@@ -432,7 +494,10 @@ def trim_codes(folder):
 
 def measure_dnl(folder, vdd=None):
     """Figures of the `dnl` bench, yielded as (name, value): the trim search's two codes of the limit cycle
-    (trim.txt) and their tap waveforms (trim_c<code>.txt).
+    (trim.txt, see trim_codes) and their tap waveforms (trim_c<lo>.txt, trim_c<hi>.txt; the files of the
+    search's other codes are not read).
+
+    trim_lo, trim_hi      the two codes.
 
     dnl_a_lsb, dnl_b_lsb  largest |bin/LSB - 1| over the 8 bins at the lower (a) and upper (b) code.
     dnl_lsb               the worse of the two.
@@ -530,12 +595,15 @@ def main(argv=None):
                         help="cycles from a word's sample cycle to the rising CK edge after which"
                              " it is valid (default 2)")
     parser.add_argument("--edges", type=int, default=None,
-                        help="in_src rising edges expected (default: lock 16 after lock, codes 64)")
+                        help="in_src edges expected: lock, rising edges after lock (default 16);"
+                             " codes, rising and falling edges of the sweep (default 64)")
     parser.add_argument("--period-ns", type=float, default=4.0,
                         help="clock period for the line bench (default 4.0)")
     args = parser.parse_args(argv)
     if args.latency < 0:
         parser.error("--latency must not be negative")
+    if args.edges is not None and args.edges < 1:
+        parser.error("--edges must be at least 1")
     try:
         for name, value in BENCHES[args.bench](args):
             print(f"{name} = {format_value(value)}", flush=True)

@@ -1,113 +1,23 @@
 """Tests of bittap.measure and bittap.waves on synthetic waveforms with known answers.
 
-Each waveform is built here with numpy: logic signals are linear ramps of finite
-edge time between 0 and vdd, sampled on an uneven time grid (fixed seed) whose
-steps are shorter than half of every edge, so that a crossing interpolated
-between two samples is exact. Files are written in ngspice's wrdata format
-(wr_singlescale, wr_vecnames) to pytest's tmp_path.
+The waveforms are built with numpy (tests/synthetic.py: linear ramps sampled on an
+uneven grid, so that interpolated crossings are exact) and written in ngspice's
+wrdata format to pytest's tmp_path.
 """
 
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bittap import MeasureError
-from bittap.measure import (format_value, main, measure_codes, measure_dnl, measure_line,
-                            measure_lock, measure_step)
+from bittap.measure import (format_value, is_falling_thermometric, main, measure_codes, measure_dnl,
+                            measure_line, measure_lock, measure_step, trim_codes)
 from bittap.waves import Waves, clock_period, column_name, crossings, read_table
-
-ROOT = Path(__file__).resolve().parent.parent
-VDD = 1.8
-T = 4e-9
-LSB = T / 8
-T0 = 1e-9            # first rising CK edge
-CK_EDGE = 100e-12    # 0-100 % ramps: clock, input, Q
-TAP_EDGE = 400e-12   # line taps: slow RC-shaped edges
-MAX_STEP = 45e-12    # longest sample step: below half of the fastest ramp
-PS = 1e-12
-
-
-# ---- waveform building -----------------------------------------------------------
-
-def time_grid(t_end, seed=1):
-    """Uneven sample times from 0 to t_end, steps drawn from 3 ps to MAX_STEP."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(3e-12, MAX_STEP, size=int(t_end / 3e-12) + 10)
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    t = t[t < t_end]
-    return np.append(t, t_end)
-
-
-def logic(t, rises, falls=None, edge=CK_EDGE, supply=VDD):
-    """A logic signal low at the start, crossing mid-swing at each rise and fall
-    with a linear ramp of `edge`. Without falls, each pulse falls half-way to the
-    next rise (the last one T/2 after it)."""
-    rises = np.sort(np.asarray(rises, dtype=float))
-    if falls is None:
-        falls = np.append((rises[:-1] + rises[1:]) / 2, rises[-1] + T / 2) if len(rises) else []
-    events = sorted([(r, 1.0) for r in rises] + [(f, 0.0) for f in np.asarray(falls, dtype=float)])
-    xs, ys, level = [-1.0], [0.0], 0.0
-    for when, new in events:
-        assert new != level, "edges must alternate"
-        xs += [when - edge / 2, when + edge / 2]
-        ys += [level, new]
-        level = new
-    xs.append(10.0)
-    ys.append(level)
-    assert np.all(np.diff(xs) > 0), "edges closer than their ramps"
-    return supply * np.interp(t, xs, ys)
-
-
-def steps_signal(t, change_times, values, edge=CK_EDGE):
-    """A staircase: values[0] at the start, values[i] from change_times[i-1] on."""
-    xs, ys = [-1.0], [values[0]]
-    for when, before, after in zip(change_times, values[:-1], values[1:]):
-        xs += [when - edge / 2, when + edge / 2]
-        ys += [before, after]
-    xs.append(10.0)
-    ys.append(values[-1])
-    return np.interp(t, xs, ys)
-
-
-def write_wrdata(path, columns):
-    """Write columns {name: array} as ngspice's wrdata does with wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    header = " " + "".join(f"{name:<16}" for name in names)
-    np.savetxt(path, data, fmt="%.8e", header=header, comments="")
-    return path
-
-
-def replace_value(path, row, column, text):
-    """Replace one value of a written file (row 0 is the first data row)."""
-    lines = path.read_text().splitlines()
-    fields = lines[row + 1].split()
-    fields[column] = text
-    lines[row + 1] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def ideal_words(phi0, taps, pulses):
-    """Words of ideal samplers: bit i of cycle n is 1 when in_src is high at phi0[n] + taps[i]."""
-    words = np.zeros((len(phi0), 8), dtype=int)
-    for n, start in enumerate(phi0):
-        for i, tap in enumerate(taps):
-            at = start + tap
-            words[n, i] = any(rise <= at < fall for rise, fall in pulses)
-    return words
-
-
-def q_columns(t, words, ck, latency, clk_to_q=200e-12):
-    """Q[7:0]: the word of cycle n from rising CK edge n + latency (plus clock-to-Q) on."""
-    columns = {}
-    for i in range(8):
-        bits = np.concatenate([[0], words[:len(ck) - latency, i]])
-        changes = ck[latency:latency + len(bits) - 1] + clk_to_q
-        columns[f"q{i}"] = VDD * steps_signal(t, changes, bits)
-    return columns
+from synthetic import (CYCLES, IDEAL_TAPS, LOCK_CYCLE, LOCK_SKEW, LSB, PS, RELEASE_CYCLE, ROOT, T, T0,
+                       TAP_EDGE, UNEVEN_TAPS, VDD, ideal_words, lock_codes, lock_delays, lock_pulses, logic,
+                       q_columns, replace_value, time_grid, write_lock, write_wrdata)
 
 
 def first_tap_at_or_after(phase, taps):
@@ -230,74 +140,9 @@ def test_format_value_prints_plain_numbers():
         format_value(float("nan"))
 
 
+
+
 # ---- bench: lock -----------------------------------------------------------------
-
-LOCK_SKEW = -70 * PS          # CK - PHI0: PHI0 lags CK by 70 ps
-RELEASE_CYCLE = 6             # rst_n rises 1.3 ns after CK edge 6: first cycle after is 7
-LOCK_CYCLE = 44               # first cycle of the locked run
-CYCLES = LOCK_CYCLE + 70      # cycles with a line delay
-IDEAL_TAPS = np.arange(8) * LSB
-UNEVEN_TAPS = IDEAL_TAPS + np.array([0, 150, -30, 0, 60, 0, -50, 80]) * PS
-
-
-def lock_delays(peak=+123 * PS):
-    """Line delay per cycle: 2.9 ns until the release, a climb whose last cycle
-    outside the band is LOCK_CYCLE - 1 (one cycle inside the band before it),
-    then the limit cycle +60/-55 ps with one cycle at `peak` from T."""
-    delays = np.full(CYCLES, 2.9e-9)
-    climb = np.arange(RELEASE_CYCLE + 1, LOCK_CYCLE)
-    delays[climb] = np.linspace(2.9e-9, T - 160 * PS, len(climb))
-    delays[LOCK_CYCLE - 6] = T + 10 * PS
-    locked = np.arange(LOCK_CYCLE, CYCLES)
-    delays[locked] = T + np.where(locked % 2, 60 * PS, -55 * PS)
-    delays[LOCK_CYCLE + 10] = T + peak
-    return delays
-
-
-def lock_codes():
-    codes = np.zeros(CYCLES + 10, dtype=int)
-    climb = np.arange(RELEASE_CYCLE + 1, LOCK_CYCLE)
-    codes[climb] = np.minimum((climb - RELEASE_CYCLE) // 4 + 12, 21)
-    codes[LOCK_CYCLE:] = np.where((np.arange(LOCK_CYCLE, CYCLES + 10) // 4) % 2, 23, 22)
-    return codes
-
-
-def lock_pulses(count=16, width=2 * T + 0.3e-9):
-    """(cycle, phase after PHI0, width) of in_src pulses, one every 4 cycles after lock,
-    phases spread over every bin."""
-    return [(LOCK_CYCLE + 2 + 4 * j, (0.13e-9 + 0.4217e-9 * j) % T, width) for j in range(count)]
-
-
-def write_lock(folder, delays=None, codes=None, pulses=None, taps=IDEAL_TAPS, latency=2,
-               phi8_early=False, drop=(), extra=None, seed=2):
-    """A synthetic lock.txt; returns its path."""
-    delays = lock_delays() if delays is None else delays
-    codes = lock_codes() if codes is None else codes
-    pulses = lock_pulses() if pulses is None else pulses
-    ck = T0 + T * np.arange(CYCLES + 8)
-    phi0 = ck - LOCK_SKEW
-    t = time_grid(ck[-1] + 0.75 * T, seed)
-    phi8 = phi0[:CYCLES] + delays
-    if phi8_early:
-        phi8 = np.concatenate([[0.4e-9], phi8])
-    in_pulses = [(phi0[n] + phase, phi0[n] + phase + width) for n, phase, width in pulses]
-    words = ideal_words(phi0, taps, in_pulses)
-    columns = {
-        "time": t,
-        "ck": logic(t, ck),
-        "v(phi0)": logic(t, phi0, edge=TAP_EDGE),
-        "v(phi8)": logic(t, phi8, edge=TAP_EDGE),
-        "rst_n": logic(t, [ck[RELEASE_CYCLE] + 1.3e-9], []),
-        "in_src": logic(t, [r for r, _ in in_pulses], [f for _, f in in_pulses]),
-        **q_columns(t, words, ck, latency),
-        "code": steps_signal(t, ck[1:len(codes)] + 1e-9, codes),
-    }
-    columns.update(extra(t, columns) if extra else {})
-    for name in drop:
-        del columns[name]
-    folder.mkdir(parents=True, exist_ok=True)
-    return write_wrdata(folder / "lock.txt", columns)
-
 
 def test_lock_figures_known_answer(tmp_path):
     write_lock(tmp_path)
@@ -443,30 +288,45 @@ def test_lock_fails_on_a_garbled_value_and_a_missing_file(tmp_path):
 # ---- bench: codes ----------------------------------------------------------------
 
 CODES_TAPS = IDEAL_TAPS + np.array([0, 0, 0, 0, 0, 0, 0, 40]) * PS  # tap 7 late by 40 ps
+CODES_FIRST = 2               # cycle of the first edge
+CODES_PHASE = 20 * PS         # its phase after PHI0
+CODES_GAP = 2 * T + 62.5 * PS  # from each edge to the next: two cycles and 62.5 ps of phase
 
 
-def codes_pulses(count=64):
-    """(cycle, phase, width): one pulse every 4 cycles, phases 20 ps + j x 62.5 ps, 2T long."""
-    return [(2 + 4 * j, 20 * PS + j * 62.5 * PS, 2 * T) for j in range(count)]
+def codes_edge(i):
+    """(cycle, phase after PHI0, rising) of sweep edge i, with no CK-PHI0 skew change:
+    even edges rise, odd ones fall, phases 20 ps + i x 62.5 ps across one period."""
+    phase = CODES_PHASE + i * 62.5 * PS
+    return CODES_FIRST + 2 * i, phase, i % 2 == 0
 
 
-def write_codes(folder, skews=None, flips=(), count=64, drop=(), seed=3):
-    """A synthetic codes.txt; skews: CK - PHI0 per cycle; flips: (cycle, bit) of Q words inverted."""
-    pulses = codes_pulses(count)
-    cycles = pulses[-1][0] + 8
+def write_codes(folder, skews=None, flips=(), pulses=32, drop=(), trailing=False, start_high=False,
+                tail=10, seed=3):
+    """A synthetic codes.txt as benches/codes.sp makes it: `pulses` in_src pulses of 4T + 125 ps,
+    each 2T + 62.5 ps high, so the edges alternate rise and fall, one every two cycles.
+
+    skews: CK - PHI0 per cycle (a function of the cycle index); flips: (cycle, bit) of Q words
+    inverted; trailing: the source's next period starts before the end of the file (one more
+    rising edge, as the bench's pulse source gives); start_high: in_src is high from the start
+    until 1 ns before the first edge of the sweep; tail: cycles after the last pulse's.
+    """
+    cycles = CODES_FIRST + 4 * pulses + tail
     ck = T0 + T * np.arange(cycles)
     skews = np.zeros(cycles) if skews is None else skews(np.arange(cycles))
     phi0 = ck - skews
     t = time_grid(ck[-1] + 0.75 * T, seed)
-    in_pulses = [(phi0[n] + phase, phi0[n] + phase + width) for n, phase, width in pulses]
-    words = ideal_words(phi0, CODES_TAPS, in_pulses)
+    start = phi0[CODES_FIRST] + CODES_PHASE
+    rises = start + np.arange(pulses + trailing) * 2 * CODES_GAP
+    falls = rises[:pulses] + CODES_GAP
+    spans = list(zip(rises, list(falls) + [np.inf] * trailing))
+    words = ideal_words(phi0, CODES_TAPS, spans)
     for cycle, bit in flips:
         words[cycle, bit] ^= 1
     columns = {
         "time": t,
         "ck": logic(t, ck),
         "v(phi0)": logic(t, phi0, edge=TAP_EDGE),
-        "in_src": logic(t, [r for r, _ in in_pulses], [f for _, f in in_pulses]),
+        "in_src": np.maximum(logic(t, rises, falls), VDD * (t < start - 1e-9) * start_high),
         **q_columns(t, words, ck, 2),
     }
     for name in drop:
@@ -475,28 +335,67 @@ def write_codes(folder, skews=None, flips=(), count=64, drop=(), seed=3):
     return write_wrdata(folder / "codes.txt", columns)
 
 
+def test_codes_sweep_edges_as_the_bench_makes_them():
+    """The helper's edges are the bench's: 64 alternating edges 62.5 ps of phase apart across one
+    period, and tap 7 (late by 40 ps) the only tap that reads edge 56."""
+    phases = [codes_edge(i)[1] for i in range(64)]
+    assert np.diff(phases) == pytest.approx(np.full(63, 62.5 * PS))
+    assert phases[-1] < T
+    assert [codes_edge(i)[2] for i in range(4)] == [True, False, True, False]
+    assert CODES_TAPS[6] < phases[56] < CODES_TAPS[7] < phases[57]
+
+
 def test_codes_ideal_sampler_has_no_bubbles(tmp_path):
-    """Pulses exactly 2T long make the word two cycles after the transition read
-    1..10..0 for some edges (edge 56 is read by the late tap 7, so its falling
-    word is 11111110): it is not one of the three words checked."""
     write_codes(tmp_path)
     got = figures(measure_codes(tmp_path))
     assert got["bubbles"] == 0
+    assert got["bubbles_rising"] == 0
+    assert got["bubbles_falling"] == 0
     assert got["skew_ps"] == pytest.approx(0, abs=0.01)
+    assert got["skew_max_ps"] == pytest.approx(0, abs=0.01)
 
 
-def test_codes_counts_edges_with_a_non_thermometric_word(tmp_path):
-    n = {j: 2 + 4 * j for j in range(64)}
+def test_codes_counts_edges_of_both_kinds_with_a_non_thermometric_word(tmp_path):
+    """Each edge's words: the cycle before its transition, the transition's and the one after.
+    Edges come every two cycles, so the word between two edges belongs to both."""
+    n = {i: codes_edge(i)[0] for i in range(64)}
     flips = [
-        (n[5], 6),          # in the transition word of edge 5 (01111111 -> 01111101)
-        (n[20] - 1, 3),     # in the word before edge 20 (00000000 -> 00010000)
-        (n[40] + 1, 2),     # in the word after edge 40 (11111111 -> 11011111)
-        (n[41], 7), (n[41] + 1, 0),  # two words of edge 41: counted once
-        (n[56] + 2, 3),     # two cycles after edge 56, which is read by tap 7 of its own
-                            # cycle: a word no edge looks at
+        (n[10], 6),          # rise 10 (bin 1) reads 00111111 -> 00111101: rising 10
+        (n[21], 5),          # fall 21 (bin 2) reads 11100000 -> 11100100: falling 21
+        (n[41] - 1, 0),      # the ones between rise 40 and fall 41 -> 01111111: thermometric for
+                             # the rise, not for the fall: falling 41 only
+        (n[20] - 1, 3),      # the zeros between fall 19 and rise 20 -> 00010000: rise 20 takes its
+                             # transition there and fall 19 sees it: rising 20 and falling 19
+        (n[45] - 1, 0), (n[45], 0),  # two words of fall 45 (01111111 and 01111100): counted once,
+                                     # and 01111111 is thermometric for rise 44
     ]
     write_codes(tmp_path, flips=flips)
-    assert figures(measure_codes(tmp_path))["bubbles"] == 4
+    got = figures(measure_codes(tmp_path))
+    assert got["bubbles_rising"] == 2
+    assert got["bubbles_falling"] == 4
+    assert got["bubbles"] == 6
+
+
+def test_codes_falling_word_of_rising_form_is_a_bubble(tmp_path):
+    """Fall 31 (bin 3) reads 11110000, then 00000000; bit 7 of the zeros set reads 00000001, which
+    a rising edge may leave and a falling one may not. Rise 32 takes its transition there, and
+    then sees fall 31's word: both count."""
+    n31 = codes_edge(31)[0]
+    write_codes(tmp_path, flips=[(n31 + 1, 7)])
+    got = figures(measure_codes(tmp_path))
+    assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (1, 1, 2)
+
+
+def test_codes_falling_bubble_in_the_wrap_bin(tmp_path):
+    """Fall 59 lies after tap 7, so its transition is into bit 0 of the next cycle, and its words
+    are that cycle's neighbours: 11111111, 00000000, 00000000. A bubble two cycles after the fall
+    (00000000 -> 00100000) is in its window; rise 60, in the wrap bin too, takes its transition
+    there: both count."""
+    n59 = codes_edge(59)[0]
+    assert codes_edge(59)[1] > CODES_TAPS[7]
+    write_codes(tmp_path, flips=[(n59 + 2, 2)])
+    got = figures(measure_codes(tmp_path))
+    assert (got["bubbles_rising"], got["bubbles_falling"]) == (1, 1)
 
 
 @pytest.mark.parametrize("low, high", [(-120, 90), (-90, 120)])
@@ -504,35 +403,89 @@ def test_codes_skew_mean_and_largest_magnitude_of_either_sign(tmp_path, low, hig
     def skews(k):
         pattern = np.array([low, high, 10, -20, 30]) * PS
         return pattern[k % 5]
-    write_codes(tmp_path, skews=skews, count=8)
+    write_codes(tmp_path, skews=skews, pulses=4)
     got = figures(measure_codes(tmp_path, edges=8))
-    cycles = 2 + 4 * 7 + 8
+    cycles = CODES_FIRST + 4 * 4 + 10
     expected = skews(np.arange(cycles)) / PS
     assert got["skew_ps"] == pytest.approx(np.mean(expected), abs=0.01)
     assert got["skew_max_ps"] == pytest.approx(120, abs=0.01)
+    assert got["bubbles"] == 0
 
 
 def test_codes_skew_sign_is_ck_minus_phi0(tmp_path):
-    write_codes(tmp_path, skews=lambda k: np.full(len(k), 150 * PS), count=4)
+    write_codes(tmp_path, skews=lambda k: np.full(len(k), 150 * PS), pulses=2)
     got = figures(measure_codes(tmp_path, edges=4))
     assert got["skew_ps"] == pytest.approx(150, abs=0.01)
 
 
+def test_codes_leaves_out_the_edge_after_the_sweep_and_says_so(tmp_path, capsys):
+    """The bench's pulse source starts a 33rd pulse before the run ends: a 65th edge, not read."""
+    write_codes(tmp_path, trailing=True)
+    got = figures(measure_codes(tmp_path))
+    assert got["bubbles"] == 0
+    assert "1 in_src edge(s)" in capsys.readouterr().err
+
+
 def test_codes_needs_64_edges_and_its_columns(tmp_path):
-    write_codes(tmp_path, count=8)
-    with pytest.raises(MeasureError, match="8 in_src rising edges; 64 expected"):
+    write_codes(tmp_path, pulses=4)
+    with pytest.raises(MeasureError, match=r"8 in_src edges \(4 rising, 4 falling\); 64 expected"):
         figures(measure_codes(tmp_path))
-    write_codes(tmp_path, count=8, drop=["q0"])
+    write_codes(tmp_path, pulses=4, drop=["q0"])
     with pytest.raises(MeasureError, match="q0 missing"):
+        figures(measure_codes(tmp_path, edges=8))
+    write_codes(tmp_path, pulses=4, drop=["in_src"])
+    with pytest.raises(MeasureError, match="in_src missing"):
         figures(measure_codes(tmp_path, edges=8))
 
 
-def test_codes_fails_when_an_edge_gives_no_transition(tmp_path):
-    n = 2 + 4 * 3           # edge 3 reads 01111111, 11111111: clear both
+def test_codes_needs_a_sweep_of_at_least_one_edge(tmp_path, capsys):
+    write_codes(tmp_path, pulses=2)
+    with pytest.raises(MeasureError, match="a sweep of 0 in_src edges"):
+        figures(measure_codes(tmp_path, edges=0))
+    with pytest.raises(SystemExit):
+        main(["codes", str(tmp_path), "--edges", "0"])
+    assert "--edges must be at least 1" in capsys.readouterr().err
+
+
+def test_codes_fails_when_in_src_starts_high(tmp_path):
+    write_codes(tmp_path, pulses=4, start_high=True)
+    with pytest.raises(MeasureError, match="starts high"):
+        figures(measure_codes(tmp_path, edges=8))
+
+
+def test_codes_fails_when_a_rising_edge_gives_no_transition(tmp_path):
+    n, phase, _ = codes_edge(2)   # rise 2 (bin 0) reads 01111111, then 11111111: clear both
+    assert first_tap_at_or_after(phase, CODES_TAPS) == 1
     flips = [(n, bit) for bit in range(1, 8)] + [(n + 1, bit) for bit in range(8)]
-    write_codes(tmp_path, count=6, flips=flips)
-    with pytest.raises(MeasureError, match="no 0-to-1 transition"):
+    write_codes(tmp_path, pulses=3, flips=flips)
+    with pytest.raises(MeasureError, match="no 0-to-1 transition .* rising edge"):
         figures(measure_codes(tmp_path, edges=6))
+
+
+def test_codes_fails_when_a_falling_edge_gives_no_transition(tmp_path):
+    n, phase, _ = codes_edge(3)   # fall 3 (bin 0) reads 10000000, then 00000000: set both
+    assert first_tap_at_or_after(phase, CODES_TAPS) == 1
+    flips = [(n, bit) for bit in range(1, 8)] + [(n + 1, bit) for bit in range(8)]
+    write_codes(tmp_path, pulses=3, flips=flips)
+    with pytest.raises(MeasureError, match="no 1-to-0 transition .* falling edge"):
+        figures(measure_codes(tmp_path, edges=6))
+
+
+def test_codes_fails_when_the_words_of_an_edge_are_not_in_the_file(tmp_path):
+    """The last edge's words, valid two cycles after its cycle, are cut off by the end of the file."""
+    write_codes(tmp_path, pulses=4, tail=1)
+    with pytest.raises(MeasureError, match="not all in the file"):
+        figures(measure_codes(tmp_path, edges=8))
+    write_codes(tmp_path, pulses=4, tail=3)
+    assert figures(measure_codes(tmp_path, edges=8))["bubbles"] == 0
+
+
+@pytest.mark.parametrize("word, expected", [
+    ("11111111", True), ("00000000", True), ("11100000", True), ("10000000", True),
+    ("00011111", False), ("00000001", False), ("11011000", False), ("01111111", False),
+])
+def test_is_falling_thermometric(word, expected):
+    assert is_falling_thermometric(word) is expected
 
 
 # ---- bench: step -----------------------------------------------------------------
@@ -642,12 +595,42 @@ OFFSETS_A = [0, 0, 0, 75, 0, 0, 0, 0]     # bin 2 +0.15 LSB, bin 3 -0.15 LSB, wr
 OFFSETS_B = [-60 * i / 7 for i in range(8)]  # bins 0..6 -0.017 LSB, wrap bin +0.12 LSB alone
 
 
-@pytest.mark.parametrize("first, second, dnl_a, dnl_b", [(OFFSETS_A, OFFSETS_B, 0.15, 0.12),
-                                                          (OFFSETS_B, OFFSETS_A, 0.12, 0.15)])
-def test_dnl_takes_the_worse_file(tmp_path, first, second, dnl_a, dnl_b):
-    write_taps(tmp_path / "dnl_a.txt", first, early_tap=3)
-    write_taps(tmp_path / "dnl_b.txt", second)
+def write_trim(folder, lo, hi, runs=4, repeat_first=True, text=None):
+    """trim.txt as the dnl deck's wrdata writes it: a line of names, the first repeated as the
+    scale when `repeat_first`, and a line of values; `text` replaces the whole file."""
+    path = folder / "trim.txt"
+    if text is None:
+        names = ["trim_lo", "trim_hi", "trim_runs"]
+        values = [lo, hi, runs]
+        if repeat_first:
+            names, values = names[:1] + names, values[:1] + values
+        text = (" " + "".join(f"{name:<16}" for name in names) + "\n"
+                + " " + " ".join(f"{float(value):.8e}" for value in values) + "\n")
+    path.write_text(text)
+    return path
+
+
+def write_dnl(folder, lo=22, hi=23, offsets_lo=OFFSETS_A, offsets_hi=OFFSETS_B, others=(), **trim):
+    """A dnl bench folder: trim.txt and the tap files of lo and hi (trim_c<code>.txt, six cycles,
+    about the deck's 5.5 and even, so that the jittered tap averages out), and a garbled file for
+    each code in `others` (the search's other runs, which are not read). Returns the paths of
+    trim.txt and the two tap files."""
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [write_trim(folder, lo, hi, **trim),
+             write_taps(folder / f"trim_c{lo}.txt", offsets_lo, cycles=6, early_tap=3),
+             write_taps(folder / f"trim_c{hi}.txt", offsets_hi, cycles=6)]
+    for code in others:
+        (folder / f"trim_c{code}.txt").write_text(" time ck\n 0.0 nan\n")
+    return paths
+
+
+@pytest.mark.parametrize("at_lo, at_hi, dnl_a, dnl_b", [(OFFSETS_A, OFFSETS_B, 0.15, 0.12),
+                                                         (OFFSETS_B, OFFSETS_A, 0.12, 0.15)])
+def test_dnl_takes_the_worse_code_of_the_limit_cycle(tmp_path, at_lo, at_hi, dnl_a, dnl_b):
+    """Known answers, the worse code first lo, then hi; the search's other runs are not read."""
+    write_dnl(tmp_path, 22, 23, at_lo, at_hi, others=(20, 24))
     got = figures(measure_dnl(tmp_path))
+    assert (got["trim_lo"], got["trim_hi"]) == (22, 23)
     assert got["dnl_a_lsb"] == pytest.approx(dnl_a, abs=1e-4)
     assert got["dnl_b_lsb"] == pytest.approx(dnl_b, abs=1e-4)
     assert got["dnl_lsb"] == pytest.approx(0.15, abs=1e-4)
@@ -655,22 +638,71 @@ def test_dnl_takes_the_worse_file(tmp_path, first, second, dnl_a, dnl_b):
 
 
 def test_dnl_wrap_bin_ends_at_the_next_phi0_not_phi8(tmp_path):
-    write_taps(tmp_path / "dnl_a.txt", [0] * 8)
-    write_taps(tmp_path / "dnl_b.txt", [0] * 8)
+    write_dnl(tmp_path, 5, 6, [0] * 8, [0] * 8)
     got = figures(measure_dnl(tmp_path))
     assert got["dnl_lsb"] == pytest.approx(0, abs=1e-4)
     assert got["wrap_bin_lsb"] == pytest.approx(0, abs=1e-4)
 
 
-def test_dnl_fails_on_a_missing_file_or_column(tmp_path):
-    write_taps(tmp_path / "dnl_a.txt", OFFSETS_A)
-    with pytest.raises(MeasureError, match="dnl_b.txt: file missing"):
+@pytest.mark.parametrize("repeat_first", [True, False])
+def test_trim_codes_reads_the_names_with_or_without_a_repeated_scale(tmp_path, repeat_first):
+    write_trim(tmp_path, 0, 1, runs=7, repeat_first=repeat_first)
+    assert trim_codes(tmp_path) == (0, 1)
+    write_trim(tmp_path, 39, 40, repeat_first=repeat_first)
+    lo, hi = trim_codes(tmp_path)
+    assert (lo, hi) == (39, 40) and isinstance(lo, int) and isinstance(hi, int)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "one line of names"),
+    (" trim_lo trim_hi trim_runs\n", "one line of names"),
+    (" trim_lo trim_hi trim_runs\n 22 23 4\n 22 23 4\n", "one line of names"),
+    (" trim_lo trim_hi trim_runs\n 22 23\n", "one line of names"),
+    (" trim_lo trim_hi trim_runs\n 22 2x3 4\n", "garbled"),
+    (" trim_lo trim_hi trim_runs\n nan 23 4\n", "garbled"),
+    (" trim_lo trim_hi trim_runs\n 22 inf 4\n", "garbled"),
+    (" trim_lo trim_lo trim_hi trim_runs\n 22 21 23 4\n", "two different values"),
+    (" trim_lo trim_runs\n 22 4\n", "no trim_lo and trim_hi"),
+    (" 22 23 4\n 22 23 4\n", "no trim_lo and trim_hi"),
+])
+def test_trim_codes_fails_on_a_garbled_file(tmp_path, text, message):
+    write_trim(tmp_path, 0, 0, text=text)
+    with pytest.raises(MeasureError, match=message):
+        trim_codes(tmp_path)
+
+
+@pytest.mark.parametrize("lo, hi", [(-1, 0), (-1, 41), (40, 41), (20, 22), (23, 22), (22, 22),
+                                    (21.5, 22.5)])
+def test_dnl_fails_when_the_trim_did_not_bracket_the_lock(tmp_path, lo, hi):
+    """lo = -1: D(0) is above one period; hi = 41: D(40) below it; hi - lo != 1: the run limit."""
+    write_dnl(tmp_path, 22, 23)
+    write_trim(tmp_path, lo, hi)
+    with pytest.raises(MeasureError, match="did not bracket"):
         figures(measure_dnl(tmp_path))
-    path = write_taps(tmp_path / "dnl_b.txt", OFFSETS_B)
-    text = path.read_text().replace("v(phi5)", "v(phx5)", 1)
-    path.write_text(text)
-    with pytest.raises(MeasureError, match="phi5 missing"):
+
+
+@pytest.mark.parametrize("which", ["trim.txt", "trim_c22.txt", "trim_c23.txt"])
+def test_dnl_fails_on_a_missing_file(tmp_path, which):
+    write_dnl(tmp_path, 22, 23, others=(21, 24))
+    (tmp_path / which).unlink()
+    with pytest.raises(MeasureError, match=f"{which}: file missing"):
         figures(measure_dnl(tmp_path))
+
+
+def test_dnl_fails_on_a_missing_column(tmp_path):
+    _, _, path = write_dnl(tmp_path, 22, 23)
+    path.write_text(path.read_text().replace("v(phi5)", "v(phx5)", 1))
+    with pytest.raises(MeasureError, match="trim_c23.txt: column phi5 missing"):
+        figures(measure_dnl(tmp_path))
+
+
+def test_dnl_prints_the_trim_codes_and_no_figure_after_a_failure(tmp_path):
+    write_dnl(tmp_path, 22, 23)
+    (tmp_path / "trim_c23.txt").unlink()
+    result = run_cli("dnl", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["trim_lo = 22", "trim_hi = 23"]
+    assert "trim_c23.txt: file missing" in result.stderr
 
 
 # ---- bench: line -----------------------------------------------------------------
@@ -771,7 +803,7 @@ def test_cli_fails_plainly_on_a_missing_file(tmp_path):
     result = run_cli("dnl", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "error" in result.stderr and "dnl_a.txt" in result.stderr
+    assert "error" in result.stderr and "trim.txt: file missing" in result.stderr
 
 
 def test_main_returns_nonzero_on_error(tmp_path, capsys):
@@ -786,11 +818,11 @@ def write_bench(bench, folder):
     if bench == "lock":
         return [write_lock(folder)]
     if bench == "codes":
-        return [write_codes(folder, count=64)]
+        return [write_codes(folder)]
     if bench == "step":
         return [write_step(folder, step_delays())]
     if bench == "dnl":
-        return [write_taps(folder / "dnl_a.txt", OFFSETS_A), write_taps(folder / "dnl_b.txt", OFFSETS_B)]
+        return write_dnl(folder)
     return [write_line(folder, line_delays_ns())]
 
 
@@ -801,7 +833,7 @@ def test_every_bench_fails_on_a_missing_or_garbled_file(tmp_path, bench, capsys)
     capsys.readouterr()
     for path in paths:
         good = path.read_text()
-        replace_value(path, 7, 1, "0.9.1")
+        replace_value(path, min(7, len(good.splitlines()) - 2), 1, "0.9.1")
         assert main([bench, str(tmp_path)]) == 1
         assert "garbled" in capsys.readouterr().err
         path.unlink()

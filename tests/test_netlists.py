@@ -1,0 +1,157 @@
+"""Checks on the netlists in spice/ that read files only (no simulation).
+
+- spice/dline.sp is generated: it must equal what spice/dline_gen.py writes.
+- Every MOS device (an x line that instantiates a sky130_fd_pr__nfet_* or __pfet_* model) gives
+  ad, as, pd and ps: the kit's junction areas default to zero otherwise.
+- No instance of an own subcircuit (one defined by .subckt in spice/) carries m= : ngspice can
+  drop it silently, and copies made with m share one mismatch draw. Checked in spice/ and in the
+  benches.
+"""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from synthetic import ROOT
+
+SPICE = ROOT / "spice"
+NETLISTS = sorted(SPICE.glob("*.sp"))
+BENCH_FILES = sorted([*(ROOT / "benches").glob("*.sp"), *(ROOT / "benches").glob("*.inc")])
+MOS_MODEL = re.compile(r"(?i)^sky130_fd_pr__[np]fet_\w+$")
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def statements(text):
+    """The netlist's statements as (line number, text): continuation lines (+) joined, comments
+    (* lines, and $ or ; to the end of a line) removed, .control blocks left out."""
+    out, control = [], False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.lower().startswith(".control"):
+            control = True
+        if control:
+            control = not stripped.lower().startswith(".endc")
+            continue
+        if stripped.startswith("+") and out:
+            out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:].strip())
+        else:
+            out.append((number, stripped))
+    return out
+
+
+def instance_parts(statement):
+    """(name, nodes and model as words, {parameter: value}) of an x instance line."""
+    text = re.sub(r"\s*=\s*", "=", statement)
+    words = text.split()
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    plain = [word for word in words[1:] if "=" not in word]
+    return words[0], plain, {name.lower(): value for name, value in params.items()}
+
+
+def defined_subckts(paths):
+    return {name.lower() for path in paths
+            for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())}
+
+
+def junction_faults(text):
+    """Lines of MOS devices lacking one of ad, as, pd, ps, as (line number, device, missing)."""
+    faults = []
+    for number, statement in statements(text):
+        if not statement[0] in "xX":
+            continue
+        name, plain, params = instance_parts(statement)
+        if plain and MOS_MODEL.match(plain[-1]):
+            missing = [key for key in JUNCTION if key not in params]
+            if missing:
+                faults.append((number, name, missing))
+    return faults
+
+
+def multiplier_faults(text, own):
+    """Instances of an own subcircuit that carry m= (or mult=), as (line number, instance)."""
+    faults = []
+    for number, statement in statements(text):
+        if not statement[0] in "xX":
+            continue
+        name, plain, params = instance_parts(statement)
+        if plain and plain[-1].lower() in own and {"m", "mult"} & set(params):
+            faults.append((number, name))
+    return faults
+
+
+def mos_devices(text):
+    return [statement for _, statement in statements(text)
+            if statement[0] in "xX" and MOS_MODEL.match(instance_parts(statement)[1][-1])]
+
+
+# ---- the checks on this project's files ------------------------------------------
+
+def test_dline_equals_its_generators_output(tmp_path):
+    out = tmp_path / "dline.sp"
+    result = subprocess.run([sys.executable, str(SPICE / "dline_gen.py"), str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_bytes() == (SPICE / "dline.sp").read_bytes(), \
+        "spice/dline.sp differs from spice/dline_gen.py's output: run `make spice/dline.sp`"
+
+
+def test_there_are_netlists_with_mos_devices():
+    assert SPICE / "dline.sp" in NETLISTS
+    assert len(mos_devices((SPICE / "dline.sp").read_text())) > 700
+
+
+@pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
+def test_every_mos_device_has_its_junctions(path):
+    assert junction_faults(path.read_text()) == []
+
+
+@pytest.mark.parametrize("path", NETLISTS + BENCH_FILES, ids=lambda path: path.relative_to(ROOT).as_posix())
+def test_no_multiplier_on_an_own_subcircuit(path):
+    own = defined_subckts(NETLISTS)
+    assert {"dline", "clkbuf", "bittap"} <= own
+    assert multiplier_faults(path.read_text(), own) == []
+
+
+# ---- the checkers themselves -----------------------------------------------------
+
+CHECKER_CASE = """\
+* a test netlist
+.subckt cell A B VDD VSS
+xm1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complete
+xm2 A B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 $ ps=4.58 in a comment
+xm3 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29
++ pd = 2.58 ps = 2.58
+XM4 A B VSS VSS SKY130_FD_PR__NFET_01V8 W=1 L=0.15 AD=0.29 AS=0.29 PS=2.58
+xr1 A B VSS sky130_fd_pr__res_high_po w=0.35 l=2
+xc1 A VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+.subckt top A B VDD VSS
+xa A B VDD VSS cell m=2
+xb A B VDD VSS cell
+xc A B VDD VSS Cell M = 4
+xd A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+.ends
+.control
+xz A B VDD VSS cell m=9
+.endc
+"""
+
+
+def test_junction_checker_finds_missing_parameters_and_joins_continuations():
+    faults = junction_faults(CHECKER_CASE)
+    assert faults == [(4, "xm2", ["ps"]), (8, "XM4", ["pd"])]
+    assert len(mos_devices(CHECKER_CASE)) == 5
+
+
+def test_multiplier_checker_flags_own_cells_only(tmp_path):
+    path = tmp_path / "case.sp"
+    path.write_text(CHECKER_CASE)
+    own = defined_subckts([path])
+    assert own == {"cell", "top"}
+    assert multiplier_faults(CHECKER_CASE, own) == [(13, "xa"), (15, "xc")]
