@@ -17,6 +17,8 @@ cclk clk 0 10f
 vin in_src 0 0
 rin in_src in 200
 cin in 0 10f
+* The phase detector's hold latch gets a defined start (it has no reset; see spice/bbpd.sp)
+.ic v(xdut.xpd.h)=0 v(xdut.xpd.hb)={vdd}
 xdut clk in q0 q1 q2 q3 q4 q5 q6 q7 ckc up half var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 bittap
 cq0 q0 0 5f
 cq1 q1 0 5f
@@ -109,7 +111,7 @@ vv39 vs39 0 {(code > 39) ? 0 : vdd}
 rv39 vs39 var39 200
 
 .tran 20p 22n
-.save v(xdut.ck) v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(up)
+.save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(up)
 .control
 set num_threads=1
 set wr_singlescale
