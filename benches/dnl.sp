@@ -156,7 +156,7 @@ while going > 0
     end
   end
   if cprev >= 0
-    if c != cprev
+    if c ne cprev
       let sl = (d - dprev)/(c - cprev)
       if sl > 5e-12
         let slope = sl

@@ -16,9 +16,9 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
-xcb clk phi0 ckl ck ckn ckc vdd 0 clkbuf
+xcb clk phil ckl ck ckn ckc vdd 0 clkbuf
 cckc ckc 0 20f
-xdl ckl phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 dline
+xdl ckl phil phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 dline
 * Loads: one sampler on every tap (and a dummy on PHI8), the phase detector on PHI8 and PHI0
 vd dsrc 0 0
 rd dsrc d 200

@@ -208,7 +208,11 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
                       run; the run's cycle count + 1 if it never does.
     delay_periods     mean D over the last 32 cycles, in periods.
     delay_error_ps    largest |D - T| over the cycles after lock (at least 32).
-    codes_after_lock  distinct register codes read mid-cycle after lock.
+    codes_after_lock  distinct register codes read mid-cycle after lock (the
+                      approach inside the 150 ps band included).
+    codes_settled     distinct register codes over the last 32 cycles: the
+                      limit cycle that the loop settles into (DR-4: two).
+    settled_error_ps  largest |D - T| over the last 32 cycles.
     conv_error_lsb    largest |error| of the in_src edges after lock, decoded
                       from Q (see conversion_errors), in LSB.
     edges_decoded     how many edges that was (must be `edges`).
@@ -237,6 +241,8 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
             f"{waves.name}: {len(after)} cycles after lock; at least {MIN_LOCKED_CYCLES} needed")
     yield "delay_error_ps", float(np.max(np.abs(after - period)) * 1e12)
     yield "codes_after_lock", len(codes_seen(waves, starts[locked:], period))
+    yield "codes_settled", len(codes_seen(waves, starts[-LAST_CYCLES:], period))
+    yield "settled_error_ps", float(np.max(np.abs(delays[-LAST_CYCLES:] - period)) * 1e12)
 
     lock_time = starts[locked]
     in_rises = waves.rising_edges("in_src")

@@ -10,8 +10,8 @@
 * early), and all eight then pass the common word register on CK. The word of sample cycle n is valid after
 * rising CK edge n+2. Q[i] = 1 when IN was high at tap i.
 .subckt bittap CLK IN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CKC UP HALF VAR0 VAR1 VAR2 VAR3 VAR4 VAR5 VAR6 VAR7 VAR8 VAR9 VAR10 VAR11 VAR12 VAR13 VAR14 VAR15 VAR16 VAR17 VAR18 VAR19 VAR20 VAR21 VAR22 VAR23 VAR24 VAR25 VAR26 VAR27 VAR28 VAR29 VAR30 VAR31 VAR32 VAR33 VAR34 VAR35 VAR36 VAR37 VAR38 VAR39 VDD VSS
-xcb CLK PHI0 CKL CK CKN CKC VDD VSS clkbuf
-xdl CKL PHI0 PHI1 PHI2 PHI3 PHI4 PHI5 PHI6 PHI7 PHI8 VAR0 VAR1 VAR2 VAR3 VAR4 VAR5 VAR6 VAR7 VAR8 VAR9 VAR10 VAR11 VAR12 VAR13 VAR14 VAR15 VAR16 VAR17 VAR18 VAR19 VAR20 VAR21 VAR22 VAR23 VAR24 VAR25 VAR26 VAR27 VAR28 VAR29 VAR30 VAR31 VAR32 VAR33 VAR34 VAR35 VAR36 VAR37 VAR38 VAR39 VDD VSS dline
+xcb CLK PHIL CKL CK CKN CKC VDD VSS clkbuf
+xdl CKL PHIL PHI0 PHI1 PHI2 PHI3 PHI4 PHI5 PHI6 PHI7 PHI8 VAR0 VAR1 VAR2 VAR3 VAR4 VAR5 VAR6 VAR7 VAR8 VAR9 VAR10 VAR11 VAR12 VAR13 VAR14 VAR15 VAR16 VAR17 VAR18 VAR19 VAR20 VAR21 VAR22 VAR23 VAR24 VAR25 VAR26 VAR27 VAR28 VAR29 VAR30 VAR31 VAR32 VAR33 VAR34 VAR35 VAR36 VAR37 VAR38 VAR39 VDD VSS dline
 xrx IN D VDD VSS edgerx
 xpd PHI8 PHI0 CK UP HALF VDD VSS bbpd
 * Samplers: D, tap, retime clock, output

@@ -840,3 +840,21 @@ def test_every_bench_fails_on_a_missing_or_garbled_file(tmp_path, bench, capsys)
         assert main([bench, str(tmp_path)]) == 1
         assert "file missing" in capsys.readouterr().err
         path.write_text(good)
+
+
+def test_lock_settled_figures_take_the_last_32_cycles_only(tmp_path):
+    # A third code and a 140 ps cycle just before the last 32 cycles are not part of the settled limit cycle;
+    # a third code inside them is.
+    codes = lock_codes()
+    codes[CYCLES - 40] = 24
+    delays = lock_delays()
+    delays[-33] = T - 140 * PS
+    delays[-5] = T + 77 * PS
+    write_lock(tmp_path, codes=codes, delays=delays)
+    got = figures(measure_lock(tmp_path))
+    assert got["codes_after_lock"] == 3
+    assert got["codes_settled"] == 2
+    assert got["settled_error_ps"] == pytest.approx(77, abs=0.01)
+    codes[CYCLES - 3] = 25
+    write_lock(tmp_path, codes=codes, delays=delays)
+    assert figures(measure_lock(tmp_path))["codes_settled"] == 3
