@@ -3,10 +3,11 @@
 #   make sim    the whole circuit at tt: lock from reset and conversion figures (signoff sim ... lock)
 #   make test   build, pytest, then `signoff run` on each configuration in signoff/
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
+#   make duty   lock from reset with a 45 % and a 55 % clock duty at ff_cold (signoff/extra/duty.toml; outside CI)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot clean
+.PHONY: all build sim test pytest signoff plot duty clean
 all: build
 
 include rtl/rtl.mk
@@ -27,6 +28,9 @@ signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: build pytest signoff
+
+duty: build
+	signoff run signoff/extra/duty.toml
 
 plot:
 	$(PYTHON) -m bittap.plot_lock build/signoff/bittap.sim.lock/spec docs/lock_tt.png

@@ -1,7 +1,8 @@
 bittap line bench: clock buffer and delay line at every code (DR-1)
-* The line is stepped through codes 0..40, four clock cycles a code; the delay D(code) is PHI0 rising edge r to
-* PHI8 rising edge r, with r the PHI0 edge 5 ns into the code's window (edges counted from the start, so D > T
-* reads as such; D < 11 ns stays inside the window). VAR k falls (unit k on) at the start of window k+1.
+* The line is stepped through codes 0..40, three clock cycles a code; the delay D(code) is PHI0 rising edge r to
+* PHI8 rising edge r, with r the first PHI0 edge of the code's window, about 1.6 ns in, after the VAR lines have
+* settled (edges counted from the start, so D > T reads as such; D < 10 ns stays inside the window). VAR k falls
+* (unit k on) at the start of window k+1.
 * Each tap carries its real load: the next stage (inside the line), one sampler clock pin, and on PHI0 and PHI8 a
 * phase-detector input; the line's bank drivers are fed through 200 ohm with 100 ps edges.
 * Writes line.txt (code, d_ns); bittap.measure turns it into max_step_ps, lock_step_ps, d0_ns, d40_ns.
@@ -9,7 +10,7 @@ bittap line bench: clock buffer and delay line at every code (DR-1)
 .include ../spice/dline.sp
 .include ../spice/sampler.sp
 .include ../spice/bbpd.sp
-.param tw=16n t0w=20n
+.param tw=12n t0w=20n
 
 vdd vdd 0 {vdd}
 * CLK: 250 MHz, 100 ps edges, through 200 ohm and 10 fF
@@ -114,7 +115,7 @@ rv38 vs38 var38 200
 vv39 vs39 0 pwl(0 {vdd} {t0w+tw*40} {vdd} {t0w+tw*40+100p} 0)
 rv39 vs39 var39 200
 
-.tran 10p 680n
+.tran 20p 512n
 .control
 set num_threads=1
 set wr_singlescale
@@ -128,7 +129,7 @@ let c = 0
 * the plot that holds the transient, for the new plot below
 set tranplot = $curplot
 while c < ncode
-  let r = 7 + 4*c
+  let r = 6 + 3*c
   meas tran tphi0 when v(phi0)=vth rise=$&r
   meas tran tphi8 when v(phi8)=vth rise=$&r
   let dline[c] = (tphi8 - tphi0)*1e9

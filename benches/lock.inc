@@ -1,12 +1,12 @@
 * bittap lock bench body, included by lock.sp and the clock-duty variants (lock_d45.sp, lock_d55.sp).
 * Start-up climb, lock, then 16 IN pulses (2.25 T high, 1.75 T low) at known phases (k + 1/2) T/16 after the
-* clock edge, from 800 ns (200 cycles: after lock at every corner). Writes lock.txt (time, ck, phi0, phi8,
+* clock edge, from 680 ns (170 cycles: after lock at every corner; ff_cold, the slowest to lock, was locked after about 140). Writes lock.txt (time, ck, phi0, phi8,
 * rst_n, in_src, q0..q7, code); bittap.measure makes lock_cycles, delay_periods, delay_error_ps,
 * codes_after_lock and conv_error_lsb. D is PHI0 edge k to PHI8 edge k, edges counted from the start.
 * Sources: CLK and IN through 200 ohm and 10 fF with 100 ps edges; Q loaded by 5 fF each.
 .include blocks.inc
 .include ctrl_cosim.inc
-.param tp0=800n duty=0.5
+.param tp0=680n duty=0.5
 
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p {duty*4n-100p} 4n)
@@ -35,7 +35,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 20p 1060n
+.tran 20p 940n
 .save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(rst_n) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
 .control
 set num_threads=1

@@ -48,10 +48,20 @@ blocks existed). Schematic; no mismatch.
 | 2 | | | ss_hot | 3.27 | 6.60 | 11 | 74 | 109 |
 | 2 | | | ff_cold | 1.97 | 4.24 | 37 | 72 | 72 |
 
+| 3 | 2.22 | 0.45..0.80 | tt | 2.63 | 5.32 | 23 | 72 | 86 |
+| 3 | | | ss_cold | 3.79 | 6.88 | 4 | 61 | 96 |
+| 3 | | | ss_hot | 3.39 | 6.68 | 10 | 72 | 107 |
+| 3 | | | ff_cold | 2.04 | 4.27 | 36 | 71 | 71 |
+
+Attempts 1 and 2 ran with stand-in loads; attempt 3 with the real blocks (samplers, phase detector). It was a
+`signoff sim signoff/bittap.toml line` run at the four corners, on the resistor of attempt 2 shortened to
+2.22 um, before the clock buffer moved to PHIL (see dr5-ck-skew.md).
+
 Attempt 1 missed the lock step at tt and ff_cold (77 and 76 ps against 75) and left only 40 ps of D(0) margin at
-ss_cold. Attempt 2 meets every line row at the four corners, with thin margins: 1 ps on the lock step, 90 ps on
-D(40) at ff_cold, 160 ps on D(0) at ss_cold. The `line` bench with the real sampler and phase-detector loads
-replaces these figures; the README's table holds its run.
+ss_cold. Attempt 2 met every line row with the stand-in loads. The real loads were heavier: the sampler's clock
+pin is about 8 fF against the stand-in's 2 fF, and it put D(0) at ss_cold to 3.845 ns, 5 ps under its bound.
+Attempt 3 shortened the resistor by 2.5 % and meets every row: 61 ps of margin on D(0) at ss_cold, 117 ps on
+D(40) at ff_cold, and 2.6 ps on the lock step. The README's table holds the CI run of the final netlist.
 
 ## What is left open
 
