@@ -3,11 +3,12 @@
 #   make sim    the whole circuit at tt: lock from reset and conversion figures (signoff sim ... lock)
 #   make test   build, pytest, then `signoff run` on each configuration in signoff/
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
-#   make duty   lock from reset with a 45 % and a 55 % clock duty at ff_cold (signoff/extra/duty.toml; outside CI)
+#   make design the line at every code (DR-1) and lock from reset with a 45 % and a 55 % clock duty at ff_cold
+#               (signoff/extra/design.toml): outside CI, whose stock ngspice is too slow for them; results recorded
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot duty clean
+.PHONY: all build sim test pytest signoff plot design clean
 all: build
 
 include rtl/rtl.mk
@@ -29,8 +30,8 @@ signoff: build
 
 test: build pytest signoff
 
-duty: build
-	signoff run signoff/extra/duty.toml
+design: build
+	signoff run signoff/extra/design.toml
 
 plot:
 	$(PYTHON) -m bittap.plot_lock build/signoff/bittap.sim.lock/spec docs/lock_tt.png

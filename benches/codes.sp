@@ -1,6 +1,6 @@
 bittap codes bench: conversion codes across one period, register preset to the locked code
 * Run by bittap.bench, which finds the locked code by the trim search (benches/dnl.sp) and sets lcode to lo.
-* From 100 ns, 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
+* From 60 ns (20 ns after load released the register at the locked code), 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
 * 16.125 ns, each 8.0625 ns high, so rising and falling edges interleave at 62.5 ps steps of phase and every
 * pulse is more than two periods long. Writes codes.txt (time, ck, phi0, in_src, q0..q7); bittap.measure
 * makes bubbles (edges with a non-thermometric retimed code) and the PHI0-to-CK skew (DR-5).
@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} 100n 100p 100p 7.9625n 16.125n)
+vin in_src 0 pulse(0 {vdd} 60n 100p 100p 7.9625n 16.125n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -37,7 +37,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 20p 630n
+.tran 20p 590n
 .save v(xdut.ck) v(xdut.phi0) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .control
 set num_threads=1

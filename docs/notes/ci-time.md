@@ -1,0 +1,24 @@
+# DR-10: CI's time with the stock ngspice
+
+- Symptom: a run of `.ci/run` in a clean clone, with only PATH, PDK_ROOT, PDK and an empty HOME in its
+  environment, stopped every whole-circuit run at the bench's 60-minute limit. The `lock` runs (1060 ns then)
+  and the `codes` runs had not finished. The same decks had run in 8 to 13 minutes while designing.
+- Cause: the machine's `ngspice` is a wrapper. Sessions get a faster build (FARM_NGSPICE=1), and CI runs the
+  stock ngspice 45 build. Measured here on the lock deck at tt (FARM_NGSPICE=0 against the session's build):
+  - set-up (parsing and model binning) took 12 s;
+  - the transient took about 5 s per nanosecond with the default sparse solver, against about 0.65 s;
+  - the process holds about 1.3 GB, against 0.12 GB.
+  The whole circuit has about 1,600 BSIM4 devices; 720 of them are the line's varactor units.
+- Fix, first part:
+  - KLU for every simulation (`[spice] options = "klu"`, about 3 s per nanosecond on the stock build);
+  - the lock run cut to 940 ns (conversion pulses from cycle 170, after lock at every corner);
+  - the line bench at three cycles a code (512 ns);
+  - the trim search at 2.5 cycles a run;
+  - the codes run starting its edges 20 ns after the load;
+  - the two 1 us duty-cycle starts moved to `make duty`, with their results recorded in duty-start.md.
+- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 800
+  core-minutes on the stock build: 80 dnl samples about 200, the four lock runs about 190, codes and step about
+  270, the line about 85. That is close to CI's 120-minute limit, and a 2-core machine could not run it. The
+  run time that `.ci/run` prints is the figure. The next step is the plan's own: move long records to the
+  model, and let the whole-circuit benches find their code with fewer and shorter runs (listed in
+  signoff/pending as `ci_time`).
