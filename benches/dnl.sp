@@ -1,9 +1,9 @@
 bittap dnl bench and trim search: whole circuit, VAR lines set by the bench, the phase detector decides
 * The trim search finds the two codes that the locked loop alternates between: lo, the highest code whose
 * phase-detector decision is UP = 1 (line short), and hi = lo + 1, with UP = 0. Each run presets a code (the VAR
-* lines are set from the start), runs 2.5 clock cycles and reads UP after the falling CK edge that follows REF
-* edge 2 (the decision compares FB edge 1 with REF edge 2; the nodes start settled at their rails, as they are
-* between edges in steady state); D = PHI0 edge 1 to PHI8 edge 1. The next code is
+* lines are set from the start), runs 3.5 clock cycles and reads UP after the falling CK edge that follows REF
+* edge 3 (the decision compares FB edge 2 with REF edge 3); D = PHI0 edge 2 to PHI8 edge 2. The first cycle starts
+* from the operating point, so the bins leave it out (bittap.measure). The next code is
 * a secant step on D towards one period, kept inside the bracket that the UP readings have set; at most 10 runs.
 * Every run writes trim_c<code>.txt (time, ck, phi0..phi8); trim.txt holds lo, hi and the number of runs.
 * bittap.measure turns the two codes' files into dnl_lsb (the worse code), dnl_a_lsb, dnl_b_lsb and wrap_bin_lsb.
@@ -111,7 +111,7 @@ rv38 vs38 var38 200
 vv39 vs39 0 {(code > 39) ? 0 : vdd}
 rv39 vs39 var39 200
 
-.tran 20p 10n
+.tran 20p 14n
 .save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.phi4) v(xdut.phi5) v(xdut.phi6) v(xdut.phi7) v(xdut.phi8) v(up)
 .control
 set num_threads=1
@@ -131,9 +131,9 @@ while going > 0
   reset
   run
   let vth = 0.5*v(vdd)[0]
-  meas tran t0 when v(xdut.phi0)=vth rise=1
-  meas tran t8 when v(xdut.phi8)=vth rise=1
-  meas tran upv find v(up) at=9.5n
+  meas tran t0 when v(xdut.phi0)=vth rise=2
+  meas tran t8 when v(xdut.phi8)=vth rise=2
+  meas tran upv find v(up) at=13.5n
   let d = t8 - t0
   set cc = $&c
   let ck = v(xdut.ck)

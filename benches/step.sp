@@ -5,8 +5,9 @@ bittap step bench: a 100 mV supply step and its return, register preset to the l
 * Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
 .include blocks.inc
 .include ctrl_cosim.inc
-* lcode: the code that load presets at reset release; bittap.bench sets it from its trim search.
-.param lcode=20 vstep=-0.1
+* lcode: the code that load presets at reset release; bittap.bench sets it from its trim search. vstep comes
+* from the corner (the header that bittap.bench puts first): no default here, which would override it.
+.param lcode=20
 
 vdd vdd 0 pwl(0 {vdd} 80n {vdd} 90n {vdd+vstep} 336n {vdd+vstep} 346n {vdd})
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

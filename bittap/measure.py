@@ -434,13 +434,14 @@ def measure_step(folder, vdd=None):
 
 # ---- bench: dnl ----------------------------------------------------------------
 
-def bin_widths(waves):
+def bin_widths(waves, skip=0):
     """The eight code bins of each cycle, averaged over the cycles of the file.
 
     Bin i (i = 0..6) is tap i+1 - tap i; bin 7 is the next PHI0 edge - tap 7.
     Tap edges are counted from the start of the file, those before the first
     PHI0 edge dropped; a cycle counts when all its taps and the next PHI0 edge
-    are in the file. Every bin must be positive.
+    are in the file. The first `skip` cycles are left out (a trim run's first
+    cycle starts from the operating point). Every bin must be positive.
     """
     taps = [waves.rising_edges(name) for name in TAP_COLUMNS]
     if len(taps[0]) < 2:
@@ -449,7 +450,9 @@ def bin_widths(waves):
     cycles = min([len(taps[0]) - 1] + [len(edges) for edges in taps[1:]])
     if cycles < 1:
         raise MeasureError(f"{waves.name}: no whole cycle of tap edges")
-    times = np.array([edges[:cycles] for edges in taps] + [taps[0][1:cycles + 1]])
+    if cycles <= skip:
+        raise MeasureError(f"{waves.name}: {cycles} whole cycles of tap edges; more than {skip} needed")
+    times = np.array([edges[skip:cycles] for edges in taps] + [taps[0][skip + 1:cycles + 1]])
     widths = np.diff(times, axis=0)
     if np.any(widths <= 0):
         raise MeasureError(f"{waves.name}: tap edges out of order")
@@ -460,7 +463,7 @@ def dnl_of_file(path, vdd):
     """(largest |bin/LSB - 1| over the 8 bins, |wrap bin/LSB - 1|) of one file."""
     waves = Waves(path, ["ck", *TAP_COLUMNS], vdd)
     lsb = clock_period(waves.rising_edges("ck")) / BITS
-    dnl = bin_widths(waves) / lsb - 1
+    dnl = bin_widths(waves, skip=1) / lsb - 1
     return float(np.max(np.abs(dnl))), float(abs(dnl[-1]))
 
 

@@ -611,14 +611,14 @@ def write_trim(folder, lo, hi, runs=4, repeat_first=True, text=None):
 
 
 def write_dnl(folder, lo=22, hi=23, offsets_lo=OFFSETS_A, offsets_hi=OFFSETS_B, others=(), **trim):
-    """A dnl bench folder: trim.txt and the tap files of lo and hi (trim_c<code>.txt, six cycles,
-    about the deck's 5.5 and even, so that the jittered tap averages out), and a garbled file for
+    """A dnl bench folder: trim.txt and the tap files of lo and hi (trim_c<code>.txt, seven cycles:
+    the measure leaves the first out, and an even six remain so that the jittered tap averages out), and a garbled file for
     each code in `others` (the search's other runs, which are not read). Returns the paths of
     trim.txt and the two tap files."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = [write_trim(folder, lo, hi, **trim),
-             write_taps(folder / f"trim_c{lo}.txt", offsets_lo, cycles=6, early_tap=3),
-             write_taps(folder / f"trim_c{hi}.txt", offsets_hi, cycles=6)]
+             write_taps(folder / f"trim_c{lo}.txt", offsets_lo, cycles=7, early_tap=3),
+             write_taps(folder / f"trim_c{hi}.txt", offsets_hi, cycles=7)]
     for code in others:
         (folder / f"trim_c{code}.txt").write_text(" time ck\n 0.0 nan\n")
     return paths
@@ -858,3 +858,24 @@ def test_lock_settled_figures_take_the_last_32_cycles_only(tmp_path):
     codes[CYCLES - 3] = 25
     write_lock(tmp_path, codes=codes, delays=delays)
     assert figures(measure_lock(tmp_path))["codes_settled"] == 3
+
+
+def test_dnl_leaves_the_first_cycle_out(tmp_path):
+    """A first cycle far off (from the operating point) must not move the figure; with one cycle only, it fails."""
+    write_dnl(tmp_path, 5, 6, [0] * 8, [0] * 8)
+    path = tmp_path / "trim_c5.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = [list(map(float, line.split())) for line in lines[1:]]
+    # shift every phi1 sample of the first cycle (before the second ck edge) by replacing phi1 with a later copy
+    period = 4e-9
+    column = names.index("v(phi1)")
+    times = [row[0] for row in rows]
+    import numpy as np
+    values = np.array([row[column] for row in rows])
+    late = np.interp(np.array(times) - 150e-12, times, values)
+    for row, value in zip(rows, late):
+        if row[0] < 1.0 * period:
+            row[column] = value
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    assert figures(measure_dnl(tmp_path))["dnl_lsb"] == pytest.approx(0, abs=1e-4)
