@@ -38,10 +38,10 @@ cq7 q7 0 5f
 
 .tran 20p 310n
 .save i(vdd) v(vdd)
-.meas tran ivdd avg i(vdd) from=105n to=305n
 .control
 set num_threads=1
 run
+meas tran ivdd avg i(vdd) from=105n to=305n
 let power_mw = -ivdd*v(vdd)[0]*1e3
 print power_mw
 quit
