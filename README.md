@@ -9,8 +9,8 @@ Multichannel and Compact Time to Digital Converter for Time of Flight Positron E
 III-B and III-C) to SKY130, locked to the microcontroller's fixed clock across 1.62 to 1.98 V and -40 to 125 C.
 
 ```
-           +--------+ CK, CKN (retime), CKC (controller), from PHI0          Q[7:0]
-CLK ------>| clkbuf |<------------------- PHI0 -----------------------+      ^
+           +--------+ CK, CKN (retime), CKC (controller), from PHIL          Q[7:0]
+CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
            +--------+ CKL                                             |      |
                 |      +------------------------------------------+  +----------+
                 +----->| dline: lead-in stage -> PHI0, then 8 x    |->| 8 x      |
@@ -29,12 +29,67 @@ CLK ------>| clkbuf |<------------------- PHI0 -----------------------+      ^
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is schematic (no block is drawn yet) and comes from one of these runs:
+
+- **CI-1**: `.ci/run` in a clean clone of commit 788e286, with the session's ngspice build. It ran every bench of
+  `signoff/bittap.toml`, the line sweep included, since that was still in it then.
+- **step-2**: `signoff sim signoff/bittap.toml step --corner ss_cold,ss_hot` on commit 38877f2. This is after the
+  fix that takes vstep from the corner (see docs/notes/benches.md).
+- **power-3**: `signoff sim signoff/bittap.toml power --corner tt` on commit 87933c1.
+- **design-1**: `signoff run` of the duty-start configuration on commit 788e286 (now part of
+  `signoff/extra/design.toml`).
+
+The dnl figures are CI-1's waveforms measured again by the final `bittap.measure`, which leaves each trim run's
+first cycle out.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| lock_time (lock.lock_cycles) | <= 200 cycles | 89 | 53 | 73 | 141 | CI-1 |
+| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 1.004 | 0.995 | 0.994 | 1.004 | CI-1 |
+| locked_delay (lock.delay_error_ps, from the first cycle inside the band) | <= 150 ps | 103 | 108 | 141 | 98 | CI-1 |
+| settled limit cycle (lock.settled_error_ps, last 32 cycles) | (DR-7) | 53 | 53 | 53 | 51 | CI-1 |
+| function, function_tt (lock.conv_error_lsb, 16 edges) | <= 1 LSB | 0.250 | 0.250 | 0.250 | 0.251 | CI-1 |
+| lock_codes (lock.codes_settled, DR-4) | <= 2 | 2 | 2 | 2 | 2 | CI-1 |
+| thermometric (codes.bubbles, 64 edges) | <= 1 | 0 | 0 | 0 | 0 | CI-1 |
+| ck_skew (codes.skew_max_ps, DR-5) | <= 300 ps | 50 | 40 | 51 | 92 | CI-1 |
+| step_slip (step.slips) | 0 | 0 | 0 | 0 | 0 | CI-1 (tt, ff_cold), step-2 (ss) |
+| step_recovery (step.recovery_cycles) | <= 60 cycles | 13 | 13 | 22 | 5 | CI-1 (tt, ff_cold), step-2 (ss) |
+| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.158 | 0.150 | **0.360** (sample 7; the other 19 <= 0.124) | 0.152 | CI-1, re-measured |
+| dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | CI-1, re-measured |
+| power (power.power_mw, analog blocks, controller left out) | <= 2.0 mW | POWER_TT | - | - | - | power-3 |
+| bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | CI-1 |
+| bbpd offset (bbpd.offset_ps, no mismatch; the 2 ps grid's midpoint) | (<= 15 ps with mismatch) | -1.0 | -1.0 | -1.0 | -1.0 | CI-1 |
+| ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | CI-1 |
+| line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.627 | 3.379 | 3.781 | 2.033 | CI-1 |
+| line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.312 | 6.674 | 6.879 | 4.261 | CI-1 |
+| line_max_step (line.max_step_ps) | <= 120 ps | 86.2 | 108.7 | 98.4 | 70.5 | CI-1 |
+| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.3 (23) | 72.4 (10) | 61.3 (4) | 70.5 (36) | CI-1 |
+| lock_d45 / lock_d55 (45 % and 55 % clock duty: lock_cycles, delay_periods) | <= 200, 0.5 to 1.5 | - | - | - | 141, 1.004 / 141, 1.004 | design-1 |
+
+Notes on the figures:
+
+- **Conversion error.** The lock bench places its 16 edges at (k + 1/2) T/16 after the clock edge, a quarter of a
+  bin from each bin edge. An ideal converter is then 0.25 LSB off on every edge; the run's 0.250 to 0.251 says
+  the taps are within a few picoseconds of ideal where those edges fall.
+- **Locked delay.** `delay_error_ps` counts from the first cycle that enters the 150 ps band, so the last step of
+  the approach is in it. The loop's settled two-code limit cycle is 51 to 53 ps from T at every corner.
+- **Power.** The power figure leaves the controller out until it runs as the kit's cell transistors (a later
+  issue): see `power_controller` in `signoff/pending`.
+- **DNL.** At ss_cold, 1 of the 20 seeds misses. Its trim search took a phase-detector decision of UP = 0 at
+  D = T - 132 ps, so the limit cycle it found sits a code low (open in `signoff/pending`).
+- **Outside CI.** The line sweep and the duty starts are in `signoff/extra/design.toml`, run by `make design`.
+  CI runs the stock ngspice build, which is too slow for them (docs/notes/ci-time.md).
+
+![lock from reset at tt](docs/lock_tt.png)
+
+`docs/lock_tt.png`: the register code and the line delay per cycle from reset at tt (CI-1's lock run, drawn by
+`make plot`, i.e. `bittap/plot_lock.py`).
 
 ## Use
 
-    make sim     # the whole circuit at tt: lock from reset and conversion figures (about 10 minutes)
+    make sim     # the whole circuit at tt: lock from reset and conversion figures (about 12 minutes here)
     make test    # build from source, pytest, and `signoff run` on each configuration in signoff/
+    make design  # the line at every code and the duty-cycle starts (signoff/extra/design.toml), outside CI
 
 `.ci/run` installs the Python packages, calls `make test`, prints `signoff/pending` and its own run time.
 

@@ -13,12 +13,16 @@
   - KLU for every simulation (`[spice] options = "klu"`, about 3 s per nanosecond on the stock build);
   - the lock run cut to 940 ns (conversion pulses from cycle 170, after lock at every corner);
   - the line bench at three cycles a code (512 ns);
-  - the trim search at 2.5 cycles a run;
+  - the trim search at 3.5 cycles a run (a 2.5-cycle version read the first cycle, which starts from the
+    operating point, and gave a DNL about 0.04 LSB higher at tt; it was dropped);
   - the codes run starting its edges 20 ns after the load;
-  - the two 1 us duty-cycle starts moved to `make duty`, with their results recorded in duty-start.md.
-- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 800
-  core-minutes on the stock build: 80 dnl samples about 200, the four lock runs about 190, codes and step about
-  270, the line about 85. That is close to CI's 120-minute limit, and a 2-core machine could not run it. The
+  - the line sweep and the two 1 us duty-cycle starts moved to `make design` (signoff/extra/design.toml), with
+    their results recorded in the README and in duty-start.md.
+- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 720
+  core-minutes on the stock build, about 90 minutes on 8 cores. The 80 dnl samples take about 200, the four lock
+  runs about 190, and codes and step about 270. That is close to CI's 120-minute limit, and a 2-core machine could
+  not run it. This estimate comes from short runs: 40 ns of the lock deck on the stock build, under load. No
+  whole CI ran on the stock build after these cuts, for lack of time. The
   run time that `.ci/run` prints is the figure. The next step is the plan's own: move long records to the
   model, and let the whole-circuit benches find their code with fewer and shorter runs (listed in
   signoff/pending as `ci_time`).
