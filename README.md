@@ -56,7 +56,7 @@ first cycle out.
 | step_recovery (step.recovery_cycles) | <= 60 cycles | 13 | 13 | 22 | 5 | CI-1 (tt, ff_cold), step-2 (ss) |
 | dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.158 | 0.150 | **0.360** (sample 7; the other 19 <= 0.124) | 0.152 | CI-1, re-measured |
 | dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | CI-1, re-measured |
-| power (power.power_mw, analog blocks, controller left out) | <= 2.0 mW | POWER_TT | - | - | - | power-3 |
+| power (power.power_mw, analog blocks, controller left out) | <= 2.0 mW (stretch 1.0, missed) | 1.634 | - | - | - | power-3 |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | CI-1 |
 | bbpd offset (bbpd.offset_ps, no mismatch; the 2 ps grid's midpoint) | (<= 15 ps with mismatch) | -1.0 | -1.0 | -1.0 | -1.0 | CI-1 |
 | ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | CI-1 |
