@@ -37,7 +37,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 20p 590n
+.tran 40p 590n
 .save v(xdut.ck) v(xdut.phi0) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 20p 310n
+.tran 40p 310n
 .save i(vdd) v(vdd)
 .control
 set num_threads=1

@@ -37,7 +37,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 20p 592n
+.tran 40p 592n
 .save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd)
 .control
 set num_threads=1
