@@ -17,7 +17,7 @@ a `signoff sim ... --corner C` while designing); figures are schematic (no block
 | DR-7 locked error is a full step plus the offset | `dnl` trim search finds both codes of the limit cycle and reports the worse (rows dnl, dnl_stretch) | open: worst of 20 seeds 0.158 (tt), 0.150 (ss_hot), 0.152 (ff_cold) LSB, met; ss_cold 0.360 LSB in sample 7, where the trim took a decision of UP = 0 at T - 132 ps (the other 19 seeds <= 0.124). Listed in signoff/pending |
 | DR-8 short pulses decode several LSB wrong with the zero-count rule | decode of the first 0-to-1 transition (bittap/decode.py), pytest cases in tests/cases/decode_cases.json | met: 32 decode cases (tests/cases/decode_cases.json), pulses of T/4 to 3T/4 on taps and in the wrap bin, bubbles and garbled words, all in pytest |
 | DR-9 controller power under-budgeted | clock-gate enable in rtl/dll_ctrl.sv; `power` with the controller as cell transistors | open: the enable that the flow maps to the kit's clock gate is in the RTL; the controller is not yet cell transistors, so `power` (1.63 mW at tt, power-3) leaves it out (pending power_controller) |
-| DR-10 CI past its 30-minute aim | trim searches on short runs, `codes` one edge every two cycles; CI prints its run time | met at the four corners (CI-1, schematic): D(0) 3.781 ns at ss_cold, D(40) 4.261 ns at ff_cold, largest step 108.7 ps (ss_hot), lock step 61 to 72 ps; run by `make design` outside CI (signoff/extra/design.toml), as the stock ngspice can't hold it in CI's time0 |
+| DR-10 CI past its 30-minute aim | trim searches on short runs, `codes` one edge every two cycles; CI prints its run time | open: CI runs the stock ngspice build, about 3 s of CPU a nanosecond of the whole circuit with KLU; the estimate is about 100 minutes on 8 cores, far above the 30-minute aim and close to CI's 120-minute limit (pending ci_time, docs/notes/ci-time.md) |
 
 ## Second review of the plan (cases found by reading; none simulated by the reviewer)
 

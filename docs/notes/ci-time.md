@@ -16,11 +16,14 @@
   - the trim search at 3.5 cycles a run (a 2.5-cycle version read the first cycle, which starts from the
     operating point, and gave a DNL about 0.04 LSB higher at tt; it was dropped);
   - the codes run starting its edges 20 ns after the load;
+  - a 40 ps step limit on the long whole-circuit runs (lock, codes, step, power), about 16 % fewer time points
+    (a 50 ps limit moved an edge by 4 ps against 20 ps, in a 100 ns test);
   - the line sweep and the two 1 us duty-cycle starts moved to `make design` (signoff/extra/design.toml), with
     their results recorded in the README and in duty-start.md.
-- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 720
-  core-minutes on the stock build, about 90 minutes on 8 cores. The 80 dnl samples take about 200, the four lock
-  runs about 190, and codes and step about 270. That is close to CI's 120-minute limit, and a 2-core machine could
+- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 780
+  core-minutes on the stock build, about 100 minutes on 8 cores. The 80 dnl samples take about 300 (one corner's
+  20 samples took 9.5 minutes of 8 cores on the stock build), the four lock runs about 180, and codes and step
+  about 240. That is close to CI's 120-minute limit, and a 2-core machine could
   not run it. This estimate comes from short runs: 40 ns of the lock deck on the stock build, under load. No
   whole CI ran on the stock build after these cuts, for lack of time. The
   run time that `.ci/run` prints is the figure. The next step is the plan's own: move long records to the
