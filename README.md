@@ -38,6 +38,13 @@ Every figure below is schematic (no block is drawn yet) and comes from one of th
 - **power-3**: `signoff sim signoff/bittap.toml power --corner tt` on commit 87933c1.
 - **design-1**: `signoff run` of the duty-start configuration on commit 788e286 (now part of
   `signoff/extra/design.toml`).
+- **tt-40p**: `signoff sim signoff/bittap.toml lock codes step --corner tt` on commit 2e1fc17 (the long runs' 40 ps
+  step limit, added for CI's time after CI-1). Its tt figures:
+  - lock: 89 cycles, 1.005 periods, locked delay 99 ps, settled error 57 ps, conversion 0.252 LSB, 2 codes;
+  - codes: 0 bubbles, skew 51 ps;
+  - step: 0 slips, recovery 13 cycles.
+
+  These lie within a few picoseconds of CI-1's. CI's own run on the final commit prints the figures of record.
 
 The dnl figures are CI-1's waveforms measured again by the final `bittap.measure`, which leaves each trim run's
 first cycle out.
