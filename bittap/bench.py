@@ -57,15 +57,23 @@ def flatten(path, cells, seen=()):
 
 
 def deck_text(name, header, netlist, extra=()):
-    """A whole deck for ngspice: title, header, netlist, the bench deck without its title, extra lines."""
+    """A whole deck for ngspice: title, header, netlist, the bench deck without its title, the header's .param
+    lines again, extra lines.
+
+    ngspice takes the last .param of a name. The header's parameters (vdd and the corner's, such as vstep) come
+    after the deck's body, as the sign-off tool puts them after a plain deck, so that a default the deck holds for
+    running it by hand can't override the corner. A missing header is left for ngspice's .include to report.
+    """
     cells = subckt_names(Path(netlist).read_text())
     body = flatten(BENCHES / f"{name}.sp", cells)
     if body and body[0].strip().lower() == ".end":
         raise MeasureError(f"benches/{name}.sp is empty")
     ends = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
     cut = ends[-1] if ends else len(body)
+    corner = [line for line in Path(header).read_text().splitlines()
+              if line.lower().startswith(".param")] if Path(header).is_file() else []
     lines = [f"* bittap {name} deck, written by bittap.bench", f".include {header}", f".include {netlist}",
-             *body[1:cut], *extra, ".end"]
+             *body[1:cut], *corner, *extra, ".end"]
     return "\n".join(lines) + "\n"
 
 

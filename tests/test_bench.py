@@ -182,6 +182,16 @@ def test_deck_text_keeps_the_title_out_and_ends_with_end(benches):
     assert ".subckt clkbuf CLK CK VDD VSS" not in lines
 
 
+def test_deck_text_puts_the_corner_parameters_after_the_deck_defaults(benches):
+    """A deck's default (vstep = -0.1) must not override the corner's (vstep = 0.1): ngspice takes the last."""
+    write(benches["header"], "* header\n.include models.spice\n.param vdd=1.62\n.param vstep=0.1\n")
+    write(benches["folder"] / "step.sp", "step title\n.param lcode=20 vstep=-0.1\nvdd vdd 0 {vdd}\n")
+    lines = bench.deck_text("step", benches["header"], benches["netlist"], [".param lcode=4"]).splitlines()
+    assert lines.index(".param vstep=0.1") > lines.index(".param lcode=20 vstep=-0.1")
+    assert lines[-4:] == [".param vdd=1.62", ".param vstep=0.1", ".param lcode=4", ".end"]
+    assert ".include models.spice" not in lines
+
+
 def test_deck_text_adds_end_to_a_deck_without_one(benches):
     write(benches["folder"] / "step.sp", "step title\nvdd vdd 0 1.8\n")
     text = bench.deck_text("step", benches["header"], benches["netlist"])
