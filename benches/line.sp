@@ -34,6 +34,17 @@ xs6 d phi6 ck q6 vdd 0 sampler
 xs7 d phi7 ck q7 vdd 0 sampler
 xs8 d phi8 ck q8 vdd 0 sampler
 xpd phi8 phi0 ckn up half vdd 0 bbpd
+* The taps' wires outside the line, as in spice/bittap.sp (DR-12): about 40 um each, equal on every tap
+cwt0 phi0 0 6f
+cwt1 phi1 0 6f
+cwt2 phi2 0 6f
+cwt3 phi3 0 6f
+cwt4 phi4 0 6f
+cwt5 phi5 0 6f
+cwt6 phi6 0 6f
+cwt7 phi7 0 6f
+cwt8 phi8 0 6f
+cwphil phil 0 3f
 vv0 vs0 0 pwl(0 {vdd} {t0w+tw*1} {vdd} {t0w+tw*1+100p} 0)
 rv0 vs0 var0 200
 vv1 vs1 0 pwl(0 {vdd} {t0w+tw*2} {vdd} {t0w+tw*2+100p} 0)

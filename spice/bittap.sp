@@ -1,8 +1,10 @@
 * bittap: the whole analog IP, wired. The blocks are the leaf files in spice/ (clkbuf, dline, edgerx, bbpd,
 * sampler, retime); decks include those files and this one. The controller (rtl/dll_ctrl.sv) is logic and
 * stands outside this subcircuit: it reads CKC, UP and HALF and drives VAR0..VAR39.
-* Estimated wire loads (0.15 fF/um, until the line is drawn) are the commented C elements below; the taps'
-* and the VAR lines' wires are inside the line.
+* Estimated wire loads (0.15 fF/um) are the commented C elements below. The line's own wiring (its nodes, the
+* VAR lines) is inside the line: its extracted netlist once drawn. The taps' wires from the line's pins to the
+* samplers and the phase detector, and PHIL's to the clock buffer, are in no layout until the whole core is
+* drawn, so they stay here as estimates (DR-12), equal on PHI0 to PHI8; benches/line.sp carries the same.
 *
 * Sampling and retime (DR-5): sampler i is a TSPC flop on tap PHI i followed by one retime flop; its retime
 * clock is CKN (falling CK) for bits 7, 0 and 1 and CK (rising) for bits 2 to 6, so no retime edge falls
@@ -38,6 +40,17 @@ xw5 S5 CK Q5 VDD VSS retime
 xw6 S6 CK Q6 VDD VSS retime
 xw7 S7 CK Q7 VDD VSS retime
 * Estimated wire loads
+* the taps' wires, line pin to sampler and phase detector: about 40 um each, equal on every tap (DR-12)
+cwt0 PHI0 VSS 6f
+cwt1 PHI1 VSS 6f
+cwt2 PHI2 VSS 6f
+cwt3 PHI3 VSS 6f
+cwt4 PHI4 VSS 6f
+cwt5 PHI5 VSS 6f
+cwt6 PHI6 VSS 6f
+cwt7 PHI7 VSS 6f
+cwt8 PHI8 VSS 6f
+cwphil PHIL VSS 3f $ PHIL to the clock buffer's CK branch, about 20 um
 cwd D VSS 9f $ D to the nine sampler inputs, about 60 um
 cwck CK VSS 15f $ CK to 16 flops and the phase detector, about 100 um
 cwckn CKN VSS 9f $ CKN to four samplers, about 60 um

@@ -26,9 +26,19 @@ W_N, W_P = 3.0, 6.0   # stage inverter
 R_W, R_LEN = 0.35, 2.22
 U_W = 0.42
 L_FIRST, L_LAST = 0.45, 0.80
-C_TAP = "6f"          # tap wire, about 40 um at 0.15 fF/um (architecture: wire loads)
-C_INNER = "1.5f"      # inner node of a stage, about 10 um
-C_VAR = "22f"         # VAR wire, about 150 um
+# Wiring estimates (DR-11), for the schematic before the line is drawn (--estimate): the drawn block's own
+# schematic, spice/dline.sp, holds devices only (LVS refuses ideal elements; DR-12), and the extracted line
+# carries its real wiring. The taps' wires outside the cell are in spice/bittap.sp and benches/line.sp.
+# Each loaded node (18 stage nodes and the PHI8 dummy's node), from the kit's extraction table (Magic's sky130A
+# tech: poly on field 106 aF/um2 and 55 aF/um of edge; metal 1 26 aF/um2 and 41 aF/um of edge, about 0.09 fF/um):
+#   node wire on metal 1 along a half-row of 20 units, about 35 um                      3.2 fF
+#   one poly comb bar shared by the two half-rows, outside the channels, about 35 um
+#   under the node wire, with the finger ends (the bar's edges and area)                3.5 fF
+#   40 VAR crossings on metal 2 over the node wire                                     1.0 fF
+#   the tap's route to its pin at the tile edge (taps only, about 10 um)               0.9 fF
+C_NODE_EST = 7.7      # fF, every loaded node
+C_TAPPIN_EST = 0.9    # fF more on the eight taps and PHI0
+C_VAR_EST = 22.0      # fF, a VAR line across 19 tiles on metal 2, about 150 um
 
 
 def junction(w):
@@ -40,8 +50,8 @@ def unit_length(k):
     return round((L_FIRST + (L_LAST - L_FIRST) * k / (N_UNITS - 1)) / 0.005) * 0.005
 
 
-def half_stage(name, inp, node, wire, out):
-    """One inverter, its poly resistor and the loaded node."""
+def half_stage(name, inp, node, out, wire=None):
+    """One inverter, its poly resistor and the loaded node (with its estimated wiring when wire is given, in fF)."""
     drv = f"{name}_d"
     out.append(f"* {name}: {inp} -> {node}")
     out.append(f"xm{name}p {drv} {inp} VDD VDD sky130_fd_pr__pfet_01v8 w={W_P} l=0.15 {junction(W_P)} $ 2x nfet: equal rise and fall")
@@ -51,10 +61,13 @@ def half_stage(name, inp, node, wire, out):
         ln = unit_length(k)
         note = " $ unit k: on when VAR k is low" if k == 0 else ""
         out.append(f"xu{name}_{k} VAR{k}_i {node} VAR{k}_i VSS sky130_fd_pr__nfet_01v8 w={U_W} l={ln:.3f} {junction(U_W)}{note}")
-    out.append(f"cw{name} {node} VSS {wire} $ estimated wire load")
+    if wire is not None:
+        out.append(f"cw{name} {node} VSS {wire:.3g}f $ estimated wiring (DR-11)")
 
 
-def main(path):
+def main(path, estimate=False):
+    """Write the line's netlist to path; with estimate, the wiring estimates go in as capacitors (design runs
+    before the line is drawn, and the comparison with the extracted tile; never the drawn block's schematic)."""
     out = []
     ports = "CKL PHIL " + " ".join(f"PHI{i}" for i in range(N_STAGES + 1)) + " " + " ".join(f"VAR{k}" for k in range(N_UNITS)) + " VDD VSS"
     out.append("* bittap delay line: lead-in stage (PHI0) and eight stages (PHI1..PHI8), 40 graded varactor units on each")
@@ -72,24 +85,24 @@ def main(path):
         out.append(f"xmb{k}an VAR{k}_b VAR{k} VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junction(0.42)}")
         out.append(f"xmb{k}bp VAR{k}_i VAR{k}_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 {junction(2)}{note[1]}")
         out.append(f"xmb{k}bn VAR{k}_i VAR{k}_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 {junction(1)}")
-        out.append(f"cv{k} VAR{k}_i VSS {C_VAR} $ VAR wire")
+        if estimate:
+            out.append(f"cv{k} VAR{k}_i VSS {C_VAR_EST:.3g}f $ estimated VAR wire (DR-11)")
     # Lead-in stage and the eight stages
     prev = "CKL"
     for s in range(N_STAGES + 1):
         tap = f"PHI{s}"
         inner = "PHIL" if s == 0 else f"n{s}"
         out.append(f"* ---- stage {s} ({'lead-in: shapes PHI0 like every other tap (DR-6)' if s == 0 else f'PHI{s-1} -> PHI{s}'})")
-        half_stage(f"s{s}a", prev, inner, C_INNER, out)
-        half_stage(f"s{s}b", inner, tap, C_TAP, out)
+        half_stage(f"s{s}a", prev, inner, out, C_NODE_EST if estimate else None)
+        half_stage(f"s{s}b", inner, tap, out, C_NODE_EST + C_TAPPIN_EST if estimate else None)
         prev = tap
-    out.append("* ---- PHI8 has no next stage: a dummy of the next stage's inverter (DR-6: equal load on every tap)")
-    out.append(f"xmdp PHI8_d PHI8 VDD VDD sky130_fd_pr__pfet_01v8 w={W_P} l=0.15 {junction(W_P)} $ as a stage input")
-    out.append(f"xmdn PHI8_d PHI8 VSS VSS sky130_fd_pr__nfet_01v8 w={W_N} l=0.15 {junction(W_N)}")
-    out.append(f"xrd PHI8_d PHI8_dn VSS sky130_fd_pr__res_high_po w={R_W} l={R_LEN} $ loads the dummy like a stage")
-    out.append(f"cd PHI8_dn VSS 30f $ about a stage node at mid code, so the dummy's Miller load is like a stage's")
+    out.append("* ---- PHI8 has no next stage: a dummy half-stage, drawn like the others (DR-6: equal load on every tap;")
+    out.append("* DR-12: its load is real units on the VAR lines, so its Miller load follows the code as a stage's does)")
+    half_stage("dm", "PHI8", "PHI8_dn", out, C_NODE_EST if estimate else None)
     out.append(".ends dline")
     Path(path).write_text("\n".join(out) + "\n")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("dline.sp"))
+    args = [a for a in sys.argv[1:] if a != "--estimate"]
+    main(args[0] if args else Path(__file__).with_name("dline.sp"), estimate="--estimate" in sys.argv[1:])
