@@ -39,6 +39,10 @@ L_FIRST, L_LAST = 0.45, 0.80
 C_NODE_EST = 7.7      # fF, every loaded node
 C_TAPPIN_EST = 0.9    # fF more on the eight taps and PHI0
 C_VAR_EST = 22.0      # fF, a VAR line across 19 tiles on metal 2, about 150 um
+# Bank driver k (widths in um, both inverters at l = 0.15): the first light on the control wire, the second
+# holding VAR k_i against the charge the units inject (layout/dline.py draws these sizes too)
+BANK_A_N, BANK_A_P = 0.42, 0.84
+BANK_B_N, BANK_B_P = 1, 2
 
 
 def junction(w):
@@ -81,10 +85,10 @@ def main(path, estimate=False):
     out.append("* Bank drivers: VAR k (from the controller's bridge) -> two inverters -> VAR k_i on the units")
     for k in range(N_UNITS):
         note = (" $ small first inverter: light load on the control wire", " $ holds VAR k against injected charge") if k == 0 else ("", "")
-        out.append(f"xmb{k}ap VAR{k}_b VAR{k} VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 {junction(0.84)}{note[0]}")
-        out.append(f"xmb{k}an VAR{k}_b VAR{k} VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junction(0.42)}")
-        out.append(f"xmb{k}bp VAR{k}_i VAR{k}_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 {junction(2)}{note[1]}")
-        out.append(f"xmb{k}bn VAR{k}_i VAR{k}_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 {junction(1)}")
+        out.append(f"xmb{k}ap VAR{k}_b VAR{k} VDD VDD sky130_fd_pr__pfet_01v8 w={BANK_A_P} l=0.15 {junction(BANK_A_P)}{note[0]}")
+        out.append(f"xmb{k}an VAR{k}_b VAR{k} VSS VSS sky130_fd_pr__nfet_01v8 w={BANK_A_N} l=0.15 {junction(BANK_A_N)}")
+        out.append(f"xmb{k}bp VAR{k}_i VAR{k}_b VDD VDD sky130_fd_pr__pfet_01v8 w={BANK_B_P} l=0.15 {junction(BANK_B_P)}{note[1]}")
+        out.append(f"xmb{k}bn VAR{k}_i VAR{k}_b VSS VSS sky130_fd_pr__nfet_01v8 w={BANK_B_N} l=0.15 {junction(BANK_B_N)}")
         if estimate:
             out.append(f"cv{k} VAR{k}_i VSS {C_VAR_EST:.3g}f $ estimated VAR wire (DR-11)")
     # Lead-in stage and the eight stages
