@@ -1,11 +1,13 @@
 # bittap: build, simulate and sign off.
-#   make        build everything from source (the controller's d_cosim library; the line's netlist)
+#   make        build everything from source (the controller's d_cosim library; the line's netlist; the line's GDS)
 #   make sim    the whole circuit at tt: lock from reset and conversion figures (signoff sim ... lock)
 #   make test   build, pytest, then `signoff run` on each configuration in signoff/
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
 #   make design the line at every code (DR-1) and lock from reset with a 45 % and a 55 % clock duty at ff_cold
 #               (signoff/extra/design.toml): outside CI, whose stock ngspice is too slow for them; results recorded
 PYTHON  ?= python3
+# KLayout's Python (klayout.db) for the layout script
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim test pytest signoff plot design clean
@@ -13,11 +15,15 @@ all: build
 
 include rtl/rtl.mk
 
-build: rtl spice/dline.sp
+build: rtl spice/dline.sp build/gds/dline.gds
 
 # The line's netlist is generated; the committed file must equal the generator's output (tests/test_netlists.py).
 spice/dline.sp: spice/dline_gen.py
 	$(PYTHON) spice/dline_gen.py $@
+
+# The drawn line: every size comes from the generator, so the GDS follows a re-centring (never committed).
+build/gds/dline.gds: layout/dline.py spice/dline_gen.py
+	$(PYTHON_EXE) layout/dline.py $@
 
 sim: build
 	signoff sim signoff/bittap.toml lock --corner tt
