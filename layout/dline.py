@@ -55,7 +55,9 @@ def snap(v):
 SD = 0.29        # diffusion beside a gate: licon 0.17 with 0.06 to the gate [licon.11 0.055] and to the edge [licon.5c]
 CUT = 0.17       # licon and mcon
 ENDCAP = 0.13    # poly past the diffusion [poly.8]
-DIFF_SP = 0.30   # diffusion to diffusion between unit columns [difftap.3 0.27], 0.03 spare
+UNIT_SP = 0.27   # units' diffusions side by side [difftap.3]; the strip's width steps half-way between them
+STRAP_SP = 0.55  # the gap where the strip is contacted: licon 0.17 and 0.19 to each diffusion [licon.14]
+STRAP_EVERY = 4  # units between straps: 2.8 um of strip (about 0.3 kOhm) at most; also a bank slot's four lines
 # Tile
 TILE_H = 4.8     # tile pitch: the inverter and the resistor band on the left, the half-rows around the node
 Y_NODE = 3.2     # node wire and resistor axis (straight line from the resistor's head into the array)
@@ -63,7 +65,9 @@ Y_INV = 0.65     # bottom of the inverter's diffusions (rail's p-tap to 0.165, n
 FINGER_MAX = 1.2  # inverter finger width: gate bar 0.4 um below the resistor's implant [rpm.3] under a 3.2 um axis
 X_NFET = 0.60    # left edge of the inverter's nfet
 X_RES = 1.0      # left end of the resistor's poly
-U_IN, U_OUT = 0.40, 0.82  # units: diffusion from the node axis (0.40) for w = U_W
+Y_STRIP = 0.225  # the node wire's axis above the strip's lower edge (the strip is L(k) wide, its lower edge straight)
+U_W = gen.U_W     # unit width: the diffusion across the strip
+U_SD = 0.34      # unit's drain and source: its contact 0.11 from the gate
 # Bank rows
 ROW_H = 4.6      # VSS rail to VDD rail of a bank row; rows alternate in y so neighbours share a rail
 
@@ -169,7 +173,7 @@ class Plan:
         self.H = TILE_H
         self.yn = Y_NODE
         self.L = [gen.unit_length(k) for k in range(gen.N_UNITS)]
-        assert gen.N_UNITS % 4 == 0 and abs(gen.U_W - (U_OUT - U_IN)) < 1e-9, "the tile is drawn for 40 units of w 0.42"
+        assert gen.N_UNITS % STRAP_EVERY == 0 and gen.U_W >= 0.42 and min(self.L) >= 0.45
         # inverter fingers
         self.nf_n = math.ceil(gen.W_N / FINGER_MAX - 1e-9)
         self.nf_p = math.ceil(gen.W_P / FINGER_MAX - 1e-9)
@@ -193,33 +197,30 @@ class Plan:
         self.xr0 = X_RES
         self.xr1 = snap(X_RES + 2 * 2.08 + self.r_len)
         self.x_hop = snap(self.xr1 + 0.30)                     # the next tile's input jog lands on the node here
-        # unit columns: j = -1 and N/2 are the dummies
-        ncol = gen.N_UNITS // 2
-        self.cols = []
-        x = snap(self.xr1 + 0.70)                              # 0.48 from the resistor's poly [poly.9], spare
-        for j in range(-1, ncol + 1):
-            if j < 0:
-                lt = lb = self.L[0]
-            elif j >= ncol:
-                lt = lb = self.L[-1]
+        # the row: left dummy, strap, units 0..3, strap, ..., units 36..39, strap, right dummy (x of diffusions)
+        self.yb = snap(self.yn - Y_STRIP)                      # the strip's lower edge
+        x = snap(self.xr1 + 1.10)                              # dummy's gate pad 0.4 from the resistor's implant [rpm.3]
+        self.dummies = [x]
+        x_strip0 = snap(x + U_W + ENDCAP + 0.21)               # dummy's poly, then poly spacing [poly.2]
+        self.straps = [snap(x_strip0 + 0.08 + CUT / 2)]
+        x = snap(self.straps[0] + CUT / 2 + 0.19)
+        self.ux = []
+        for k in range(gen.N_UNITS):
+            self.ux.append(x)
+            if (k + 1) % STRAP_EVERY == 0:
+                self.straps.append(snap(x + U_W + STRAP_SP / 2))
+                x = snap(x + U_W + STRAP_SP)
             else:
-                lt, lb = self.L[2 * j], self.L[2 * j + 1]
-            xg = snap(x + SD)
-            self.cols.append(dict(j=j, lt=lt, lb=lb, xd=x, xg=xg,
-                                  xa=snap(xg - 0.10), xb=snap(xg + lb + 0.10)))  # VAR lines over the column
-            x = snap(x + max(lt, lb) + 2 * SD + DIFF_SP)
-        self.x_end = snap(x - DIFF_SP + 0.50)                  # the tile's right edge: tap pins
+                x = snap(x + U_W + UNIT_SP)
+        x_strip1 = snap(self.straps[-1] + CUT / 2 + 0.08)
+        self.strip = (x_strip0, x_strip1)
+        self.dummies.append(snap(x_strip1 + 0.21 + ENDCAP))
+        self.x_end = snap(self.dummies[1] + U_W + 0.44 + 0.30)  # the tile's right edge: tap pins
         self.width = self.x_end
-        # VAR k_i line positions
-        self.var_x = {}
-        for col in self.cols[1:-1]:
-            self.var_x[2 * col["j"]] = col["xa"]
-            self.var_x[2 * col["j"] + 1] = col["xb"]
-        # bank slots: two columns each (four lines), left edge half a spacing before the first diffusion
-        self.slots = []
-        for s in range(ncol // 2):
-            c0, c2 = self.cols[1 + 2 * s], self.cols[1 + 2 * s + 2]
-            self.slots.append((snap(c0["xd"] - DIFF_SP / 2), snap(c2["xd"] - DIFF_SP / 2)))
+        # VAR k_i lines: over unit k's column
+        self.var_x = {k: snap(self.ux[k] + U_W / 2) for k in range(gen.N_UNITS)}
+        # bank slots: four units each, from mid-strap to mid-strap
+        self.slots = [(self.straps[s], self.straps[s + 1]) for s in range(gen.N_UNITS // STRAP_EVERY)]
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -297,46 +298,58 @@ def draw_tile(layout, P):
             c.box("mcon", a + sgn * o, yn - 0.085, a + sgn * (o + 0.17), yn + 0.085)
 
     # ---- node wire and the input jog to the tile below ----
-    c.box("met1", xr1 - 1.0, yn - 0.115, P.x_end, yn + 0.115)
+    c.box("met1", xr1 - 1.0, yn - 0.115, P.x_hop + 0.145, yn + 0.115)
+    c.box("met1", P.x_hop, yn - 0.07, P.x_end, yn + 0.07)             # minimum width on the strip, which shields it
     yh = P.y_in
     c.box("met2", P.x_in, yh - 0.07, P.x_hop + 0.07, yh + 0.07)
     c.box("met2", P.x_hop - 0.07, yn - H, P.x_hop + 0.07, yh + 0.07)
     c.via1(P.x_hop, yn - H, m1=(0.29, 0.35))
 
-    # ---- units: the poly comb (spine under the node wire, a finger per unit), half-rows above and below ----
-    units = P.cols[1:-1]
-    x_sp0, x_sp1 = units[0]["xg"], units[-1]["xg"] + max(units[-1]["lt"], units[-1]["lb"])
-    c.box("poly", x_sp0, yn - 0.075, x_sp1, yn + 0.075)
-    for m in range(len(units) // 2):                               # a strap every second column
-        a, b = units[2 * m], units[2 * m + 1]
-        xs = snap((a["xg"] + max(a["lt"], a["lb"]) + b["xg"]) / 2)
-        c.poly_contact(xs, yn)
-        c.sq("mcon", xs, yn, CUT / 2)
-    for col in P.cols:
-        dummy = col["j"] < 0 or col["j"] >= len(units)
-        for sgn, l, xv in ((1, col["lt"], col["xa"]), (-1, col["lb"], col["xb"])):
-            xg = col["xg"]
-            y = lambda d: yn + sgn * d  # noqa: E731  distance from the node axis, mirrored below it
-            c.box("diff", xg - SD, y(U_IN), xg + l + SD, y(U_OUT))
-            for xc in (xg - SD / 2, xg + l + SD / 2):
-                c.sq("licon", xc, y((U_IN + U_OUT) / 2), CUT / 2)
-                c.box("li", xc - 0.085, y((U_IN + U_OUT) / 2 - 0.165), xc + 0.085, y(U_OUT + 0.13))
-            if not dummy:
-                c.box("poly", xg, y(0), xg + l, y(U_OUT + ENDCAP))         # finger from the spine
-                c.box("li", xg - 0.23, y(U_OUT + 0.13), xg + l + 0.23, y(U_OUT + 0.30))  # source-drain strap
-                c.sq("mcon", xv, y(U_OUT + 0.215), CUT / 2)
-                c.via1(xv, y(U_OUT + 0.215))
-            else:
-                # shorted dummy: its gate contacted above the diffusion, gate, source and drain to the rail's li
-                c.box("poly", xg, y(U_IN - ENDCAP), xg + l, y(U_OUT + 0.44))
-                xm = snap(xg + l / 2)
-                c.sq("licon", xm, y(U_OUT + 0.275), CUT / 2)
-                c.sq("npc", xm, y(U_OUT + 0.275), CUT / 2 + 0.10)
-                c.box("li", xg - 0.23, y(U_OUT + 0.11), xg + l + 0.23, y(U_OUT + 0.44))
-                c.box("li", xg - 0.23, y(U_OUT + 0.11), xg - 0.06, (H if sgn > 0 else 0.0))
-    for sgn in (1, -1):
-        c.box("nsdm", P.cols[0]["xd"] - 0.125, yn + sgn * (U_IN - 0.125),
-              P.cols[-1]["xd"] + max(P.cols[-1]["lt"], P.cols[-1]["lb"]) + 2 * SD + 0.125, yn + sgn * (U_OUT + 0.125))
+    # ---- units: their gates are one poly strip under the node wire; each unit's diffusion crosses it in y, ----
+    # drain below and source above, both up to its VAR line on metal 2. The strip is L(k) wide over unit k (its lower
+    # edge straight, the step half-way between diffusions), contacted to the node wire in every fourth gap.
+    yb = P.yb
+    x0, x1 = P.strip
+    c.box("poly", x0, yb, x1, yb + 0.45)                           # strip between the units and at the straps
+    for k, xu in enumerate(P.ux):
+        l = P.L[k]
+        yt = snap(yb + l)
+        xc = snap(xu + U_W / 2)
+        c.box("poly", xu - UNIT_SP / 2, yb, xu + U_W + UNIT_SP / 2, yt)    # gate: 0.135 past the diffusion
+        c.box("diff", xu, yb - U_SD, xu + U_W, yt + U_SD)
+        # contacts 0.11 from the gate (0.05 more than the rule): the li pad's fringe to the gate falls by 0.2 fF a node
+        for ylic, y_far, yv in ((yb - U_SD + 0.145, yb - U_SD - 0.095, yb - U_SD - 0.01),
+                                (yt + U_SD - 0.145, yt + U_SD + 0.095, yt + U_SD + 0.01)):
+            c.sq("licon", xc, ylic, CUT / 2)
+            c.box("li", xc - 0.17, ylic, xc + 0.17, y_far)             # li from the contact away from the gate
+            c.box("li", xc - 0.17, ylic - 0.085, xc + 0.17, ylic + 0.085)
+            c.sq("mcon", xc, yv, CUT / 2)                                  # mcon, via stacked
+            c.sq("via", xc, yv, 0.075)
+            c.box("met1", xc - 0.145, yv - 0.16, xc + 0.145, yv + 0.16)
+            c.box("met2", xc - 0.13, yv - 0.16, xc + 0.13, yv + 0.16)
+    for xs in P.straps:
+        c.sq("licon", xs, P.yn, CUT / 2)
+        c.sq("npc", xs, P.yn, CUT / 2 + 0.10)
+        c.box("li", xs - 0.085, P.yn - 0.165, xs + 0.085, P.yn + 0.165)
+        c.sq("mcon", xs, P.yn, CUT / 2)
+        c.box("met1", xs - 0.145, P.yn - 0.115, xs + 0.145, P.yn + 0.115)  # 0.03/0.06 round the mcon [m1.4, m1.5]
+    # shorted dummies at the row's ends: gate (its own poly, contacted on the outer side), source and drain on VSS
+    l_d = (P.L[0], P.L[-1])
+    for side, xd in enumerate(P.dummies):
+        l = l_d[side]
+        xc = snap(xd + U_W / 2)
+        xg = snap(xd - 0.19 - CUT / 2) if side == 0 else snap(xd + U_W + 0.19 + CUT / 2)
+        c.box("poly", min(xg - 0.165, xd - ENDCAP), yb, max(xg + 0.165, xd + U_W + ENDCAP), yb + l)
+        c.box("diff", xd, yb - SD, xd + U_W, yb + l + SD)
+        c.sq("licon", xg, P.yn, CUT / 2)
+        c.sq("npc", xg, P.yn, CUT / 2 + 0.10)
+        c.box("li", xg - 0.085, P.yn - 0.165, xg + 0.085, H)
+        for ylic, y_rail in ((yb - 0.145, 0.0), (yb + l + 0.145, H)):
+            c.sq("licon", xc, ylic, CUT / 2)
+            c.box("li", xc - 0.17, ylic - 0.085, xc + 0.17, ylic + 0.085)
+            c.box("li", xc - 0.085, ylic, xc + 0.085, y_rail)
+    lmax = max(P.L)
+    c.box("nsdm", P.dummies[0] - 0.125, yb - U_SD - 0.125, P.dummies[1] + U_W + 0.125, yb + lmax + U_SD + 0.125)
     # VAR k_i lines: the full tile height, so the tiles' lines join and every node is crossed alike
     for k, xv in P.var_x.items():
         c.box("met2", xv - 0.07, 0.0, xv + 0.07, H)
