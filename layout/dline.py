@@ -57,7 +57,8 @@ CUT = 0.17       # licon and mcon
 ENDCAP = 0.13    # poly past the diffusion [poly.8]
 UNIT_SP = 0.27   # units' diffusions side by side [difftap.3]; the strip's width steps half-way between them
 STRAP_SP = 0.55  # the gap where the strip is contacted: licon 0.17 and 0.19 to each diffusion [licon.14]
-STRAP_EVERY = 4  # units between straps: 2.8 um of strip (about 0.3 kOhm) at most; also a bank slot's four lines
+STRAP_EVERY = 8  # units between straps: 5.5 um of strip (about 0.45 kOhm, fed from both ends); each strap costs 60 aF
+BANK_SLOT = 4    # units (VAR lines) over which one column of four bank drivers stands
 # Tile
 TILE_H = 4.8     # tile pitch: the inverter and the resistor band on the left, the half-rows around the node
 Y_NODE = 3.2     # node wire and resistor axis (straight line from the resistor's head into the array)
@@ -67,7 +68,7 @@ X_NFET = 0.60    # left edge of the inverter's nfet
 X_RES = 1.0      # left end of the resistor's poly
 Y_STRIP = 0.225  # the node wire's axis above the strip's lower edge (the strip is L(k) wide, its lower edge straight)
 U_W = gen.U_W     # unit width: the diffusion across the strip
-U_SD = 0.34      # unit's drain and source: its contact 0.11 from the gate
+U_SD = 0.39      # unit's drain and source: its contact 0.16 from the gate (0.1 more than the rule: less fringe)
 # Bank rows
 ROW_H = 4.6      # VSS rail to VDD rail of a bank row; rows alternate in y so neighbours share a rail
 
@@ -173,7 +174,8 @@ class Plan:
         self.H = TILE_H
         self.yn = Y_NODE
         self.L = [gen.unit_length(k) for k in range(gen.N_UNITS)]
-        assert gen.N_UNITS % STRAP_EVERY == 0 and gen.U_W >= 0.42 and min(self.L) >= 0.45
+        assert gen.N_UNITS % STRAP_EVERY == 0 and STRAP_EVERY % BANK_SLOT == 0
+        assert gen.U_W >= 0.42 and min(self.L) >= 0.45
         # inverter fingers
         self.nf_n = math.ceil(gen.W_N / FINGER_MAX - 1e-9)
         self.nf_p = math.ceil(gen.W_P / FINGER_MAX - 1e-9)
@@ -185,18 +187,24 @@ class Plan:
         self.x_pdiff0 = snap(self.x_ntap + 0.29 + 0.27)        # 0.27 from the tap [difftap.3]
         self.x_pdiff1 = snap(self.x_pdiff0 + (self.nf_p + 1) * SD + self.nf_p * 0.15)
         self.x_nwell1 = snap(self.x_pdiff1 + 0.18)
-        self.x_in = snap(self.x_pdiff1 + 0.19 + 0.085 + 0.05)  # input contact: licon 0.19 from the diffusion [licon.14]
+        self.x_in = snap(self.x_pdiff1 + 0.35)                 # input contact: licon 0.235 from the p diffusion [licon.9]
         self.y_top = snap(Y_INV + max(self.wf_n, self.wf_p))  # top of the inverter's diffusions
-        self.bar = (snap(self.y_top + ENDCAP), snap(self.y_top + ENDCAP + 0.15))  # poly bar joining the gates
-        self.y_in = snap(self.bar[1] - 0.165)                  # input contact: pad hanging from the bar's end
-        self.y_d = snap(self.bar[1] + 0.22)                    # drains' metal-1 bar
+        # the gates' poly bar runs under the fingers, on the rail's side: the drains leave upwards without crossing
+        # it (no Miller coupling from input to output over the bar), and the input sits low, near the tile below
+        self.bar = (snap(Y_INV - ENDCAP - 0.15), snap(Y_INV - ENDCAP))
+        self.y_in = 0.60                                       # input contact: pad on the bar's end, metal 0.19 off the rail
+        self.y_d = snap(self.y_top + 0.30)                     # drains' metal-1 bar, clear of the fingers' ends
         self.x_vdd = snap(self.x_ntap + 0.145)                 # VDD spine over the n-tap
         self.x_vss = 0.30                                      # VSS spine
         # resistor along x: heads 2.08 um each (the kit's 2.0 um contact slot), body R_LEN
         self.r_len = snap(gen.R_LEN)
         self.xr0 = X_RES
         self.xr1 = snap(X_RES + 2 * 2.08 + self.r_len)
-        self.x_hop = snap(self.xr1 + 0.30)                     # the next tile's input jog lands on the node here
+        # the next tile's input comes straight down onto this tile's resistor head (the node) where it can
+        if self.xr1 - 2.135 + 0.145 <= self.x_in <= self.xr1 - 0.03 - 0.145:
+            self.x_hop = self.x_in
+        else:
+            self.x_hop = snap(self.xr1 + 0.30)
         # the row: left dummy, strap, units 0..3, strap, ..., units 36..39, strap, right dummy (x of diffusions)
         self.yb = snap(self.yn - Y_STRIP)                      # the strip's lower edge
         x = snap(self.xr1 + 1.10)                              # dummy's gate pad 0.4 from the resistor's implant [rpm.3]
@@ -220,7 +228,9 @@ class Plan:
         # VAR k_i lines: over unit k's column
         self.var_x = {k: snap(self.ux[k] + U_W / 2) for k in range(gen.N_UNITS)}
         # bank slots: four units each, from mid-strap to mid-strap
-        self.slots = [(self.straps[s], self.straps[s + 1]) for s in range(gen.N_UNITS // STRAP_EVERY)]
+        edges = [self.straps[0]] + [snap((self.ux[k - 1] + U_W + self.ux[k]) / 2)
+                                    for k in range(BANK_SLOT, gen.N_UNITS, BANK_SLOT)] + [self.straps[-1]]
+        self.slots = list(zip(edges[:-1], edges[1:]))
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -239,11 +249,9 @@ def draw_tile(layout, P):
     nreg, ngates, nrows = mos(c, X_NFET, yb, P.wf_n, 0.15, P.nf_n)
     preg, pgates, prows = mos(c, P.x_pdiff0, yb, P.wf_p, 0.15, P.nf_p)
     bar = P.bar
-    assert P.yn - 0.635 - bar[1] >= 0.40, "gate bar to the resistor's implant [rpm.3]"
-    for g in ngates + pgates:                                     # fingers up to the bar
-        c.box("poly", g, yb + min(P.wf_n, P.wf_p), g + 0.15, bar[0])
+    assert P.yn - 0.635 - (P.y_top + ENDCAP) >= 0.40, "the fingers' ends to the resistor's implant [rpm.3]"
     c.box("poly", ngates[0], bar[0], P.x_in + 0.165, bar[1])
-    c.poly_contact(P.x_in, P.y_in, py=(0.165, 0.165))             # input: poly pad below the bar's end
+    c.poly_contact(P.x_in, P.y_in, py=(0.165, 0.165))             # input: poly pad on the bar's end
     c.sq("mcon", P.x_in, P.y_in, CUT / 2)
     c.via1(P.x_in, P.y_in, m1=(0.29, 0.35))
     c.box("nsdm", X_NFET - 0.125, yb - 0.125, P.x_ntap + 0.29 + 0.125, yb + P.wf_n + 0.125)
@@ -254,8 +262,9 @@ def draw_tile(layout, P):
     xt = P.x_vdd
     for yc in prows:
         c.sq("licon", xt, yc, CUT / 2)
-    # li: nfet sources down into the rail's li; pfet sources and the n-tap to a li bar under the pfet (VDD)
-    vdd_bar = (0.35, 0.52)
+    # li: nfet sources down into the rail's li; drains up to their metal-1 bar; pfet sources and the n-tap joined by a
+    # metal-1 bar across the pfet (VDD) that the drains' li passes under
+    yv = prows[len(prows) // 2]
     for i, xc in enumerate(nreg):
         if i % 2 == 0:
             c.box("li", xc - 0.085, 0.0, xc + 0.085, nrows[-1] + 0.165)
@@ -264,14 +273,14 @@ def draw_tile(layout, P):
             c.sq("mcon", xc, P.y_d, CUT / 2)
     for i, xc in enumerate(preg):
         if i % 2 == 0:
-            c.box("li", xc - 0.085, vdd_bar[0], xc + 0.085, prows[-1] + 0.165)
+            c.box("li", xc - 0.085, prows[0] - 0.165, xc + 0.085, prows[-1] + 0.165)
+            c.sq("mcon", xc, yv, CUT / 2)
         else:
             c.box("li", xc - 0.085, prows[0] - 0.165, xc + 0.085, P.y_d + 0.085)
             c.sq("mcon", xc, P.y_d, CUT / 2)
-    c.box("li", xt - 0.085, vdd_bar[0], xt + 0.085, prows[-1] + 0.165)
-    c.box("li", xt - 0.085, vdd_bar[0], preg[0::2][-1] + 0.085, vdd_bar[1])
-    yv = prows[len(prows) // 2]
+    c.box("li", xt - 0.085, prows[0] - 0.165, xt + 0.085, prows[-1] + 0.165)
     c.sq("mcon", xt, yv, CUT / 2)
+    c.box("met1", xt - 0.145, yv - 0.145, preg[0::2][-1] + 0.145, yv + 0.145)
     c.via1(xt, yv, m1=(0.29, 0.35))
     c.box("met2", xt - 0.07, 0.0, xt + 0.07, H)                   # VDD spine
     # drains: metal-1 bar over the gate bar, up into the resistor's left head
@@ -298,10 +307,10 @@ def draw_tile(layout, P):
             c.box("mcon", a + sgn * o, yn - 0.085, a + sgn * (o + 0.17), yn + 0.085)
 
     # ---- node wire and the input jog to the tile below ----
-    c.box("met1", xr1 - 1.0, yn - 0.115, P.x_hop + 0.145, yn + 0.115)
-    c.box("met1", P.x_hop, yn - 0.07, P.x_end, yn + 0.07)             # minimum width on the strip, which shields it
+    c.box("met1", xr1 - 0.30, yn - 0.07, P.x_end, yn + 0.07)          # minimum width; on the strip, which shields it
     yh = P.y_in
-    c.box("met2", P.x_in, yh - 0.07, P.x_hop + 0.07, yh + 0.07)
+    if P.x_hop != P.x_in:
+        c.box("met2", P.x_in, yh - 0.07, P.x_hop + 0.07, yh + 0.07)
     c.box("met2", P.x_hop - 0.07, yn - H, P.x_hop + 0.07, yh + 0.07)
     c.via1(P.x_hop, yn - H, m1=(0.29, 0.35))
 
