@@ -3,6 +3,7 @@
 #   make sim    the whole circuit at tt: lock from reset and conversion figures (signoff sim ... lock)
 #   make test   build, pytest, then `signoff run` on each configuration in signoff/
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
+#   make docs/dline_layout.png   a picture of the drawn line, from its GDS (KLayout's LayoutView)
 #   make design the line at every code (DR-1) and lock from reset with a 45 % and a 55 % clock duty at ff_cold
 #               (signoff/extra/design.toml): outside CI, whose stock ngspice is too slow for them; results recorded
 PYTHON  ?= python3
@@ -24,6 +25,9 @@ spice/dline.sp: spice/dline_gen.py
 # The drawn line: every size comes from the generator, so the GDS follows a re-centring (never committed).
 build/gds/dline.gds: layout/dline.py spice/dline_gen.py
 	$(PYTHON_EXE) layout/dline.py $@
+
+docs/dline_layout.png: build/gds/dline.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/dline.gds -rd png=$@
 
 sim: build
 	signoff sim signoff/bittap.toml lock --corner tt
