@@ -69,6 +69,9 @@ X_RES = 1.0      # left end of the resistor's poly
 Y_STRIP = 0.225  # the node wire's axis above the strip's lower edge (the strip is L(k) wide, its lower edge straight)
 U_W = gen.U_W     # unit width: the diffusion across the strip
 U_SD = 0.39      # unit's drain and source: its contact 0.16 from the gate (0.1 more than the rule: less fringe)
+VIA_OUT = 0.45   # a unit's via stack this far out from its contact along a li strip: its metal-1 pad 0.69 from the
+                 # node wire (at 0.25 the pads' sidewall coupling was 1.5 fF a node)
+ROW_DROP = 0.30  # the row's axis under the resistor's: room above for the sources' via stacks below the rail
 # Bank rows
 ROW_H = 4.6      # VSS rail to VDD rail of a bank row; rows alternate in y so neighbours share a rail
 
@@ -206,7 +209,8 @@ class Plan:
         else:
             self.x_hop = snap(self.xr1 + 0.30)
         # the row: left dummy, strap, units 0..3, strap, ..., units 36..39, strap, right dummy (x of diffusions)
-        self.yb = snap(self.yn - Y_STRIP)                      # the strip's lower edge
+        self.yw = snap(self.yn - ROW_DROP)                     # the row's node wire, a little under the resistor's axis
+        self.yb = snap(self.yw - Y_STRIP)                      # the strip's lower edge
         x = snap(self.xr1 + 1.10)                              # dummy's gate pad 0.4 from the resistor's implant [rpm.3]
         self.dummies = [x]
         x_strip0 = snap(x + U_W + ENDCAP + 0.21)               # dummy's poly, then poly spacing [poly.2]
@@ -307,7 +311,9 @@ def draw_tile(layout, P):
             c.box("mcon", a + sgn * o, yn - 0.085, a + sgn * (o + 0.17), yn + 0.085)
 
     # ---- node wire and the input jog to the tile below ----
-    c.box("met1", xr1 - 0.30, yn - 0.07, P.x_end, yn + 0.07)          # minimum width; on the strip, which shields it
+    yw = P.yw
+    c.box("met1", xr1 - 0.30, yw - 0.07, P.x_end, yw + 0.07)          # minimum width; on the strip, which shields it
+    c.box("met1", xr1 - 0.30, yw - 0.07, xr1 - 0.03, yn + 0.125)      # down from the resistor's head
     yh = P.y_in
     if P.x_hop != P.x_in:
         c.box("met2", P.x_in, yh - 0.07, P.x_hop + 0.07, yh + 0.07)
@@ -327,21 +333,21 @@ def draw_tile(layout, P):
         c.box("poly", xu - UNIT_SP / 2, yb, xu + U_W + UNIT_SP / 2, yt)    # gate: 0.135 past the diffusion
         c.box("diff", xu, yb - U_SD, xu + U_W, yt + U_SD)
         # contacts 0.11 from the gate (0.05 more than the rule): the li pad's fringe to the gate falls by 0.2 fF a node
-        for ylic, y_far, yv in ((yb - U_SD + 0.145, yb - U_SD - 0.095, yb - U_SD - 0.01),
-                                (yt + U_SD - 0.145, yt + U_SD + 0.095, yt + U_SD + 0.01)):
+        for ylic, yv in ((yb - U_SD + 0.145, yb - U_SD + 0.145 - VIA_OUT), (yt + U_SD - 0.145, yt + U_SD - 0.145 + VIA_OUT)):
             c.sq("licon", xc, ylic, CUT / 2)
-            c.box("li", xc - 0.17, ylic, xc + 0.17, y_far)             # li from the contact away from the gate
             c.box("li", xc - 0.17, ylic - 0.085, xc + 0.17, ylic + 0.085)
+            c.box("li", xc - 0.085, ylic, xc + 0.085, yv)                # li from the contact out to the via stack
+            c.sq("li", xc, yv, CUT / 2)
             c.sq("mcon", xc, yv, CUT / 2)                                  # mcon, via stacked
             c.sq("via", xc, yv, 0.075)
             c.box("met1", xc - 0.145, yv - 0.16, xc + 0.145, yv + 0.16)
             c.box("met2", xc - 0.13, yv - 0.16, xc + 0.13, yv + 0.16)
     for xs in P.straps:
-        c.sq("licon", xs, P.yn, CUT / 2)
-        c.sq("npc", xs, P.yn, CUT / 2 + 0.10)
-        c.box("li", xs - 0.085, P.yn - 0.165, xs + 0.085, P.yn + 0.165)
-        c.sq("mcon", xs, P.yn, CUT / 2)
-        c.box("met1", xs - 0.145, P.yn - 0.115, xs + 0.145, P.yn + 0.115)  # 0.03/0.06 round the mcon [m1.4, m1.5]
+        c.sq("licon", xs, P.yw, CUT / 2)
+        c.sq("npc", xs, P.yw, CUT / 2 + 0.10)
+        c.box("li", xs - 0.085, P.yw - 0.165, xs + 0.085, P.yw + 0.165)
+        c.sq("mcon", xs, P.yw, CUT / 2)
+        c.box("met1", xs - 0.145, P.yw - 0.115, xs + 0.145, P.yw + 0.115)  # 0.03/0.06 round the mcon [m1.4, m1.5]
     # shorted dummies at the row's ends: gate (its own poly, contacted on the outer side), source and drain on VSS
     l_d = (P.L[0], P.L[-1])
     for side, xd in enumerate(P.dummies):
@@ -350,9 +356,9 @@ def draw_tile(layout, P):
         xg = snap(xd - 0.19 - CUT / 2) if side == 0 else snap(xd + U_W + 0.19 + CUT / 2)
         c.box("poly", min(xg - 0.165, xd - ENDCAP), yb, max(xg + 0.165, xd + U_W + ENDCAP), yb + l)
         c.box("diff", xd, yb - SD, xd + U_W, yb + l + SD)
-        c.sq("licon", xg, P.yn, CUT / 2)
-        c.sq("npc", xg, P.yn, CUT / 2 + 0.10)
-        c.box("li", xg - 0.085, P.yn - 0.165, xg + 0.085, H)
+        c.sq("licon", xg, P.yw, CUT / 2)
+        c.sq("npc", xg, P.yw, CUT / 2 + 0.10)
+        c.box("li", xg - 0.085, P.yw - 0.165, xg + 0.085, H)
         for ylic, y_rail in ((yb - 0.145, 0.0), (yb + l + 0.145, H)):
             c.sq("licon", xc, ylic, CUT / 2)
             c.box("li", xc - 0.17, ylic - 0.085, xc + 0.17, ylic + 0.085)
@@ -448,7 +454,7 @@ def build(path, tile_only=False):
         top.rail(0.10, P.x_end - 0.10, H, ptap=True)
         top.via1(P.x_vss, H)
         top.label("met2", "IN", P.x_hop, P.yn - H)
-        top.label("met1", "OUT", P.x_end - 0.2, P.yn)
+        top.label("met1", "OUT", P.x_end - 0.2, P.yw)
         top.label("met2", "VDD", P.x_vdd, H - 0.3)
         top.label("met2", "VSS", P.x_vss, H - 0.3)
         for k, xv in P.var_x.items():
@@ -478,7 +484,7 @@ def build(path, tile_only=False):
         top.label("met2", "CKL", P.x_hop, P.yn - H)
         for i, name in enumerate(TILE_NODES):
             if not name.startswith("n") and name != "PHI8_dn":
-                top.label("met1", name, P.x_end - 0.2, i * H + P.yn, h=0.23)
+                top.label("met1", name, P.x_end - 0.2, i * H + P.yw)
         top.label("met2", "VDD", P.x_vdd, y0 + 3 * ROW_H - 0.3)
         top.label("met2", "VSS", P.x_vss, y_top - 0.3)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
