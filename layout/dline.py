@@ -60,7 +60,7 @@ STRAP_SP = 0.55  # the gap where the strip is contacted: licon 0.17 and 0.19 to 
 STRAP_EVERY = 8  # units between straps: 5.5 um of strip (about 0.45 kOhm, fed from both ends); each strap costs 60 aF
 BANK_SLOT = 4    # units (VAR lines) over which one column of four bank drivers stands
 # Tile
-TILE_H = 4.8     # tile pitch: the inverter and the resistor band on the left, the half-rows around the node
+TILE_H = 4.8     # tile pitch at least: the inverter and the resistor band on the left (more if the units need it)
 Y_NODE = 3.2     # node wire and resistor axis (straight line from the resistor's head into the array)
 Y_INV = 0.65     # bottom of the inverter's diffusions (rail's p-tap to 0.165, n-select 0.125 round them)
 FINGER_MAX = 1.2  # inverter finger width: gate bar 0.4 um below the resistor's implant [rpm.3] under a 3.2 um axis
@@ -138,7 +138,7 @@ class Cell:
         self.box("psdm" if ptap else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
         self.box("li", x1, y - 0.165, x2, y + 0.165)
         self.box("met1", x1 - 0.05, y - 0.25, x2 + 0.05, y + 0.25)
-        n = int((x2 - x1 - 0.12 - CUT) / 0.36) + 1
+        n = int((x2 - x1 - 0.24 - CUT) / 0.36) + 1             # 0.12 of tap past the end contacts [licon.7]
         x0 = snap(x1 + (x2 - x1 - (n - 1) * 0.36 - CUT) / 2 + CUT / 2)
         for i in range(n):
             xc = snap(x0 + i * 0.36)
@@ -174,7 +174,6 @@ class Plan:
     """Every coordinate that two parts share, from the generator's sizes."""
 
     def __init__(self):
-        self.H = TILE_H
         self.yn = Y_NODE
         self.L = [gen.unit_length(k) for k in range(gen.N_UNITS)]
         assert gen.N_UNITS % STRAP_EVERY == 0 and STRAP_EVERY % BANK_SLOT == 0
@@ -204,13 +203,18 @@ class Plan:
         self.xr0 = X_RES
         self.xr1 = snap(X_RES + 2 * 2.08 + self.r_len)
         # the next tile's input comes straight down onto this tile's resistor head (the node) where it can
-        if self.xr1 - 2.135 + 0.145 <= self.x_in <= self.xr1 - 0.03 - 0.145:
+        if self.xr1 - 2.135 + 0.145 <= self.x_in <= self.xr1 - 0.30 - 0.14 - 0.145:   # clear of the wire's jog
             self.x_hop = self.x_in
         else:
             self.x_hop = snap(self.xr1 + 0.30)
+
         # the row: left dummy, strap, units 0..3, strap, ..., units 36..39, strap, right dummy (x of diffusions)
         self.yw = snap(self.yn - ROW_DROP)                     # the row's node wire, a little under the resistor's axis
         self.yb = snap(self.yw - Y_STRIP)                      # the strip's lower edge
+        self.y_hop = self.yn if self.x_hop == self.x_in else self.yw  # where it lands: the head, or the node wire
+        # the tile's height: the sources' via stacks of the longest unit, metal spacing, then half the rail
+        top = self.yb + max(self.L) + U_SD - 0.145 + VIA_OUT + 0.16 + 0.14 + 0.25
+        self.H = max(TILE_H, math.ceil(top / 0.05 - 1e-9) * 0.05)
         x = snap(self.xr1 + 1.10)                              # dummy's gate pad 0.4 from the resistor's implant [rpm.3]
         self.dummies = [x]
         x_strip0 = snap(x + U_W + ENDCAP + 0.21)               # dummy's poly, then poly spacing [poly.2]
@@ -317,8 +321,8 @@ def draw_tile(layout, P):
     yh = P.y_in
     if P.x_hop != P.x_in:
         c.box("met2", P.x_in, yh - 0.07, P.x_hop + 0.07, yh + 0.07)
-    c.box("met2", P.x_hop - 0.07, yn - H, P.x_hop + 0.07, yh + 0.07)
-    c.via1(P.x_hop, yn - H, m1=(0.29, 0.35))
+    c.box("met2", P.x_hop - 0.07, P.y_hop - H, P.x_hop + 0.07, yh + 0.07)
+    c.via1(P.x_hop, P.y_hop - H, m1=(0.29, 0.35))
 
     # ---- units: their gates are one poly strip under the node wire; each unit's diffusion crosses it in y, ----
     # drain below and source above, both up to its VAR line on metal 2. The strip is L(k) wide over unit k (its lower
@@ -453,7 +457,7 @@ def build(path, tile_only=False):
         top.insert(tile, 0, 0)
         top.rail(0.10, P.x_end - 0.10, H, ptap=True)
         top.via1(P.x_vss, H)
-        top.label("met2", "IN", P.x_hop, P.yn - H)
+        top.label("met2", "IN", P.x_hop, P.y_hop - H)
         top.label("met1", "OUT", P.x_end - 0.2, P.yw)
         top.label("met2", "VDD", P.x_vdd, H - 0.3)
         top.label("met2", "VSS", P.x_vss, H - 0.3)
@@ -481,7 +485,7 @@ def build(path, tile_only=False):
             ybase = y0 + (r // 2) * 2 * ROW_H + (2 * ROW_H if r % 2 else 0)
             draw_driver(top, x0, x1, ybase, -1 if r % 2 else 1, P.var_x[k], k, y0, y_top)
         # ports
-        top.label("met2", "CKL", P.x_hop, P.yn - H)
+        top.label("met2", "CKL", P.x_hop, P.y_hop - H)
         for i, name in enumerate(TILE_NODES):
             if not name.startswith("n") and name != "PHI8_dn":
                 top.label("met1", name, P.x_end - 0.2, i * H + P.yw)
