@@ -68,9 +68,10 @@ X_NFET = 0.60    # left edge of the inverter's nfet
 X_RES = 1.0      # left end of the resistor's poly
 Y_STRIP = 0.225  # the node wire's axis above the strip's lower edge (the strip is L(k) wide, its lower edge straight)
 U_W = gen.U_W     # unit width: the diffusion across the strip
-U_SD = 0.39      # unit's drain and source: its contact 0.16 from the gate (0.1 more than the rule: less fringe)
-VIA_OUT = 0.45   # a unit's via stack this far out from its contact along a li strip: its metal-1 pad 0.69 from the
-                 # node wire (at 0.25 the pads' sidewall coupling was 1.5 fF a node)
+U_SD = 0.69      # unit's drain and source: its contact 0.46 from the gate, li pad and via stack away from the node
+VIA_OUT = 0.20   # a unit's via stack this far out from its contact along a li strip. Tried on the tile (node wiring,
+                 # fF): contact 0.16 from the gate and stack 0.45 out 8.48; 0.36/0.30 8.17; 0.46/0.20 8.06; 0.61/0.05
+                 # 7.95. The longer drain and source add junction on the VAR lines, which the bank drivers hold.
 ROW_DROP = 0.30  # the row's axis under the resistor's: room above for the sources' via stacks below the rail
 # Bank rows
 ROW_H = 4.6      # VSS rail to VDD rail of a bank row; rows alternate in y so neighbours share a rail
@@ -336,7 +337,7 @@ def draw_tile(layout, P):
         xc = snap(xu + U_W / 2)
         c.box("poly", xu - UNIT_SP / 2, yb, xu + U_W + UNIT_SP / 2, yt)    # gate: 0.135 past the diffusion
         c.box("diff", xu, yb - U_SD, xu + U_W, yt + U_SD)
-        # contacts 0.11 from the gate (0.05 more than the rule): the li pad's fringe to the gate falls by 0.2 fF a node
+        # contacts U_SD - 0.23 from the gate, the via stacks VIA_OUT further out: little fringe from the node to them
         for ylic, yv in ((yb - U_SD + 0.145, yb - U_SD + 0.145 - VIA_OUT), (yt + U_SD - 0.145, yt + U_SD - 0.145 + VIA_OUT)):
             c.sq("licon", xc, ylic, CUT / 2)
             c.box("li", xc - 0.17, ylic - 0.085, xc + 0.17, ylic + 0.085)
