@@ -1,16 +1,22 @@
-bittap line bench: clock buffer and delay line at every code (DR-1)
-* The line is stepped through codes 0..40, three clock cycles a code; the delay D(code) is PHI0 rising edge r to
-* PHI8 rising edge r, with r the first PHI0 edge of the code's window, about 1.6 ns in, after the VAR lines have
-* settled (edges counted from the start, so D > T reads as such; D < 10 ns stays inside the window). VAR k falls
-* (unit k on) at the start of window k+1.
+bittap line bench: clock buffer and delay line at every code (DR-1), two clock cycles a code
+* The line is stepped through codes 0..40, two clock cycles a code. D(code) is PHI0 rising edge r to PHI8 rising
+* edge r, edges counted from the start (so D > T reads as such), with r = 5 + 2 code: the PHI0 edge of the
+* code's first clock cycle. Code c's VAR line falls (unit c-1 on) at tsw before that cycle's CLK edge:
+*   - the VAR lines must have settled before the edge leaves PHI0 (the bank drivers take about 0.3 ns at ss);
+*   - PHI8 must cross before the next code's VAR edge, 8 ns after this one, and D reaches about 7 ns at the
+*     slow corners' code 40.
+*   At 1.62 V (ss) PHI0 crosses 0.6 to 1.0 ns after the CLK edge (clock buffer and lead-in stage), so tsw = 0
+*   leaves PHI0 0.6 ns after the VAR edge and PHI8 at most about 7.9 ns after it. At 1.8 and 1.98 V the lead-in
+*   is faster and D shorter, so the VAR edge moves 1 ns earlier: PHI0 at least 1.3 ns after it.
 * Each tap carries its real load: the next stage (inside the line), one sampler clock pin, and on PHI0 and PHI8 a
-* phase-detector input; the line's bank drivers are fed through 200 ohm with 100 ps edges.
+* phase-detector input; the taps' wires outside the line are estimated capacitors, as in spice/bittap.sp (DR-12).
+* The line's bank drivers are fed through 200 ohm with 100 ps edges.
 * Writes line.txt (code, d_ns); bittap.measure turns it into max_step_ps, lock_step_ps, d0_ns, d40_ns.
 .include ../spice/clkbuf.sp
 .include ../spice/dline.sp
 .include ../spice/sampler.sp
 .include ../spice/bbpd.sp
-.param tw=12n t0w=20n
+.param tw=8n t0w={17n + (vdd < 1.7 ? 0 : -1n)}
 
 vdd vdd 0 {vdd}
 * CLK: 250 MHz, 100 ps edges, through 200 ohm and 10 fF
@@ -45,88 +51,88 @@ cwt6 phi6 0 6f
 cwt7 phi7 0 6f
 cwt8 phi8 0 6f
 cwphil phil 0 3f
-vv0 vs0 0 pwl(0 {vdd} {t0w+tw*1} {vdd} {t0w+tw*1+100p} 0)
+vv0 vs0 0 pwl(0 {vdd} {t0w+tw*1-50p} {vdd} {t0w+tw*1+50p} 0)
 rv0 vs0 var0 200
-vv1 vs1 0 pwl(0 {vdd} {t0w+tw*2} {vdd} {t0w+tw*2+100p} 0)
+vv1 vs1 0 pwl(0 {vdd} {t0w+tw*2-50p} {vdd} {t0w+tw*2+50p} 0)
 rv1 vs1 var1 200
-vv2 vs2 0 pwl(0 {vdd} {t0w+tw*3} {vdd} {t0w+tw*3+100p} 0)
+vv2 vs2 0 pwl(0 {vdd} {t0w+tw*3-50p} {vdd} {t0w+tw*3+50p} 0)
 rv2 vs2 var2 200
-vv3 vs3 0 pwl(0 {vdd} {t0w+tw*4} {vdd} {t0w+tw*4+100p} 0)
+vv3 vs3 0 pwl(0 {vdd} {t0w+tw*4-50p} {vdd} {t0w+tw*4+50p} 0)
 rv3 vs3 var3 200
-vv4 vs4 0 pwl(0 {vdd} {t0w+tw*5} {vdd} {t0w+tw*5+100p} 0)
+vv4 vs4 0 pwl(0 {vdd} {t0w+tw*5-50p} {vdd} {t0w+tw*5+50p} 0)
 rv4 vs4 var4 200
-vv5 vs5 0 pwl(0 {vdd} {t0w+tw*6} {vdd} {t0w+tw*6+100p} 0)
+vv5 vs5 0 pwl(0 {vdd} {t0w+tw*6-50p} {vdd} {t0w+tw*6+50p} 0)
 rv5 vs5 var5 200
-vv6 vs6 0 pwl(0 {vdd} {t0w+tw*7} {vdd} {t0w+tw*7+100p} 0)
+vv6 vs6 0 pwl(0 {vdd} {t0w+tw*7-50p} {vdd} {t0w+tw*7+50p} 0)
 rv6 vs6 var6 200
-vv7 vs7 0 pwl(0 {vdd} {t0w+tw*8} {vdd} {t0w+tw*8+100p} 0)
+vv7 vs7 0 pwl(0 {vdd} {t0w+tw*8-50p} {vdd} {t0w+tw*8+50p} 0)
 rv7 vs7 var7 200
-vv8 vs8 0 pwl(0 {vdd} {t0w+tw*9} {vdd} {t0w+tw*9+100p} 0)
+vv8 vs8 0 pwl(0 {vdd} {t0w+tw*9-50p} {vdd} {t0w+tw*9+50p} 0)
 rv8 vs8 var8 200
-vv9 vs9 0 pwl(0 {vdd} {t0w+tw*10} {vdd} {t0w+tw*10+100p} 0)
+vv9 vs9 0 pwl(0 {vdd} {t0w+tw*10-50p} {vdd} {t0w+tw*10+50p} 0)
 rv9 vs9 var9 200
-vv10 vs10 0 pwl(0 {vdd} {t0w+tw*11} {vdd} {t0w+tw*11+100p} 0)
+vv10 vs10 0 pwl(0 {vdd} {t0w+tw*11-50p} {vdd} {t0w+tw*11+50p} 0)
 rv10 vs10 var10 200
-vv11 vs11 0 pwl(0 {vdd} {t0w+tw*12} {vdd} {t0w+tw*12+100p} 0)
+vv11 vs11 0 pwl(0 {vdd} {t0w+tw*12-50p} {vdd} {t0w+tw*12+50p} 0)
 rv11 vs11 var11 200
-vv12 vs12 0 pwl(0 {vdd} {t0w+tw*13} {vdd} {t0w+tw*13+100p} 0)
+vv12 vs12 0 pwl(0 {vdd} {t0w+tw*13-50p} {vdd} {t0w+tw*13+50p} 0)
 rv12 vs12 var12 200
-vv13 vs13 0 pwl(0 {vdd} {t0w+tw*14} {vdd} {t0w+tw*14+100p} 0)
+vv13 vs13 0 pwl(0 {vdd} {t0w+tw*14-50p} {vdd} {t0w+tw*14+50p} 0)
 rv13 vs13 var13 200
-vv14 vs14 0 pwl(0 {vdd} {t0w+tw*15} {vdd} {t0w+tw*15+100p} 0)
+vv14 vs14 0 pwl(0 {vdd} {t0w+tw*15-50p} {vdd} {t0w+tw*15+50p} 0)
 rv14 vs14 var14 200
-vv15 vs15 0 pwl(0 {vdd} {t0w+tw*16} {vdd} {t0w+tw*16+100p} 0)
+vv15 vs15 0 pwl(0 {vdd} {t0w+tw*16-50p} {vdd} {t0w+tw*16+50p} 0)
 rv15 vs15 var15 200
-vv16 vs16 0 pwl(0 {vdd} {t0w+tw*17} {vdd} {t0w+tw*17+100p} 0)
+vv16 vs16 0 pwl(0 {vdd} {t0w+tw*17-50p} {vdd} {t0w+tw*17+50p} 0)
 rv16 vs16 var16 200
-vv17 vs17 0 pwl(0 {vdd} {t0w+tw*18} {vdd} {t0w+tw*18+100p} 0)
+vv17 vs17 0 pwl(0 {vdd} {t0w+tw*18-50p} {vdd} {t0w+tw*18+50p} 0)
 rv17 vs17 var17 200
-vv18 vs18 0 pwl(0 {vdd} {t0w+tw*19} {vdd} {t0w+tw*19+100p} 0)
+vv18 vs18 0 pwl(0 {vdd} {t0w+tw*19-50p} {vdd} {t0w+tw*19+50p} 0)
 rv18 vs18 var18 200
-vv19 vs19 0 pwl(0 {vdd} {t0w+tw*20} {vdd} {t0w+tw*20+100p} 0)
+vv19 vs19 0 pwl(0 {vdd} {t0w+tw*20-50p} {vdd} {t0w+tw*20+50p} 0)
 rv19 vs19 var19 200
-vv20 vs20 0 pwl(0 {vdd} {t0w+tw*21} {vdd} {t0w+tw*21+100p} 0)
+vv20 vs20 0 pwl(0 {vdd} {t0w+tw*21-50p} {vdd} {t0w+tw*21+50p} 0)
 rv20 vs20 var20 200
-vv21 vs21 0 pwl(0 {vdd} {t0w+tw*22} {vdd} {t0w+tw*22+100p} 0)
+vv21 vs21 0 pwl(0 {vdd} {t0w+tw*22-50p} {vdd} {t0w+tw*22+50p} 0)
 rv21 vs21 var21 200
-vv22 vs22 0 pwl(0 {vdd} {t0w+tw*23} {vdd} {t0w+tw*23+100p} 0)
+vv22 vs22 0 pwl(0 {vdd} {t0w+tw*23-50p} {vdd} {t0w+tw*23+50p} 0)
 rv22 vs22 var22 200
-vv23 vs23 0 pwl(0 {vdd} {t0w+tw*24} {vdd} {t0w+tw*24+100p} 0)
+vv23 vs23 0 pwl(0 {vdd} {t0w+tw*24-50p} {vdd} {t0w+tw*24+50p} 0)
 rv23 vs23 var23 200
-vv24 vs24 0 pwl(0 {vdd} {t0w+tw*25} {vdd} {t0w+tw*25+100p} 0)
+vv24 vs24 0 pwl(0 {vdd} {t0w+tw*25-50p} {vdd} {t0w+tw*25+50p} 0)
 rv24 vs24 var24 200
-vv25 vs25 0 pwl(0 {vdd} {t0w+tw*26} {vdd} {t0w+tw*26+100p} 0)
+vv25 vs25 0 pwl(0 {vdd} {t0w+tw*26-50p} {vdd} {t0w+tw*26+50p} 0)
 rv25 vs25 var25 200
-vv26 vs26 0 pwl(0 {vdd} {t0w+tw*27} {vdd} {t0w+tw*27+100p} 0)
+vv26 vs26 0 pwl(0 {vdd} {t0w+tw*27-50p} {vdd} {t0w+tw*27+50p} 0)
 rv26 vs26 var26 200
-vv27 vs27 0 pwl(0 {vdd} {t0w+tw*28} {vdd} {t0w+tw*28+100p} 0)
+vv27 vs27 0 pwl(0 {vdd} {t0w+tw*28-50p} {vdd} {t0w+tw*28+50p} 0)
 rv27 vs27 var27 200
-vv28 vs28 0 pwl(0 {vdd} {t0w+tw*29} {vdd} {t0w+tw*29+100p} 0)
+vv28 vs28 0 pwl(0 {vdd} {t0w+tw*29-50p} {vdd} {t0w+tw*29+50p} 0)
 rv28 vs28 var28 200
-vv29 vs29 0 pwl(0 {vdd} {t0w+tw*30} {vdd} {t0w+tw*30+100p} 0)
+vv29 vs29 0 pwl(0 {vdd} {t0w+tw*30-50p} {vdd} {t0w+tw*30+50p} 0)
 rv29 vs29 var29 200
-vv30 vs30 0 pwl(0 {vdd} {t0w+tw*31} {vdd} {t0w+tw*31+100p} 0)
+vv30 vs30 0 pwl(0 {vdd} {t0w+tw*31-50p} {vdd} {t0w+tw*31+50p} 0)
 rv30 vs30 var30 200
-vv31 vs31 0 pwl(0 {vdd} {t0w+tw*32} {vdd} {t0w+tw*32+100p} 0)
+vv31 vs31 0 pwl(0 {vdd} {t0w+tw*32-50p} {vdd} {t0w+tw*32+50p} 0)
 rv31 vs31 var31 200
-vv32 vs32 0 pwl(0 {vdd} {t0w+tw*33} {vdd} {t0w+tw*33+100p} 0)
+vv32 vs32 0 pwl(0 {vdd} {t0w+tw*33-50p} {vdd} {t0w+tw*33+50p} 0)
 rv32 vs32 var32 200
-vv33 vs33 0 pwl(0 {vdd} {t0w+tw*34} {vdd} {t0w+tw*34+100p} 0)
+vv33 vs33 0 pwl(0 {vdd} {t0w+tw*34-50p} {vdd} {t0w+tw*34+50p} 0)
 rv33 vs33 var33 200
-vv34 vs34 0 pwl(0 {vdd} {t0w+tw*35} {vdd} {t0w+tw*35+100p} 0)
+vv34 vs34 0 pwl(0 {vdd} {t0w+tw*35-50p} {vdd} {t0w+tw*35+50p} 0)
 rv34 vs34 var34 200
-vv35 vs35 0 pwl(0 {vdd} {t0w+tw*36} {vdd} {t0w+tw*36+100p} 0)
+vv35 vs35 0 pwl(0 {vdd} {t0w+tw*36-50p} {vdd} {t0w+tw*36+50p} 0)
 rv35 vs35 var35 200
-vv36 vs36 0 pwl(0 {vdd} {t0w+tw*37} {vdd} {t0w+tw*37+100p} 0)
+vv36 vs36 0 pwl(0 {vdd} {t0w+tw*37-50p} {vdd} {t0w+tw*37+50p} 0)
 rv36 vs36 var36 200
-vv37 vs37 0 pwl(0 {vdd} {t0w+tw*38} {vdd} {t0w+tw*38+100p} 0)
+vv37 vs37 0 pwl(0 {vdd} {t0w+tw*38-50p} {vdd} {t0w+tw*38+50p} 0)
 rv37 vs37 var37 200
-vv38 vs38 0 pwl(0 {vdd} {t0w+tw*39} {vdd} {t0w+tw*39+100p} 0)
+vv38 vs38 0 pwl(0 {vdd} {t0w+tw*39-50p} {vdd} {t0w+tw*39+50p} 0)
 rv38 vs38 var38 200
-vv39 vs39 0 pwl(0 {vdd} {t0w+tw*40} {vdd} {t0w+tw*40+100p} 0)
+vv39 vs39 0 pwl(0 {vdd} {t0w+tw*40-50p} {vdd} {t0w+tw*40+50p} 0)
 rv39 vs39 var39 200
 
-.tran 20p 512n
+.tran 20p 348n
 .control
 set num_threads=1
 set wr_singlescale
@@ -140,10 +146,18 @@ let c = 0
 * the plot that holds the transient, for the new plot below
 set tranplot = $curplot
 while c < ncode
-  let r = 6 + 3*c
+  let r = 5 + 2*c
+  let tphi0 = -1
+  let tphi8 = -1
   meas tran tphi0 when v(phi0)=vth rise=$&r
   meas tran tphi8 when v(phi8)=vth rise=$&r
-  let dline[c] = (tphi8 - tphi0)*1e9
+  * a failed measurement keeps the old value: both are reset first, and a missing edge gives D = -1 ns, which
+  * bittap.measure refuses (a delay that is not positive)
+  if (tphi0 lt 0) or (tphi8 lt 0)
+    let dline[c] = -1
+  else
+    let dline[c] = (tphi8 - tphi0)*1e9
+  end
   let c = c + 1
 end
 setplot new
