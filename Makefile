@@ -5,10 +5,13 @@
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
 #   make design the line at every code (DR-1) and lock from reset with a 45 % and a 55 % clock duty at ff_cold
 #               (signoff/extra/design.toml): outside CI, whose stock ngspice is too slow for them; results recorded
+#   make bbpd-corners  the phase detector's small-skew sweep, 20 mismatch seeds at tt, ss_hot and ff_cold
+#               (signoff/extra/bbpd.toml; CI runs ss_cold): outside CI for its budget; results in
+#               docs/notes/dr14-bbpd-race.md
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot design clean
+.PHONY: all build sim test pytest signoff plot design bbpd-corners clean
 all: build
 
 include rtl/rtl.mk
@@ -32,6 +35,9 @@ test: build pytest signoff
 
 design: build
 	signoff run signoff/extra/design.toml
+
+bbpd-corners: build
+	signoff run signoff/extra/bbpd.toml -j 2
 
 plot:
 	$(PYTHON) -m bittap.plot_lock build/signoff/bittap.sim.lock/spec docs/lock_tt.png

@@ -4,32 +4,37 @@ bbpd bench: phase detector with line-shaped FB and REF, skew sweep and HALF swee
 * delay-line stage output: inverter (nfet 1 um / pfet 2 um), res_high_po 0.35 x 12 um, and
 * about 30 fF of MOS gate capacitance on the tap node (two nfet 2.4 x 1 um gates; charge
 * over a 0 to 1.8 V swing). Its rising tap edges are slow: about 1.1 to 1.5 ns 10-90 %.
-* The two stages are identical, so the skew at the phase detector's pins is the sources'
-* delay difference; the bench measures it at the pins anyway (at vdd/2), so that a
-* mismatch sample of the stages is included.
-* The FB source lags the REF source by dly: FB edge n faces REF edge n+1 at skew dly - T.
+* A first run with both sources together measures the two stages' own skew (their
+* mismatch, in a mismatch sample) and aligns CK with REF; every point's source skew is
+* corrected by it, and each point still measures its skew at the pins (vdd/2).
 *
-* Part 1: skew = dly - T over (-T/2, T/2): 2 ps steps within +-40 ps, coarser outside, up
-*         to +-1.8 ns. Beyond that the pairing of FB edge n with REF edge n+1 is not defined:
-*         it needs a both-low and a both-high interval every period, which pulses of width
-*         W give only for |skew| < T/2 - |W - T/2|; these shaped pulses are up to 200 ps
-*         wider than T/2 at the detector's buffers (ss_cold). UP is read at the end of each
-*         point (three decisions in); UP = 1 is right for skew < 0. A point with |skew| >=
-*         20 ps and the wrong UP is a wrong decision.
-*         offset_ps: midpoint between the largest skew read UP = 1 and the smallest read
-*         UP = 0 within +-100 ps (interpolation between neighbouring points of the 2 ps
-*         grid); signed, so a row on it needs both a min and a max.
+* Part 1: skew = FB - REF over (-T/2, T/2): +-20, 30, 40, 50, 70, 100, 200, 400, 700, 1000,
+*         1500, 1800 ps. Both taps start low, and the first rising edges of the two sources
+*         are the first FB-REF pair (FB edge n against REF edge n+1 in the loop: skew =
+*         D - T). Beyond +-1.8 ns the pairing is not defined: it needs a both-low and a
+*         both-high interval every period, which pulses of width W give only for |skew| <
+*         T/2 - |W - T/2|; these shaped pulses are up to 200 ps wider than T/2 at the
+*         detector's buffers (ss_cold). The hold latch starts (.ic) at the state opposite
+*         to the right decision. UP is read after the falling CK edge of the first pair
+*         (decision 1: from that start, so the latch must flip) and of the second (decision
+*         2: after a re-arm and the grant passing to the loser at T/2 (DR-3), from the state
+*         decision 1 left, the right one): each point shows both starts (DR-18). UP = 1 is
+*         right for skew < 0; each read of the wrong sign is a wrong decision.
+*         offset_ps: the skew at which decision 1 turns, found by bisection over the pin
+*         skew in (-20, 20) ps to 0.6 ps, from each start of the hold latch; the figure is
+*         the mean of the two (signed, so a row on it needs both a min and a max), and
+*         hysteresis_ps the second less the first (h = 1 start less h = 0 start).
 * Part 2: dly = k T/16, k = 1 .. 23, less k = 8 and 16 (on the thresholds; the grid keeps
-*         every other point 250 ps from them). HALF = 1 is right while dly mod T < T/2.
-*         A wrong HALF reading is a wrong decision too.
-* Prints: wrong_decisions = N, offset_ps = X.
-* Each point runs 16 ns (four periods). The hold latch starts defined by .ic: at the state
-* opposite to the right decision, so that a decision which never reaches it shows.
+*         every other point 250 ps from them); FB's source lags REF's by dly from one
+*         period on. HALF = 1 is right while dly mod T < T/2. A wrong HALF reading is a
+*         wrong decision too. Read after the third falling REF edge.
+* The small skews (10 to 200 ps) from both starts, with mismatch: benches/bbpd_small.sp.
+* Prints: wrong_decisions = N, offset_ps = X, hysteresis_ps = X.
 * A failed measurement counts as a wrong decision.
 
 .include ../spice/bbpd.sp
 
-.param per=4n tref=0.5n dly=4n tck=0.78n hinit=0
+.param per=4n tref=2.2n tfb=2.2n tck=2.4n hinit=0
 
 vdd vdd 0 {vdd}
 
@@ -42,8 +47,8 @@ xrr ro ref 0 sky130_fd_pr__res_high_po w=0.35 l=12
 xrc1 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrc2 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* ---- FB: the same, delayed by dly ----
-vfs fs 0 pulse({vdd} 0 {tref+dly} 100p 100p {per/2-100p} {per})
+* ---- FB: the same, its first edge at tfb ----
+vfs fs 0 pulse({vdd} 0 {tfb} 100p 100p {per/2-100p} {per})
 xfn fo fs 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp fo fs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfr fo fb 0 sky130_fd_pr__res_high_po w=0.35 l=12
@@ -67,101 +72,139 @@ chf half 0 5f
 set num_threads=1
 save v(fb) v(ref) v(ck) v(up) v(half) v(vdd)
 
-* ---- align CK with REF at vdd/2: one run, measure, set tck ----
+* ---- calibration: both sources at tref; CK aligned with REF, the stages' own skew ----
 setplot const
 let vh = -1
 let vd = -1
-tran 10p 16n
+let s0 = 0
+tran 20p 3.2n
 let vdm = -1
 meas tran vdm find v(vdd) at=1n > /dev/null
 let const.vd = vdm
 let const.vh = vdm/2
 let tr1 = -1
+let tf1 = -1
 let tc1 = -1
-meas tran tr1 when v(ref)=$&vh rise=2 > /dev/null
-meas tran tc1 when v(ck)=$&vh rise=2 > /dev/null
-let tckn = 0.78e-9 + tr1 - tc1
-if (tr1 lt 0) or (tc1 lt 0)
-  let tckn = 0.78e-9
-  echo "info: CK alignment failed, CK left at 0.78 ns"
+meas tran tr1 when v(ref)=$&vh rise=1 > /dev/null
+meas tran tf1 when v(fb)=$&vh rise=1 > /dev/null
+meas tran tc1 when v(ck)=$&vh rise=1 > /dev/null
+let tckn = 2.4e-9 + tr1 - tc1
+if (tr1 lt 0) or (tc1 lt 0) or (tf1 lt 0)
+  let tckn = 2.4e-9
+  echo "info: calibration failed: CK left at 2.4 ns, no skew correction"
+else
+  let const.s0 = tf1 - tr1
 end
 alterparam tck = $&tckn
-echo "info: vdd $&vd V, CK start moved from 0.78 ns to $&tckn s"
+let s0ps = const.s0*1e12
+echo "info: vdd $&vd V, CK start moved from 2.4 ns to $&tckn s, the stages' own skew $&s0ps ps"
 destroy $curplot
 
-* counters and thresholds live in the const plot (each point's plot is destroyed)
+* counters live in the const plot (each point's plot is destroyed)
 setplot const
 let nwrong = 0
 let npts = 0
 let nbad = 0
-let up1max = -1
-let up0min = 1
-let m1 = 0
-let m0 = 0
 
-* ---- part 1: skew sweep (ps) ----
-foreach sk -1800 -1500 -1000 -700 -400 -200 -100 -70 -50 -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38 40 50 70 100 200 400 700 1000 1500 1800
-  let dnew = 4e-9 + $sk*1e-12
-  let hnew = vd*($sk gt 0)
-  alterparam dly = $&dnew
+* ---- part 1: skew sweep (ps), the latch started opposite to the right decision ----
+foreach sk -1800 -1500 -1000 -700 -400 -200 -100 -70 -50 -40 -30 -20 20 30 40 50 70 100 200 400 700 1000 1500 1800
+  let tfn = 2.2e-9 + $sk*1e-12 - const.s0
+  let hnew = const.vd*($sk gt 0)
+  alterparam tfb = $&tfn
   alterparam hinit = $&hnew
   reset
-  tran 10p 16n
+  tran 20p 9.4n
   let tf = -100
   let tr = -100
-  let upv = -100
-  let upp = -100
-  meas tran tf when v(fb)=$&vh rise=3 > /dev/null
-  meas tran tr when v(ref)=$&vh rise=4 > /dev/null
-  meas tran upv find v(up) at=15.9n > /dev/null
-  meas tran upp find v(up) at=11.9n > /dev/null
-  if (tf lt -50) or (tr lt -50) or (upv lt -50) or (upp lt -50)
-    let const.nbad = const.nbad + 1
+  let up1 = -100
+  let up2 = -100
+  let tcf1 = -100
+  let tcf2 = -100
+  meas tran tf when v(fb)=$&vh rise=1 > /dev/null
+  meas tran tr when v(ref)=$&vh rise=1 > /dev/null
+  meas tran tcf1 when v(ck)=$&vh fall=1 > /dev/null
+  meas tran tcf2 when v(ck)=$&vh fall=2 > /dev/null
+  if (tcf1 gt 0) and (tcf2 gt 0) and (tcf2 lt 8.9e-9)
+    let tu1 = tcf1 + 0.5e-9
+    let tu2 = tcf2 + 0.5e-9
+    meas tran up1 find v(up) at=$&tu1 > /dev/null
+    meas tran up2 find v(up) at=$&tu2 > /dev/null
+  end
+  if (tf lt -50) or (tr lt -50) or (up1 lt -50) or (up2 lt -50)
+    let const.nbad = const.nbad + 2
+    echo "info: skew $sk ps: a measurement failed"
   else
     let s = tf - tr
-    let upb = upv gt const.vh
-    let uppb = upp gt const.vh
-    if upb ne uppb
-      echo "info: skew $sk ps: UP differs between the last two reads"
-    end
-    if abs(s) ge 20e-12
-      if (s lt 0) and (upb eq 0)
-        let const.nwrong = const.nwrong + 1
-        echo "info: wrong UP at skew $sk ps"
-      end
-      if (s gt 0) and (upb eq 1)
-        let const.nwrong = const.nwrong + 1
-        echo "info: wrong UP at skew $sk ps"
-      end
-    end
-    if abs(s) le 100e-12
-      if upb eq 1
-        if (const.m1 eq 0) or (s gt const.up1max)
-          let const.up1max = s
-          let const.m1 = 1
-        end
-      else
-        if (const.m0 eq 0) or (s lt const.up0min)
-          let const.up0min = s
-          let const.m0 = 1
-        end
-      end
-    end
     let sps = s*1e12
-    echo "point: source skew $sk ps, pin skew $&sps ps, UP $&upb"
+    let want = s lt 0
+    let u1 = up1 gt const.vh
+    let u2 = up2 gt const.vh
+    if u1 ne want
+      let const.nwrong = const.nwrong + 1
+      echo "info: wrong UP at skew $sk ps, decision 1"
+    end
+    if u2 ne want
+      let const.nwrong = const.nwrong + 1
+      echo "info: wrong UP at skew $sk ps, decision 2"
+    end
+    echo "point: skew $sk ps, at the pins $&sps ps, UP $&u1 $&u2"
   end
   let const.npts = const.npts + 1
   destroy $curplot
 end
 
+* ---- offset: bisection on decision 1 over the pin skew, from each start ----
+setplot const
+let thr = vector(2)
+let nthr = 0
+foreach hs 0 1
+  setplot const
+  let lo = -20e-12
+  let hi = 20e-12
+  let hnew = $hs*vd
+  alterparam hinit = $&hnew
+  foreach it 1 2 3 4 5 6
+    setplot const
+    let mid = 0.5*(lo + hi)
+    let tfn = 2.2e-9 + mid - s0
+    alterparam tfb = $&tfn
+    reset
+    tran 20p 5.4n
+    let up1 = -100
+    let tcf1 = -100
+    meas tran tcf1 when v(ck)=$&vh fall=1 > /dev/null
+    if (tcf1 gt 0) and (tcf1 lt 4.9e-9)
+      let tu1 = tcf1 + 0.5e-9
+      meas tran up1 find v(up) at=$&tu1 > /dev/null
+    end
+    if up1 lt -50
+      let const.nbad = const.nbad + 1
+      echo "info: offset search, start h = $hs: a measurement failed"
+    else
+      if up1 gt const.vh
+        let const.lo = const.mid
+      else
+        let const.hi = const.mid
+      end
+    end
+    destroy $curplot
+  end
+  setplot const
+  let thr[$hs] = 0.5*(lo + hi)
+  let tps = thr[$hs]*1e12
+  echo "info: UP turns at $&tps ps from start h = $hs"
+end
+
 * ---- part 2: HALF over dly in (0, 1.5 T), steps of T/16 ----
+alterparam tref = 0.5e-9
 foreach k 1 2 3 4 5 6 7 9 10 11 12 13 14 15 17 18 19 20 21 22 23
   let dnew = $k*0.25e-9
-  alterparam dly = $&dnew
+  let tfn = 0.5e-9 + dnew
+  alterparam tfb = $&tfn
   reset
-  tran 10p 16n
+  tran 20p 12n
   let hv = -100
-  meas tran hv find v(half) at=15.9n > /dev/null
+  meas tran hv find v(half) at=11.9n > /dev/null
   if hv lt -50
     let const.nbad = const.nbad + 1
   else
@@ -182,13 +225,10 @@ setplot const
 * a point whose measurement failed counts as a wrong decision
 let nwrong = nwrong + nbad
 echo "info: $&npts points, $&nbad failed measurements"
-if (m1 eq 1) and (m0 eq 1)
-  let offs = 0.5*(up1max + up0min)*1e12
-else
-  let offs = 1e6
-  echo "info: no sign change of UP found within +-100 ps"
-end
+let offs = 0.5*(thr[0] + thr[1])*1e12
+let hyst = (thr[1] - thr[0])*1e12
 echo "wrong_decisions = $&nwrong"
 echo "offset_ps = $&offs"
+echo "hysteresis_ps = $&hyst"
 .endc
 .end

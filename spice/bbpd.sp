@@ -11,15 +11,26 @@
 *   REF -> inv -> refb -> inv -> refi    paths are identical and carry equal loads
 *   arbiter  two cross-coupled NAND2 (gab, gbb) with a two-transistor filter per side (ga,
 *            gb): a grant leaves only once the NAND outputs differ by a pMOS threshold
-*   closer   NAND SR latch (cl, op). op falls once fbi and refi are both high AND a grant
-*            is out (so a late, metastable grant is never shut out); op rises again only
-*            when fbi and refi are both low (rcb, taken from fd and rc1, the same nodes as
-*            the HALF flop uses), which is after the arbiter has dropped both grants
+*   closer   NAND SR latch (cl, op), self-timed (DR-14). op falls once fbi and refi are
+*            both high AND the hold latch holds the grant that is out: (ga and h) or (gb
+*            and hb). So the close never ends the hold latch's set pulse before the latch
+*            has regenerated, and a late, metastable grant is never shut out. op rises
+*            again only when fbi and refi are both low (rcb, taken from fd and rc1, the
+*            same nodes as the HALF flop uses), after the arbiter has dropped both grants
 *   hold     NAND SR latch (h, hb), set by ga and reset by gb while op is high: it keeps the
 *            FIRST grant of each pair of edges, and ignores the grant that passes to the
 *            loser when the winner falls at T/2 (DR-3)
 *   UP flop  static master-slave flop on the falling CK edge, data h
 *   HALF flop static master-slave flop on the falling edge of REF, data FB (as fd = not fbi)
+*
+* DR-14 (first review): the closer used to close on (ga or gb). With REF already high when
+* FB's grant rose, it closed about three gates after the grant and ended the set pulse
+* before the hold latch had regenerated; a latch that started at 0 fell back to 0 (measured
+* at ss_cold with mismatch, FB 132 ps ahead: grant 5.83 ns, close 6.03 ns, h at 1 at
+* 6.05 ns and back to 0 at 6.13 ns, UP = 0 with the line short). The race did not depend on
+* the lead, only on the latch's start. The close now waits for the latch (four gates from h
+* to the end of the set pulse, one for hb to follow), and the grant filters' pull-downs are
+* 1 um, so that the heavier grants still fall before the latch reopens at re-arm.
 *
 * Flops: static transmission-gate master-slave flops. UP and HALF go to the controller's
 * synchroniser at any phase and must hold for a whole period at ss 125 C; a static flop has
@@ -35,7 +46,8 @@
 * the arbiter and the closer are defined (grants off, closer open); the hold latch takes its
 * value at the first grant and each flop at its first clock edge, so UP is undefined only
 * until the first falling CK edge after the first FB-REF pair, HALF until the second falling
-* REF edge. Benches give the hold latch (xNAME.h, xNAME.hb) a defined start with .ic.
+* REF edge. Benches give the hold latch (xNAME.h, xNAME.hb) a defined start with .ic, and
+* the first decision must not depend on it (DR-18): benches/bbpd_small.sp runs both starts.
 *
 * Sizes: L = 0.15 um unless stated. Junctions: ad = as = 0.29 W, pd = ps = 2 W + 0.58.
 
@@ -66,27 +78,46 @@ xm13  gbb  refi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xm14  gbb  gab  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm15  gbb  refi na2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm16  na2  gab  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* filter: ga rises only when gab is a pMOS threshold below gbb (and gb likewise); the
-* pull-down is the minimum width, enough to hold the grant off while both outputs are high
+* filter: ga rises only when gab is a pMOS threshold below gbb (and gb likewise).
+* The pull-down drops the grant at re-arm, and must win the race with the latch's reopening
+* (the last input falling: its NAND rises, then the pull-down, two gates; against rc1, rcb,
+* op, three gates). Each grant now loads the hold latch's NAND, a 2 um closer nMOS and a
+* 0.84 um closer pMOS (about 7 fF): at the minimum 0.42 um the grant fell too slowly for
+* that race, so the pull-down is 1 um (it also holds the grant off harder while both NAND
+* outputs are high; the pMOS then needs gab a little lower to raise ga, the same on both sides)
 xm17  ga   gab  gbb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm18  ga   gab  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm18  ga   gab  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm19  gb   gbb  gab VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm20  gb   gbb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm20  gb   gbb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- closer: NAND SR latch, set by both inputs high (and a grant out), cleared by both low ----
-* it must latch within the overlap of the two pulses (near skews of +-T/2 both are high
-* only briefly): the three-high nMOS stack is 2 um wide and the latch's set side 1.5 um,
-* so that it latches in about three gate delays; the other gates are small (0.84 um)
-* scb = not(fbi and refi and (ga or gb)): pull-down fbi - refi - (ga | gb),
-* pull-up fbi | refi | (ga - gb)
+* ---- closer: NAND SR latch, set by both inputs high once the hold latch holds the grant,
+* ---- cleared by both low (DR-14: self-timed) ----
+* scb = not(fbi and refi and ((ga and h) or (gb and hb))): the close waits until the hold
+* latch has taken the grant that is out (h = 1 for ga, hb = 1 for gb). Closing on the grant
+* alone (ga or gb) raced the latch: with REF already high, FB's grant closed the closer
+* three gates later and ended the set pulse before the latch had regenerated, so a latch
+* started at 0 fell back to 0 though FB led. Now from h crossing its threshold to the set
+* pulse's end there are four gates (scb, cl, op, shb), against one for hb to follow h.
+* A late, metastable grant is still never shut out: the closer stays open until a grant
+* and the latch agree.
+* Pull-down fbi - refi - ((ga - h) | (gb - hb)): four high, all 2 um, so that it still
+* latches in about three gate delays within the short overlap of the two pulses near skews
+* of +-T/2, where the grant and the latch are settled long before the second input rises;
+* h and hb sit at the bottom (their late arrival only delays the close, which is safe).
+* Pull-up fbi | refi | ((ga | h) - (gb | hb)), 0.84 um: it only needs to be high again by
+* the re-arm, half a period later.
 xm21  scb  fbi  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm22  scb  refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm23  scb  fbi  nc1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm24  nc1  refi nc5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm25  nc5 ga   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm26  nc5 gb   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm27  scb ga   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm28  nc6 gb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm25  nc5  ga   nc7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm105 nc7  h    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm26  nc5  gb   nc8 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm106 nc8  hb   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm27  nc6  ga   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm107 nc6  h    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm28  scb  gb   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm108 scb  hb   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * rcb = nand(fd, rc1): low while fbi and refi are both low (fd, rc1: their complements,
 * made below for the HALF flop); one gate after the arbiter has dropped its grants
 xm29  rcb  fd   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
