@@ -213,8 +213,11 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
     codes_settled     distinct register codes over the last 32 cycles: the
                       limit cycle that the loop settles into (DR-4: two).
     settled_error_ps  largest |D - T| over the last 32 cycles.
-    conv_error_lsb    largest |error| of the in_src edges after lock, decoded
-                      from Q (see conversion_errors), in LSB.
+    conv_error_lsb    largest |error| of the first `edges` in_src rising edges
+                      after lock, decoded from Q (see conversion_errors), in LSB.
+                      The bench's pulses run from reset on; those before lock
+                      and those after the first `edges` are not read. Fewer
+                      than `edges` after lock is an error.
     edges_decoded     how many edges that was (must be `edges`).
     """
     waves = Waves(Path(folder) / "lock.txt",
@@ -247,8 +250,12 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
     lock_time = starts[locked]
     in_rises = waves.rising_edges("in_src")
     in_rises = in_rises[in_rises > lock_time]
-    if len(in_rises) != edges:
+    if len(in_rises) < edges:
         raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges after lock; {edges} expected")
+    if len(in_rises) > edges:
+        note(f"{waves.name}: {len(in_rises) - edges} in_src rising edge(s) from {in_rises[edges] * 1e9:.3f} ns on"
+             f" come after the first {edges} after lock and are not read")
+    in_rises = in_rises[:edges]
     words = RetimedWords(waves, ck_rises, latency)
     errors = conversion_errors(waves, period, ck_rises, phi0_rises, words, in_rises)
     yield "conv_error_lsb", float(np.max(np.abs(errors)))

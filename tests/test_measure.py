@@ -244,6 +244,20 @@ def test_lock_needs_the_expected_number_of_edges(tmp_path):
     assert figures(measure_lock(tmp_path, edges=15))["edges_decoded"] == 15
 
 
+def test_lock_reads_the_first_16_edges_after_lock_and_no_later_one(tmp_path, capsys):
+    """The bench's pulses run from reset to the end of the run: a 17th edge after lock (here a short
+    pulse, which would fail if it were read) is left out with a note, and the figure is the first 16's."""
+    pulses = lock_pulses(count=17)
+    cycle, phase, _ = pulses[16]
+    pulses[16] = (cycle, phase, 0.6 * T)
+    write_lock(tmp_path, pulses=pulses)
+    got = figures(measure_lock(tmp_path))
+    first = [(phase, width) for _, phase, width in lock_pulses()]
+    assert got["edges_decoded"] == 16
+    assert got["conv_error_lsb"] == pytest.approx(expected_conv_error(first, IDEAL_TAPS, LOCK_SKEW), abs=1e-4)
+    assert "1 in_src rising edge(s)" in capsys.readouterr().err
+
+
 def test_lock_fails_when_q_is_not_at_a_logic_level(tmp_path):
     write_lock(tmp_path, extra=lambda t, columns: {"q3": np.full_like(t, 0.9)})
     with pytest.raises(MeasureError, match="not a logic level"):
