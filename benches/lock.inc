@@ -1,18 +1,27 @@
 * bittap lock bench body, included by lock.sp and the clock-duty variants (lock_d45.sp, lock_d55.sp).
-* Start-up climb, lock, then 16 IN pulses (2.25 T high, 1.75 T low) at known phases (k + 1/2) T/16 after the
-* clock edge, from 680 ns (170 cycles: after lock at every corner; ff_cold, the slowest to lock, was locked after about 140). Writes lock.txt (time, ck, phi0, phi8,
-* rst_n, in_src, q0..q7, code); bittap.measure makes lock_cycles, delay_periods, delay_error_ps,
-* codes_after_lock and conv_error_lsb. D is PHI0 edge k to PHI8 edge k, edges counted from the start.
+* Start-up climb and lock from reset, with IN pulsing from the start: pulses of 8.9 ns high (2.2 T) every
+* 16.25 ns (4 T + T/16), so any 16 in a row fall at the 16 known phases (k + 1/2) T/16 after the clock edge.
+* bittap.measure converts the first 16 rising edges after lock (the pulses before lock are not read) and
+* needs, after lock, 16 pulses (65 cycles) plus the words' latency and decode window (5 cycles).
+* Writes lock.txt (time, ck, phi0, phi8, rst_n, in_src, q0..q7, code); bittap.measure makes lock_cycles,
+* delay_periods, delay_error_ps, codes_after_lock, codes_settled, settled_error_ps and conv_error_lsb. D is PHI0
+* edge k to PHI8 edge k, edges counted from the start.
+* Run length (DR-10, DR-15): the deck stops itself once the last `settled` cycles all had |D - T| <= 150 ps (the
+* row's band, checked every 8 cycles), so each corner runs as long as its own lock needs; the run never goes
+* past `lock_cycles_max` cycles of lock plus that window (see the control block).
 * Sources: CLK and IN through 200 ohm and 10 fF with 100 ps edges; Q loaded by 5 fF each.
+* bypass: the devices whose terminals did not move are not evaluated again; measured on 60 ns of the whole
+* circuit at tt (docs/notes/ci-time.md): 17 % less CPU, taps within 2 ps, D within 1.1 ps.
+.options bypass=1
 .include blocks.inc
 .include ctrl_cosim.inc
-.param tp0=680n duty=0.5
+.param duty=0.5
 
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p {duty*4n-100p} 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} {tp0+1n+0.125n} 100p 100p 8.9n 16.25n)
+vin in_src 0 pulse(0 {vdd} 1.125n 100p 100p 8.9n 16.25n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -35,13 +44,60 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 40p 940n
 .save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(rst_n) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
+* lock_cycles_max: the latest lock, in cycles from reset release, that the run leaves room for. ff_cold, the
+* slowest corner, locked at 141 cycles in CI-1 (README); the line is being re-centred, which moves each corner's
+* lock by some cycles, so 30 cycles of margin. A corner that locks later fails the bench (fewer than 16 edges
+* after lock), it is never passed short. The lock_time row's own limit is 200.
+let lock_cycles_max = 171
+* settled: cycles with |D - T| <= 150 ps that end the run: 65 cycles of 16 pulses after lock, 5 for the words'
+* latency and decode window, 2 spare; checked up to the last cycle that is surely complete (2 before the end).
+let settled = 72
+let tper = 4e-9
+let band = 150e-12
+let trel = 10e-9
+let tstop = trel + (lock_cycles_max + settled + 4)*tper
+let tnext = trel + (settled + 40)*tper
+let vth = 0.9
+stop when time > $&tnext
+tran 40p $&tstop
+let going = 1
+while going > 0
+  let n = length(time)
+  if time[n-1] >= tstop - tper
+    let going = 0
+  else
+    let vth = 0.5*v(vdd)[0]
+    let klast = floor((time[n-1] - 1e-9)/tper) - 2
+    let ok = 1
+    let k = klast
+    while (ok > 0) and (k > klast - settled)
+      let t0 = -1
+      let t8 = -1
+      meas tran t0 when v(xdut.phi0)=$&vth rise=$&k > /dev/null
+      meas tran t8 when v(xdut.phi8)=$&vth rise=$&k > /dev/null
+      if abs(t8 - t0 - tper) > band
+        let ok = 0
+      end
+      let k = k - 1
+    end
+    if ok > 0
+      echo "info: locked and settled for $&settled cycles up to PHI0 edge $&klast; run stopped at $&tnext s"
+      let going = 0
+    else
+      let tnext = tnext + 8*tper
+      delete all
+      if tnext < tstop
+        stop when time > $&tnext
+      end
+      resume
+    end
+  end
+end
 let vth = 0.5*v(vdd)[0]
 let code = (v(var0) lt vth) + (v(var1) lt vth) + (v(var2) lt vth) + (v(var3) lt vth) + (v(var4) lt vth) + (v(var5) lt vth) + (v(var6) lt vth) + (v(var7) lt vth) + (v(var8) lt vth) + (v(var9) lt vth)
 let code = code + (v(var10) lt vth) + (v(var11) lt vth) + (v(var12) lt vth) + (v(var13) lt vth) + (v(var14) lt vth) + (v(var15) lt vth) + (v(var16) lt vth) + (v(var17) lt vth) + (v(var18) lt vth) + (v(var19) lt vth)
