@@ -1,11 +1,17 @@
 bittap codes bench: conversion codes across one period, register preset to the locked code
 * Run by bittap.bench, which finds the locked code by the trim search (benches/dnl.sp) and sets lcode to lo.
-* From 60 ns (20 ns after load released the register at the locked code), 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
+* From 22 ns (2 cycles after load released the register at the locked code, which it has held since reset release
+* at 10 ns), 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
 * 16.125 ns, each 8.0625 ns high, so rising and falling edges interleave at 62.5 ps steps of phase and every
 * pulse is more than two periods long. Writes codes.txt (time, ck, phi0, in_src, q0..q7); bittap.measure
 * makes bubbles (edges with a non-thermometric retimed code) and the PHI0-to-CK skew (DR-5).
 .include blocks.inc
 .include ctrl_cosim.inc
+* The last edge (the 32nd pulse's fall) comes at 22 + 31 x 16.125 + 8.06 = 530 ns; its words are read up to 4
+* cycles later: the run ends at 552 ns.
+* bypass: devices whose terminals did not move are not evaluated again; measured on 60 ns of the whole circuit
+* at tt (docs/notes/ci-time.md): 17 % less CPU, taps within 2 ps, D within 1.1 ps.
+.options bypass=1
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search.
 .param lcode=20 
 
@@ -13,12 +19,12 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} 60n 100p 100p 7.9625n 16.125n)
+vin in_src 0 pulse(0 {vdd} 22n 100p 100p 7.9625n 16.125n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 * load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}
@@ -37,7 +43,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 40p 590n
+.tran 40p 552n
 .save v(xdut.ck) v(xdut.phi0) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 bittap power bench: supply power, locked, with a 10 MHz input
-* Run by bittap.bench, which finds the locked code by the trim search and sets lcode to lo. The loop runs
-* locked from 100 ns; IN is a 10 MHz square wave (100 ns period, 25 clock periods, 100 ps edges) from 100 ns.
-* power_mw = the average of VDD times its current over two whole input periods (105 to 305 ns): the analog
+* Run by bittap.bench, which finds the locked code by the trim search and sets lcode to lo. The register holds lo
+* from reset release (10 ns) and tracks from 14 ns; IN is a 10 MHz square wave (100 ns period, 25 clock periods,
+* 100 ps edges) from 40 ns. power_mw = the average of VDD times its current over one whole input period (45 to
+* 145 ns), after 30 ns of the locked loop settling: the analog
 * blocks only; the controller stays outside until it runs as the kit's cell transistors (see signoff/pending).
 .include blocks.inc
 .include ctrl_cosim.inc
@@ -12,12 +13,12 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
+vin in_src 0 pulse(0 {vdd} 40n 100p 100p 49.9n 100n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 * load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}
@@ -36,12 +37,12 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 40p 310n
+.tran 40p 146n
 .save i(vdd) v(vdd)
 .control
 set num_threads=1
 run
-meas tran ivdd avg i(vdd) from=105n to=305n
+meas tran ivdd avg i(vdd) from=45n to=145n
 let power_mw = -ivdd*v(vdd)[0]*1e3
 print power_mw
 quit

@@ -1,15 +1,20 @@
 bittap step bench: a 100 mV supply step and its return, register preset to the locked code
 * Run by bittap.bench, which finds the locked code by the trim search and sets lcode to hi (the limit
 * cycle's code above one period, loaded at reset release). VDD steps by vstep (the corner's parameter,
-* inward from its supply) with a 10 ns edge at 80 ns, and back at 336 ns: 64 cycles after each edge.
+* inward from its supply) with a 10 ns edge at 44 ns, and back at 300 ns: 64 cycles after each edge (the row's
+* 60 cycles of recovery, and 4 to see that it stays). The register holds hi from reset release (10 ns) and
+* tracks from 14 ns: the loop is at its locked code before the step, so 30 ns of preset are enough.
 * Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
 .include blocks.inc
 .include ctrl_cosim.inc
+* bypass: devices whose terminals did not move are not evaluated again; measured on 60 ns of the whole circuit
+* at tt (docs/notes/ci-time.md): 17 % less CPU, taps within 2 ps, D within 1.1 ps.
+.options bypass=1
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search. vstep comes
 * from the corner (the header that bittap.bench puts first): no default here, which would override it.
 .param lcode=20
 
-vdd vdd 0 pwl(0 {vdd} 80n {vdd} 90n {vdd+vstep} 336n {vdd+vstep} 346n {vdd})
+vdd vdd 0 pwl(0 {vdd} 44n {vdd} 54n {vdd+vstep} 300n {vdd+vstep} 310n {vdd})
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
@@ -18,7 +23,7 @@ rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
 * load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}
@@ -37,7 +42,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 40p 592n
+.tran 40p 556n
 .save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd)
 .control
 set num_threads=1
