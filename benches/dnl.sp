@@ -3,11 +3,21 @@ bittap dnl bench and trim search: whole circuit, VAR lines set by the bench, the
 * phase-detector decision is UP = 1 (line short), and hi = lo + 1, with UP = 0. Each run presets a code (the VAR
 * lines are set from the start), runs 3.5 clock cycles and reads UP after the falling CK edge that follows REF
 * edge 3 (the decision compares FB edge 2 with REF edge 3); D = PHI0 edge 2 to PHI8 edge 2. The first cycle starts
-* from the operating point, so the bins leave it out (bittap.measure). The next code is
-* a secant step on D towards one period, kept inside the bracket that the UP readings have set; at most 10 runs.
+* from the operating point, so the bins leave it out (bittap.measure); a shorter run would read that cycle.
+* The first code is a guess from the supply (below), the next a secant step on D towards one period, kept inside
+* the bracket that the UP readings have set; at most 10 runs. Runs after the first need a `reset`, not a new set-up, so
+* a better guess saves whole runs: the search takes two when the guess is lo or hi, three when it is a code off.
 * Every run writes trim_c<code>.txt (time, ck, phi0..phi8); trim.txt holds lo, hi and the number of runs.
 * bittap.measure turns the two codes' files into dnl_lsb (the worse code), dnl_a_lsb, dnl_b_lsb and wrap_bin_lsb.
 * The controller is not in this deck: its place is taken by sources through 200 ohm, as its bridges are.
+*
+* The hold latch's start (DR-18): the latch has no reset and this deck sets it to 0 with .ic. The decision read
+* is the third FB-REF pair's (FB edge 2, REF edge 3). The start can touch only the first pair's decision: since
+* DR-14's fix the closer shuts only once a grant is out, so every pair's first grant writes the hold latch
+* (spice/bbpd.sp, Start-up), and two pairs later the latch holds what the arbiter decided, whatever it held before.
+* The bbpd bench checks that on its own: every small-skew point (10 to 200 ps, both signs, 20 mismatch seeds at
+* ss_cold) starts the latch at the state opposite to the right decision, and a wrong reading fails its row.
+* Chosen over running both starts, which would double the search's runs.
 .include blocks.inc
 .param code=20
 
@@ -119,7 +129,17 @@ set wr_singlescale
 set wr_vecnames
 let tper = 4e-9
 let slope = 60e-12
-let c = 20
+* First guess: the lock codes of CI-1 (README: tt 23, ss_hot 10, ss_cold 4, ff_cold 36), picked by the supply,
+* which tells the corners apart except ss_hot from ss_cold (7 for both, 3 codes from either). Re-centring the line
+* moves them; a guess that is off costs a run or two of the search, never its answer.
+let vsup = @vdd[dc]
+let c = 23
+if vsup < 1.7
+  let c = 7
+end
+if vsup > 1.9
+  let c = 36
+end
 let lo = -1
 let hi = 41
 let n = 0
