@@ -46,6 +46,12 @@ cq7 q7 0 5f
 .save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd)
 .control
 set num_threads=1
+* xtrtol: ngspice sets trtol to 1 in any deck with XSPICE devices (here the controller's d_cosim and bridges)
+* unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit at tt
+* (docs/notes/ci-time.md): 44 % fewer iterations, 30 % less CPU; D reads 8.5 ps long against a 10 ps-step
+* reference (4.4 ps at trtol 1), taps up to 13 ps. Taken here, where the figures are logic and cycle counts
+* (slips; recovery cycles against 60), not in lock (locked delay, ps) or power.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
