@@ -1,8 +1,10 @@
 * bittap lock bench body, included by lock.sp and the clock-duty variants (lock_d45.sp, lock_d55.sp).
-* Start-up climb and lock from reset, with IN pulsing from the start: pulses of 8.9 ns high (2.2 T) every
-* 16.25 ns (4 T + T/16), so any 16 in a row fall at the 16 known phases (k + 1/2) T/16 after the clock edge.
-* bittap.measure converts the first 16 rising edges after lock (the pulses before lock are not read) and
-* needs, after lock, 16 pulses (65 cycles) plus the words' latency and decode window (5 cycles).
+* Start-up climb and lock from reset, with IN pulsing from the start: pulses of 8.5 ns high (2.1 T; 8.6 ns
+* between the 50 % points) every 13.25 ns (3 T + 5 T/16). Pulse m rises (k + 1/2) T/16 after a clock edge, with
+* k = 5 m mod 16, so any 16 in a row fall at the 16 known phases. The 4.75 ns low (1.2 T) keeps each pulse's
+* fall in another cycle than the next rise, so no word holds both, and the decode window (cycle - 1 to cycle
+* + 2) holds one rise. bittap.measure converts the first 16 rising edges after lock (the pulses before lock are
+* not read) and needs, after lock, 16 pulses (53 cycles) plus the words' latency and decode window (5 cycles).
 * Writes lock.txt (time, ck, phi0, phi8, rst_n, in_src, q0..q7, code); bittap.measure makes lock_cycles,
 * delay_periods, delay_error_ps, codes_after_lock, codes_settled, settled_error_ps and conv_error_lsb. D is PHI0
 * edge k to PHI8 edge k, edges counted from the start.
@@ -21,7 +23,7 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p {duty*4n-100p} 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} 1.125n 100p 100p 8.9n 16.25n)
+vin in_src 0 pulse(0 {vdd} 1.125n 100p 100p 8.5n 13.25n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -54,9 +56,9 @@ set wr_vecnames
 * lock by some cycles, so 30 cycles of margin. A corner that locks later fails the bench (fewer than 16 edges
 * after lock), it is never passed short. The lock_time row's own limit is 200.
 let lock_cycles_max = 171
-* settled: cycles with |D - T| <= 150 ps that end the run: 65 cycles of 16 pulses after lock, 5 for the words'
+* settled: cycles with |D - T| <= 150 ps that end the run: 53 cycles of 16 pulses after lock, 5 for the words'
 * latency and decode window, 2 spare; checked up to the last cycle that is surely complete (2 before the end).
-let settled = 72
+let settled = 60
 let tper = 4e-9
 let band = 150e-12
 let trel = 10e-9

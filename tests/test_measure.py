@@ -258,6 +258,30 @@ def test_lock_reads_the_first_16_edges_after_lock_and_no_later_one(tmp_path, cap
     assert "1 in_src rising edge(s)" in capsys.readouterr().err
 
 
+def bench_lock_pulses(first_cycle, count):
+    """The lock bench's pulses as (cycle, phase after PHI0, width): one every 3 T + 5 T/16, each 2.125 T high
+    (1.19 T low), the first rising T/32 after a PHI0 edge, so 16 in a row cover the phases (k + 1/2) T/16."""
+    pulses = []
+    for m in range(count):
+        start = (first_cycle + 1 / 32 + m * (3 + 5 / 16)) * T
+        pulses.append((int(start // T), start % T, 2.125 * T))
+    return pulses
+
+
+def test_lock_converts_the_bench_pulses_with_a_short_low(tmp_path):
+    """Pulses with only 1.19 T low still decode one rise each. With ideal taps each phase (k + 1/2) T/16 lies a
+    quarter of a bin from a tap, +1/4 LSB for even k and -1/4 for odd k once the mean is removed: 0.25 LSB."""
+    pulses = bench_lock_pulses(LOCK_CYCLE + 1, 17)
+    write_lock(tmp_path, pulses=pulses)
+    got = figures(measure_lock(tmp_path))
+    first = [(phase, width) for _, phase, width in pulses[:16]]
+    phases = sorted(round((phase / T) * 32) for phase, _ in first)
+    assert phases == list(range(1, 32, 2))
+    assert got["edges_decoded"] == 16
+    assert got["conv_error_lsb"] == pytest.approx(0.25, abs=1e-4)
+    assert expected_conv_error(first, IDEAL_TAPS, LOCK_SKEW) == pytest.approx(0.25, abs=1e-4)
+
+
 def test_lock_fails_when_q_is_not_at_a_logic_level(tmp_path):
     write_lock(tmp_path, extra=lambda t, columns: {"q3": np.full_like(t, 0.9)})
     with pytest.raises(MeasureError, match="not a logic level"):
