@@ -9,9 +9,6 @@ bittap codes bench: conversion codes across one period, register preset to the l
 .include ctrl_cosim.inc
 * The last edge (the 32nd pulse's fall) comes at 22 + 31 x 16.125 + 8.06 = 530 ns; its words are read up to 4
 * cycles later: the run ends at 552 ns.
-* bypass: devices whose terminals did not move are not evaluated again; measured on 60 ns of the whole circuit
-* at tt (docs/notes/ci-time.md): 17 % less CPU, taps within 2 ps, D within 1.1 ps.
-.options bypass=1
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search.
 .param lcode=20 
 
@@ -48,9 +45,10 @@ cq7 q7 0 5f
 .control
 set num_threads=1
 * xtrtol: ngspice sets trtol to 1 in any deck with XSPICE devices (here the controller's d_cosim and bridges)
-* unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit at tt
-* (docs/notes/ci-time.md): 44 % fewer iterations, 30 % less CPU; D reads 8.5 ps long against a 10 ps-step
-* reference (4.4 ps at trtol 1), taps up to 13 ps. Taken here, where the figures are logic and cycle counts
+* unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit (docs/notes/ci-time.md):
+* 44 % (tt) and 34 % (ff_cold) fewer iterations; D reads 7 to 8 ps long against a 10 ps-step reference (4 to 4.5
+* ps at trtol 1), 17 ps on the cycle where the preset switches the VAR lines under an edge. Taken with the 40 ps
+* limit (the lock deck's 20 ps limit costs half the saving) here, where the figures are logic and cycle counts
 * (bubbles; the CK-PHI0 skew against 300 ps), not in lock (locked delay, ps) or power.
 set xtrtol=7
 set wr_singlescale

@@ -7,9 +7,6 @@ bittap step bench: a 100 mV supply step and its return, register preset to the l
 * Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
 .include blocks.inc
 .include ctrl_cosim.inc
-* bypass: devices whose terminals did not move are not evaluated again; measured on 60 ns of the whole circuit
-* at tt (docs/notes/ci-time.md): 17 % less CPU, taps within 2 ps, D within 1.1 ps.
-.options bypass=1
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search. vstep comes
 * from the corner (the header that bittap.bench puts first): no default here, which would override it.
 .param lcode=20
@@ -47,9 +44,10 @@ cq7 q7 0 5f
 .control
 set num_threads=1
 * xtrtol: ngspice sets trtol to 1 in any deck with XSPICE devices (here the controller's d_cosim and bridges)
-* unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit at tt
-* (docs/notes/ci-time.md): 44 % fewer iterations, 30 % less CPU; D reads 8.5 ps long against a 10 ps-step
-* reference (4.4 ps at trtol 1), taps up to 13 ps. Taken here, where the figures are logic and cycle counts
+* unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit (docs/notes/ci-time.md):
+* 44 % (tt) and 34 % (ff_cold) fewer iterations; D reads 7 to 8 ps long against a 10 ps-step reference (4 to 4.5
+* ps at trtol 1), 17 ps on the cycle where the preset switches the VAR lines under an edge. Taken with the 40 ps
+* limit (the lock deck's 20 ps limit costs half the saving) here, where the figures are logic and cycle counts
 * (slips; recovery cycles against 60), not in lock (locked delay, ps) or power.
 set xtrtol=7
 set wr_singlescale
