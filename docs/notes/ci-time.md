@@ -1,31 +1,121 @@
-# DR-10: CI's time with the stock ngspice
+# DR-10, DR-15: CI's time on the stock ngspice
 
-- Symptom: a run of `.ci/run` in a clean clone, with only PATH, PDK_ROOT, PDK and an empty HOME in its
-  environment, stopped every whole-circuit run at the bench's 60-minute limit. The `lock` runs (1060 ns then)
-  and the `codes` runs had not finished. The same decks had run in 8 to 13 minutes while designing.
-- Cause: the machine's `ngspice` is a wrapper. Sessions get a faster build (FARM_NGSPICE=1), and CI runs the
-  stock ngspice 45 build. Measured here on the lock deck at tt (FARM_NGSPICE=0 against the session's build):
-  - set-up (parsing and model binning) took 12 s;
-  - the transient took about 5 s per nanosecond with the default sparse solver, against about 0.65 s;
-  - the process holds about 1.3 GB, against 0.12 GB.
-  The whole circuit has about 1,600 BSIM4 devices; 720 of them are the line's varactor units.
-- Fix, first part:
-  - KLU for every simulation (`[spice] options = "klu"`, about 3 s per nanosecond on the stock build);
-  - the lock run cut to 940 ns (conversion pulses from cycle 170, after lock at every corner);
-  - the line bench at three cycles a code (512 ns);
-  - the trim search at 3.5 cycles a run (a 2.5-cycle version read the first cycle, which starts from the
-    operating point, and gave a DNL about 0.04 LSB higher at tt; it was dropped);
-  - the codes run starting its edges 20 ns after the load;
-  - a 40 ps step limit on the long whole-circuit runs (lock, codes, step, power), about 16 % fewer time points
-    (a 50 ps limit moved an edge by 4 ps against 20 ps, in a 100 ns test);
-  - the line sweep and the two 1 us duty-cycle starts moved to `make design` (signoff/extra/design.toml), with
-    their results recorded in the README and in duty-start.md.
-- What stays open: the estimate for CI on 8 cores is still well above the 30-minute aim. It is about 780
-  core-minutes on the stock build, about 100 minutes on 8 cores. The 80 dnl samples take about 300 (one corner's
-  20 samples took 9.5 minutes of 8 cores on the stock build), the four lock runs about 180, and codes and step
-  about 240. That is close to CI's 120-minute limit, and a 2-core machine could
-  not run it. This estimate comes from short runs: 40 ns of the lock deck on the stock build, under load. No
-  whole CI ran on the stock build after these cuts, for lack of time. The
-  run time that `.ci/run` prints is the figure. The next step is the plan's own: move long records to the
-  model, and let the whole-circuit benches find their code with fewer and shorter runs (listed in
-  signoff/pending as `ci_time`).
+## The simulator
+
+`ngspice` on this machine is `/usr/local/bin/ngspice`, the stock ngspice-45 binary (compiled with KLU), called
+directly: no wrapper, no other build. CI runs the same binary. (An earlier version of this note described a
+wrapper that gave sessions a faster build; there is none now, and every figure below is the stock build's.)
+
+## Budget (architecture.md, CI budget)
+
+At most 240 CPU-minutes for the whole CI and 30 minutes on 8 cores here; no single run over 20 minutes. The
+plan's whole-circuit share: lock 40, codes 28, step 40, power 5, dnl 56 CPU-minutes (all corners). At the last
+review these took lock 87 (the longest run, ff_cold, 28 min), codes 56, step 62, power 8, dnl 86.
+
+## How the levers were measured
+
+A 60 ns window of the whole circuit (`bittap` with the controller in d_cosim), the register held at one code
+(`load` high: code 20 at tt, 36 at ff_cold), IN pulsing from 20 ns, every tap saved; one ngspice process a run,
+one thread, `rusage` at the end. Each lever changes one thing against the current settings (KLU, `.tran 40p`,
+which is a 40 ps step limit). Accuracy: the rising edges of PHI0 to PHI8 after 12 ns (14 to 15 cycles)
+against a reference run with a 10 ps step limit, and the line delay D = PHI8 - PHI0 edge k. The machine was
+shared (load 6.5 to 8.5 on 8 cores): CPU seconds of the same work varied by about +-10 % from one run to the
+next (the trtol=14 run is point for point the current one and took 7 % longer), so iteration counts
+(deterministic) are given beside them, and savings under 15 % are not claimed. D is compared on the steady
+cycles at the held code (8 cycles); the one cycle where the preset switches 36 VAR lines under an edge (ff_cold)
+is left out of the D columns and named below.
+
+| lever | corner | iterations | accepted / rejected points | transient CPU s | D against the 10 ps reference (mean, worst cycle) | taps, worst |
+|---|---|---|---|---|---|---|
+| current: KLU, 40 ps limit, trtol forced to 1 | tt | 18152 | 3123 / 1079 | 197 | +4.4, 4.8 ps | 4.8 ps |
+| reference: 10 ps limit | tt | 23911 | 6359 / 145 | 285 | 0 | 0 |
+| no step limit (100 ps) | tt | 18433 | 3110 / 1149 | 191 | +4.3, 4.8 ps | 4.7 ps |
+| `.options trtol=14` | tt | 18152 | 3123 / 1079 | 210 | identical to current | 0 |
+| `method=gear` | tt | 25593 | 4590 / 1881 | 291 | +8.4, 9.7 ps | 9.3 ps |
+| `bypass=1` | tt | 18071 | 3134 / 1054 | 164 | +3.8, 4.5 ps | 4.1 ps |
+| `set xtrtol=3` | tt | 12080 | 2083 / 344 | 134 | +7.8, 11.3 ps | 12.7 ps |
+| `set xtrtol=7` | tt | 10116 | 1834 / 110 | 138 | +8.5, 11.2 ps | 12.9 ps |
+| `set xtrtol=7`, 20 ps limit | tt | 14375 | 3230 / 0 | 161 | +1.8, 3.1 ps | 4.2 ps |
+| current | ff_cold | 21544 | 3556 / 1257 | 222 | +3.4, 4.5 ps | 5.2 ps |
+| reference: 10 ps limit | ff_cold | 25723 | 6424 / 267 | 265 | 0 | 0 |
+| `bypass=1` | ff_cold | 21331 | 3538 / 1219 | 257 | +3.3, 5.1 ps | 5.6 ps |
+| `set xtrtol=7` | ff_cold | 14309 | 1941 / 155 | 144 | +6.9, 17.2 ps | 18.6 ps |
+| `set xtrtol=7`, 20 ps limit | ff_cold | 16013 | 3247 / 9 | 163 | +1.6, 1.7 ps | 2.2 ps |
+
+What they show:
+
+- **trtol is not what the decks run with.** Any deck with an XSPICE device (the controller's d_cosim and its
+  bridges) has its trtol forced to 1 by ngspice ("Reducing trtol to 1 for xspice 'A' devices" in every log), so
+  `.options trtol` does nothing (the trtol=14 run is identical, point for point). The control variable
+  `xtrtol` overrides it. The dnl deck has no XSPICE device and runs at trtol 7 already.
+- **The 40 ps step limit does not bind**: removing it changes neither the points nor the accuracy. The steps
+  are set by the truncation error at trtol 1, and a quarter of the points are rejected.
+- **xtrtol = 7 with a 20 ps step limit** takes steps that are never rejected: 21 % fewer iterations than the
+  current settings at tt and D closer to the reference (1.8 ps against 4.4). Alone, xtrtol = 7 saves more (44 %
+  fewer iterations) but puts D 7 to 9 ps long, up to 17 ps on one cycle at ff_cold: not acceptable for the
+  locked delay or the DNL, acceptable for figures that read logic and cycle counts.
+- The preset cycle at ff_cold (code 0 to 36 while an edge is in the line) is the exception: there D differs from
+  the reference by 4 ps at the current settings, 17 ps with xtrtol = 7 and 22 ps with xtrtol = 7 and the 20 ps
+  limit. In the locked loop one VAR line switches at a time; the full ff_cold lock runs below compare the
+  figures themselves.
+- **gear** is dearer and less accurate here. **bypass** moves nothing beyond 1 ps; its CPU saving (17 % at tt)
+  did not show at ff_cold (+16 %, not run side by side): within this machine's noise, not claimed.
+
+## What the benches now do
+
+| bench | before | now | why it keeps the figure |
+|---|---|---|---|
+| lock | 940 ns from reset; 16 pulses from cycle 170; trtol 1, 40 ps limit | xtrtol = 7 with a 20 ps limit; IN pulses from reset, one every 3 T + 5 T/16 (2.1 T high, 1.2 T low); the deck stops itself once the last 60 cycles all had \|D - T\| <= 150 ps (checked every 8 cycles from 410 ns); never past `lock_cycles_max` (171) cycles of lock plus that window | bittap.measure converts the first 16 rising edges after lock, which fall at the 16 phases (k + 1/2) T/16; 60 cycles hold them (53) with the words' latency and decode window; delay_error_ps, codes_settled and settled_error_ps read the same cycles as before (after lock, at least 32; the last 32) |
+| codes | trim search, then 590 ns: load released at 40 ns, edges from 60 ns | trim search, then 552 ns: load released at 14 ns, edges from 22 ns; xtrtol = 7 | the same 64 edges 62.5 ps apart, the register preset to lo; bubbles are logic, the skew row has 300 ps |
+| step | trim search, then 592 ns: step at 80 ns | trim search, then 556 ns: step at 44 ns, 64 cycles after each edge; xtrtol = 7 | the register holds hi from reset release; slips and recovery cycles are logic and cycle counts |
+| power | trim search, then 310 ns, two input periods | trim search, then 146 ns, one input period (45 to 145 ns) | whole input periods, locked from reset release |
+| dnl | trim search from code 20: 3 to 5 runs of 3.5 cycles | first guess from the supply (CI-1's lock codes: 7 at 1.62 V, 23 at 1.8 V, 36 at 1.98 V): 2 runs when the guess is lo or hi (tt, measured), 3 when a code off | runs stay 3.5 cycles; the decision read is the third FB-REF pair's, which the hold latch's start can't reach (DR-18, reason in the deck) |
+
+## Measured after the changes
+
+All with `signoff sim signoff/bittap.toml BENCH --corner C` on the stock ngspice, on this shared machine, whose
+per-nanosecond cost was about twice the review's during these runs (2.1 s of CPU a simulated ns at tt on the
+held-code window, against 1.1 to 1.3 at the review): wall times here are not CI's, the counts are.
+
+- `dnl` at tt, no mismatch (`--samples 0`): the guess 23 was lo; 2 trim runs (lo 23, hi 24; from code 20 the old
+  search needed 3); dnl_lsb 0.137. 80 s wall for the process, set-up included.
+- `lock` at ss_hot, with the first form of the early stop (16.25 ns pulses, 72 settled cycles, trtol 1 with the
+  40 ps limit and bypass): the deck stopped itself at its first check, 458 ns (of 940 before), and signoff took
+  the paused run's files as a normal end. lock_cycles 37 (CI-1: 53; the line has changed since), delay_periods
+  1.0003, delay_error_ps 125, codes_settled 2, settled_error_ps 38, conv_error_lsb 0.562, 16 edges. 19.7 min of
+  CPU on this machine (2.6 s a ns, set-up included).
+  The conversion error is higher than CI-1's 0.250 because the 16 edges are now the first 16 after lock, while
+  the loop is still closing in (D - T from -125 ps to +109 ps over the first 16 cycles, then the -33/+37 ps limit
+  cycle), where CI-1 read them more than 100 cycles after lock. The row's words ("converted after lock") are
+  kept; the figure is now the harder case of them.
+- `lock` at ff_cold, the dearest corner, in full: FFRUNS
+
+
+## Estimate per bench (CPU minutes, all corners)
+
+Model: CPU = set-up + simulated ns x cost a ns x lever factor, per ngspice process. From the review's own runs:
+set-up 20 s a process; 1.25 s of CPU a ns at tt, ss_hot and ss_cold, 1.8 at ff_cold (its lock runs: 59 min for
+three 940 ns runs, 28 min for ff_cold's); a trim run (3.5 cycles after `reset`) 11 s (86 min for 80 dnl samples
+of 3 to 5 runs). Lever factors from the iteration counts and CPU above: 0.79 (tt, ss) and 0.74 (ff_cold) for the
+lock deck's xtrtol = 7 with 20 ps; 0.70 and 0.66 for xtrtol = 7 in codes and step. Lock run lengths: the stop at
+the first check (410 ns, then every 32 ns) after lock + 65 cycles, with CI-1's lock cycles at tt (89), ss_cold
+(73) and ff_cold (141) and the measured 37 at ss_hot. Trim runs: 2 where the guess is the lock code (tt,
+ff_cold: 2.5 allowing for mismatch), 3 at ss. Everything in this table is estimated, except where marked.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | all | plan's budget | review |
+|---|---|---|---|---|---|---|---|
+| lock | 10.8 (634 ns) | 7.1 (410 ns) | 9.7 (570 ns) | 18.7 (826 ns) FFEST | 46 | 40 | 87 |
+| codes | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 28 | 56 |
+| step | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 40 | 62 |
+| power | 4.1 | - | - | - | 4 | 5 | 8 |
+| dnl (20 samples a corner) | 15.0 | 18.7 | 18.7 | 16.8 | 65 | 56 | 86 |
+| whole circuit | | | | | 195 | 169 | 299 |
+
+The longest single run is the lock at ff_cold: about 19 minutes estimated, under the 20-minute limit by one
+minute. Over its budget still: lock by about 6, codes by about 12, dnl by about 9 CPU-minutes; step and power
+are within theirs. The whole-circuit share falls from 299 to about 195 CPU-minutes, which with the other rows'
+budgets (bbpd and ctrl_smoke 13, drc/lvs/pex/faults 18, line on the drawn line 20, model/ctrl/flow 20) is about
+266 against 240. Next levers, not taken yet: xtrtol = 7 without the 40 ps limit in codes and step (not measured);
+a first guess for the trim search that tells ss_hot from ss_cold (the temperature reaches the control block
+only after a run, through a B source on `temper`). The lock run's length is now the climb (4 cycles a code,
+the controller's) and the 16 pulses (53 cycles), which the bench can't shorten further.
