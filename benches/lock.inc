@@ -12,6 +12,9 @@
 * row's band, checked every 8 cycles), so each corner runs as long as its own lock needs; the run never goes
 * past `lock_cycles_max` cycles of lock plus that window (see the control block).
 * Sources: CLK and IN through 200 ohm and 10 fF with 100 ps edges; Q loaded by 5 fF each.
+* bypass: devices whose terminals did not move are not evaluated again; D within 0.6 ps of the run without it on
+* 60 ns windows at tt and ff_cold. The ff_cold run of record (826 ns, docs/notes/ci-time.md) has it.
+.options bypass=1
 .include blocks.inc
 .include ctrl_cosim.inc
 .param duty=0.5
@@ -46,11 +49,9 @@ cq7 q7 0 5f
 .save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(rst_n) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
 .control
 set num_threads=1
-* Step control: ngspice forces trtol to 1 in a deck with XSPICE devices (the controller's d_cosim and bridges)
-* unless xtrtol is set. trtol 7 (its own default) with a 20 ps step limit rejects no step; measured on 60 ns of
-* the whole circuit (docs/notes/ci-time.md) it takes 21 % (tt) and 26 % (ff_cold) fewer iterations than trtol 1
-* with a 40 ps limit, and puts D 1.6 ps from a 10 ps-step reference on steady cycles, against 4.0 to 4.5 ps.
-set xtrtol=7
+* Step control: trtol 1 (ngspice's own for a deck with XSPICE devices) and a 40 ps step limit. xtrtol = 7 with
+* a 20 ps limit took 26 % fewer iterations on a 60 ns window at ff_cold, but the whole run from reset there was
+* no cheaper (docs/notes/ci-time.md); xtrtol = 7 alone moves D by 3 ps and more, which the locked delay can't take.
 set wr_singlescale
 set wr_vecnames
 * lock_cycles_max: the latest lock, in cycles from reset release, that the run leaves room for. ff_cold, the
@@ -68,7 +69,7 @@ let tstop = trel + (lock_cycles_max + settled + 4)*tper
 let tnext = trel + (settled + 40)*tper
 let vth = 0.9
 stop when time > $&tnext
-tran 20p $&tstop
+tran 40p $&tstop
 let going = 1
 while going > 0
   let n = length(time)
