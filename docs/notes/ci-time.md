@@ -51,7 +51,8 @@ What they show:
 - **The 40 ps step limit does not bind**: removing it changes neither the points nor the accuracy. The steps
   are set by the truncation error at trtol 1, and a quarter of the points are rejected.
 - **xtrtol = 7 with a 20 ps step limit** takes steps that are never rejected: 21 % fewer iterations than the
-  current settings at tt and D closer to the reference (1.8 ps against 4.4). Alone, xtrtol = 7 saves more (44 %
+  current settings at tt and D closer to the reference (1.6 ps against 4.5). On the window only: the whole lock
+  run from reset at ff_cold with it was no cheaper (below), so the lock deck does not take it. Alone, xtrtol = 7 saves more (44 %
   fewer iterations) but puts D 7 to 9 ps long, up to 17 ps on one cycle at ff_cold: not acceptable for the
   locked delay or the DNL, acceptable for figures that read logic and cycle counts.
 - The preset cycle at ff_cold (code 0 to 36 while an edge is in the line) is the exception: there D differs from
@@ -65,7 +66,7 @@ What they show:
 
 | bench | before | now | why it keeps the figure |
 |---|---|---|---|
-| lock | 940 ns from reset; 16 pulses from cycle 170; trtol 1, 40 ps limit | xtrtol = 7 with a 20 ps limit; IN pulses from reset, one every 3 T + 5 T/16 (2.1 T high, 1.2 T low); the deck stops itself once the last 60 cycles all had \|D - T\| <= 150 ps (checked every 8 cycles from 410 ns); never past `lock_cycles_max` (171) cycles of lock plus that window | bittap.measure converts the first 16 rising edges after lock, which fall at the 16 phases (k + 1/2) T/16; 60 cycles hold them (53) with the words' latency and decode window; delay_error_ps, codes_settled and settled_error_ps read the same cycles as before (after lock, at least 32; the last 32) |
+| lock | 940 ns from reset; 16 pulses from cycle 170; trtol 1, 40 ps limit | trtol 1, 40 ps limit, bypass; IN pulses from reset, one every 3 T + 5 T/16 (2.1 T high, 1.2 T low); the deck stops itself once the last 60 cycles all had \|D - T\| <= 150 ps (checked every 8 cycles from 410 ns); never past `lock_cycles_max` (171) cycles of lock plus that window | bittap.measure converts the first 16 rising edges after lock, which fall at the 16 phases (k + 1/2) T/16; 60 cycles hold them (53) with the words' latency and decode window; delay_error_ps, codes_settled and settled_error_ps read the same cycles as before (after lock, at least 32; the last 32) |
 | codes | trim search, then 590 ns: load released at 40 ns, edges from 60 ns | trim search, then 552 ns: load released at 14 ns, edges from 22 ns; xtrtol = 7 | the same 64 edges 62.5 ps apart, the register preset to lo; bubbles are logic, the skew row has 300 ps |
 | step | trim search, then 592 ns: step at 80 ns | trim search, then 556 ns: step at 44 ns, 64 cycles after each edge; xtrtol = 7 | the register holds hi from reset release; slips and recovery cycles are logic and cycle counts |
 | power | trim search, then 310 ns, two input periods | trim search, then 146 ns, one input period (45 to 145 ns) | whole input periods, locked from reset release |
@@ -88,7 +89,16 @@ held-code window, against 1.1 to 1.3 at the review): wall times here are not CI'
   the loop is still closing in (D - T from -125 ps to +109 ps over the first 16 cycles, then the -33/+37 ps limit
   cycle), where CI-1 read them more than 100 cycles after lock. The row's words ("converted after lock") are
   kept; the figure is now the harder case of them.
-- `lock` at ff_cold, the dearest corner, in full: FFRUNS
+- `lock` at ff_cold, the dearest corner, in full, the deck as committed (13.25 ns pulses, 60 settled cycles, trtol
+  1, 40 ps, bypass): stopped itself at 826 ns, as the estimate below has it; lock_cycles 141, delay_periods
+  0.9956, delay_error_ps 131, codes_after_lock 3, codes_settled 2, settled_error_ps 53, conv_error_lsb 0.251, 16
+  edges. 45.2 min of CPU here, 3.28 s a ns against the review's 1.79 for the same settings: this machine ran
+  1.83 times slower than at the review, as the tt window did (2.1 against 1.1 to 1.25), and bypass made no
+  difference that shows. At the review's speed that is 24.6 min: **over the 20-minute limit**.
+- The same lock run at ff_cold with xtrtol = 7 and a 20 ps limit, side by side with it: 3.6 s a ns over its
+  first 602 ns (2157 s of CPU), against 3.28 for the run above over 826 ns; over matching 32 ns stretches,
+  about 125 s against 90. The window's 26 % fewer iterations did not carry into the climb, where a VAR line
+  switches every 4 cycles. Not taken.
 
 
 ## Estimate per bench (CPU minutes, all corners)
@@ -96,26 +106,27 @@ held-code window, against 1.1 to 1.3 at the review): wall times here are not CI'
 Model: CPU = set-up + simulated ns x cost a ns x lever factor, per ngspice process. From the review's own runs:
 set-up 20 s a process; 1.25 s of CPU a ns at tt, ss_hot and ss_cold, 1.8 at ff_cold (its lock runs: 59 min for
 three 940 ns runs, 28 min for ff_cold's); a trim run (3.5 cycles after `reset`) 11 s (86 min for 80 dnl samples
-of 3 to 5 runs). Lever factors from the iteration counts and CPU above: 0.79 (tt, ss) and 0.74 (ff_cold) for the
-lock deck's xtrtol = 7 with 20 ps; 0.70 and 0.66 for xtrtol = 7 in codes and step. Lock run lengths: the stop at
+of 3 to 5 runs). Lever factors from the iteration counts and CPU above: codes' and step's xtrtol = 7 (0.70 tt and ss, 0.66 ff_cold); none for lock (measured in full at ff_cold: 1.0). Lock run lengths: the stop at
 the first check (410 ns, then every 32 ns) after lock + 65 cycles, with CI-1's lock cycles at tt (89), ss_cold
 (73) and ff_cold (141) and the measured 37 at ss_hot. Trim runs: 2 where the guess is the lock code (tt,
 ff_cold: 2.5 allowing for mismatch), 3 at ss. Everything in this table is estimated, except where marked.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | all | plan's budget | review |
 |---|---|---|---|---|---|---|---|
-| lock | 10.8 (634 ns) | 7.1 (410 ns) | 9.7 (570 ns) | 18.7 (826 ns) FFEST | 46 | 40 | 87 |
+| lock | 13.5 (634 ns) | 8.9 (410 ns) | 12.2 (570 ns) | 24.6 (826 ns; run measured, scaled to the review's speed) | 59 | 40 | 87 |
 | codes | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 28 | 56 |
 | step | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 40 | 62 |
 | power | 4.1 | - | - | - | 4 | 5 | 8 |
 | dnl (20 samples a corner) | 15.0 | 18.7 | 18.7 | 16.8 | 65 | 56 | 86 |
-| whole circuit | | | | | 195 | 169 | 299 |
+| whole circuit | | | | | 208 | 169 | 299 |
 
-The longest single run is the lock at ff_cold: about 19 minutes estimated, under the 20-minute limit by one
-minute. Over its budget still: lock by about 6, codes by about 12, dnl by about 9 CPU-minutes; step and power
-are within theirs. The whole-circuit share falls from 299 to about 195 CPU-minutes, which with the other rows'
+The longest single run is the lock at ff_cold: 826 ns, 24.6 minutes at the review's speed, over the 20-minute
+limit. Over their budgets still: lock by about 19, codes by about 12, dnl by about 9 CPU-minutes; step and power
+are within theirs. The whole-circuit share falls from 299 to about 208 CPU-minutes, which with the other rows'
 budgets (bbpd and ctrl_smoke 13, drc/lvs/pex/faults 18, line on the drawn line 20, model/ctrl/flow 20) is about
-266 against 240. Next levers, not taken yet: xtrtol = 7 without the 40 ps limit in codes and step (not measured);
+279 against 240. Next levers, not taken yet: for lock at ff_cold, xtrtol = 7 (35 % less CPU on the window; D 3 ps longer on
+steady cycles, which the locked delay's 131 of 150 ps may take, to be judged on a full run pair); xtrtol = 7
+without the 40 ps limit in codes and step (not measured);
 a first guess for the trim search that tells ss_hot from ss_cold (the temperature reaches the control block
 only after a run, through a B source on `temper`). The lock run's length is now the climb (4 cycles a code,
 the controller's) and the 16 pulses (53 cycles), which the bench can't shorten further.
