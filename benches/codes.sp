@@ -48,7 +48,7 @@ set num_threads=1
 * unless xtrtol is set; 7 is trtol's own default. Measured on 60 ns of the whole circuit (docs/notes/ci-time.md):
 * 44 % (tt) and 34 % (ff_cold) fewer iterations; D reads 7 to 8 ps long against a 10 ps-step reference (4 to 4.5
 * ps at trtol 1), 17 ps on the cycle where the preset switches the VAR lines under an edge. Taken with the 40 ps
-* limit (the lock deck's 20 ps limit costs half the saving) here, where the figures are logic and cycle counts
+* limit (a 20 ps limit halves the saving) here, where the figures are logic and cycle counts
 * (bubbles; the CK-PHI0 skew against 300 ps), not in lock (locked delay, ps) or power.
 set xtrtol=7
 set wr_singlescale

@@ -109,7 +109,8 @@ three 940 ns runs, 28 min for ff_cold's); a trim run (3.5 cycles after `reset`) 
 of 3 to 5 runs). Lever factors from the iteration counts and CPU above: codes' and step's xtrtol = 7 (0.70 tt and ss, 0.66 ff_cold); none for lock (measured in full at ff_cold: 1.0). Lock run lengths: the stop at
 the first check (410 ns, then every 32 ns) after lock + 65 cycles, with CI-1's lock cycles at tt (89), ss_cold
 (73) and ff_cold (141) and the measured 37 at ss_hot. Trim runs: 2 where the guess is the lock code (tt,
-ff_cold: 2.5 allowing for mismatch), 3 at ss. Everything in this table is estimated, except where marked.
+ff_cold: 2.5 allowing for mismatch), 3 at ss. Everything in this table is estimated, except where marked. The codes and step factors come from windows at a held code; the
+lock runs showed that a window's saving can vanish over a whole run, so they want one full run each to stand.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | all | plan's budget | review |
 |---|---|---|---|---|---|---|---|
