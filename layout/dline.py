@@ -7,20 +7,21 @@
 Every size comes from spice/dline_gen.py (imported), so the drawing follows a re-centring of the line with no edit.
 No PCells, no router, no generator library: rectangles on the kit's layers, placed by the arithmetic below.
 
-Floorplan (architecture.md, "The drawn line"); x to the right, y up, um:
-- 19 tiles alike, stacked in y at pitch TILE_H, all in the same orientation: tile 0 is the lead-in's first half
-  (CKL -> PHIL), tile 1 its second (PHIL -> PHI0), tiles 2..17 the stages (PHI1..PHI8 on the odd ones), tile 18 the
-  PHI8 dummy (node PHI8_dn). A tile is, from the left: its inverter (nfet and pfet fingers, the pfet in its own
-  n-well with an n-tap), its res_high_po lying along x, then the loaded node: a metal-1 node wire on a poly spine,
-  with 20 units above it and 20 below (one poly comb: the spine and the gate fingers), a shorted dummy unit at each
-  end of each half-row, and a VSS rail with a p-tap along the tile's bottom edge (shared with the tile below).
-- The node wire runs straight on from the resistor's head to the tile's right edge, where the taps are pins.
-- The tile also draws its input: a metal-2 jog from its inverter's gate down to the previous tile's node wire just
-  right of that tile's resistor (tile 0's jog ends on a pad: the pin CKL). The node's only other wiring is that.
-- The 40 VAR k_i lines run in y on metal 2 over the unit columns and cross every tile the same way; column j holds
-  unit 2j above the node and unit 2j+1 below, and the lines VAR 2j_i and VAR 2j+1_i over it.
-- The 40 bank drivers sit above tile 18 in four rows of ten; the driver of VAR k sits in row k mod 4 over the two
-  columns that carry its line, so each line runs straight up from the array to its driver. The inputs VAR k come
+Floorplan (architecture.md, "The drawn line"; docs/notes/dline-layout.md); x to the right, y up, um:
+- 19 tiles alike, stacked in y at pitch TILE_H (more if the longest unit needs it), all in the same orientation:
+  tile 0 is the lead-in's first half (CKL -> PHIL), tile 1 its second (PHIL -> PHI0), tiles 2..17 the stages
+  (PHI1..PHI8 on the odd ones), tile 18 the PHI8 dummy (node PHI8_dn). A tile is, from the left: its inverter (nfet
+  and pfet fingers, the pfet in its own n-well with an n-tap), its res_high_po lying along x above the inverter,
+  then the loaded node: a row of 40 units whose gates are one poly strip under the metal-1 node wire (each unit's
+  diffusion crosses the strip in y, drain below, source above; the strip is unit_length(k) wide over unit k and is
+  contacted to the wire every STRAP_EVERY units), a shorted dummy unit at each end of the row, and a VSS rail with
+  a p-tap along the tile's bottom edge (shared with the tile below).
+- The node wire runs on from the resistor's head to the tile's right edge, where the taps are pins.
+- The tile also draws its input: a metal-2 jog from its inverter's input contact straight down onto the previous
+  tile's resistor head (tile 0's jog ends on a pad: the pin CKL). The node's only other wiring is that.
+- The 40 VAR k_i lines run in y on metal 2, line k over unit k's column, and cross every tile the same way.
+- The 40 bank drivers sit above tile 18 in four rows of ten; the driver of VAR k sits in row k mod 4 over the four
+  columns that its slot spans, so each line runs straight up from the array to its driver. The inputs VAR k come
   down on metal 3 from the block's top edge, where they are pins.
 - VSS: metal-1 rails at every tile edge and bank row, joined by a metal-2 spine at the left edge; VDD: a metal-2
   spine over the tiles' n-taps, with the bank's VDD rails.
@@ -63,7 +64,7 @@ BANK_SLOT = 4    # units (VAR lines) over which one column of four bank drivers 
 TILE_H = 4.8     # tile pitch at least: the inverter and the resistor band on the left (more if the units need it)
 Y_NODE = 3.2     # node wire and resistor axis (straight line from the resistor's head into the array)
 Y_INV = 0.65     # bottom of the inverter's diffusions (rail's p-tap to 0.165, n-select 0.125 round them)
-FINGER_MAX = 1.2  # inverter finger width: gate bar 0.4 um below the resistor's implant [rpm.3] under a 3.2 um axis
+FINGER_MAX = 1.2  # inverter finger width: the fingers' ends 0.4 um below the resistor's implant [rpm.3]
 X_NFET = 0.60    # left edge of the inverter's nfet
 X_RES = 1.0      # left end of the resistor's poly
 Y_STRIP = 0.225  # the node wire's axis above the strip's lower edge (the strip is L(k) wide, its lower edge straight)
