@@ -105,7 +105,17 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
   [[fault]] entry (build `make build/gds/dline.gds`, fails lvs) passes, and no crash stands for a catch.
 - Re-centring: the script was run on copies with R_LEN 4.0 and 1.5, L 0.50..1.00 and 0.45..0.70, U_W 0.50,
   W_N/W_P 4/8; each drew DRC- and LVS-clean with no edit (two faults found so, fixed: below).
-- Not run here: the `line` bench at the four corners on the drawn line (its rows are in signoff/dline.toml, so
+- One `line` run at tt on the extracted line (`signoff sim signoff/dline.toml line --corner tt`, in a copy of commit
+  36dee46, 40 minutes of one core): D(0) 3.292 ns, D(40) 6.041 ns, largest step 87.5 ps, lock code 13, lock step
+  63.9 ps. An earlier cut (node wiring 10.5 fF, commit 778a11b's tile) gave D(0) 3.334 ns, lock code 12: 0.7 fF on
+  every node was 42 ps of D(0) at tt. The same sweep at tt on the schematic (`--schematic`: devices only, no
+  wiring): D(0) 2.582 ns, D(40) 5.269 ns, largest step 86.4 ps, lock code 24, lock step 73.3 ps. The drawn line's
+  wiring (9.8 fF on each node, 2.1 fF on each inverter's output) adds 0.71 ns to D(0) and 0.77 ns to D(40) at tt
+  (27 % and 15 %) and moves the lock code from 24 to 13. Scaled by the ratio of D(0) at ss_cold to tt in
+  docs/notes/dr1-line-stage.md (3.79 / 2.63 = 1.44; an estimate, not a run), D(0) at ss_cold on the drawn line
+  would be about 4.7 ns, above 3.85 ns and above T: the line rows at ss_cold and ss_hot are expected to fail
+  until the line is re-centred on this extraction.
+- Not run here: the `line` bench at ss_hot, ss_cold and ff_cold on the drawn line (its rows are in signoff/dline.toml, so
   the full `signoff run signoff/dline.toml` needs it, about 20 minutes a corner); DR-13's runs with the
   extracted capacitors scaled by 1.14 and 0.86; antenna rules (signoff runs none); LEF (none handed over).
 
@@ -136,8 +146,9 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
 
 ## Open
 
-- The nodes' wiring, 9.8 fF, is 2.1 fF over the schematic's estimate on every node (1.2 fF on taps): the line
-  must be re-centred on the extracted figure (DR-11); the strip's outline (about 3.4 fF) and the VAR crossings
+- The nodes' wiring, 9.8 fF, is 2.1 fF over the schematic's estimate on every node (1.2 fF on taps), and D(0) at
+  tt on the drawn line is 3.29 ns against 2.58 ns on the bare schematic: the line must be re-centred on the
+  extracted figure (DR-11) before its rows at ss_hot and ss_cold can hold; the strip's outline (about 3.4 fF) and the VAR crossings
   (1.1 fF) are most of what is left, and neither has an easy way down in this floorplan.
 - The line rows on the drawn line are written but not run at the four corners here; they put about 80 minutes of
   ngspice (four corners) into `make test`, which the CI budget must hold.
