@@ -116,7 +116,7 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
   would be about 4.7 ns, above 3.85 ns and above T: the line rows at ss_cold and ss_hot are expected to fail
   until the line is re-centred on this extraction.
 - Not run here: the `line` bench at ss_hot, ss_cold and ff_cold on the drawn line (its rows are in signoff/dline.toml, so
-  the full `signoff run signoff/dline.toml` needs it, about 20 minutes a corner); DR-13's runs with the
+  the full `signoff run signoff/dline.toml` needs it, 40 minutes of one core at tt here); DR-13's runs with the
   extracted capacitors scaled by 1.14 and 0.86; antenna rules (signoff runs none); LEF (none handed over).
 
 ## Failures met (symptom, cause, fix)
@@ -150,7 +150,9 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
   tt on the drawn line is 3.29 ns against 2.58 ns on the bare schematic: the line must be re-centred on the
   extracted figure (DR-11) before its rows at ss_hot and ss_cold can hold; the strip's outline (about 3.4 fF) and the VAR crossings
   (1.1 fF) are most of what is left, and neither has an easy way down in this floorplan.
-- The line rows on the drawn line are written but not run at the four corners here; they put about 80 minutes of
-  ngspice (four corners) into `make test`, which the CI budget must hold.
+- The line rows on the drawn line are written but run here at tt only; the four corners put about 160 minutes of
+  one core (40 at tt here, on the extracted netlist) into `make test`, which the CI budget (DR-10) must hold.
+- `signoff run signoff/dline.toml` in full was not run with the bench in it; before the bench was added it failed
+  only `spec` (no row), with lock, drc, lvs, pex and faults passing.
 - The inputs VAR k are pins on metal 3 at the block's top edge, over the bank; CKL is a metal-2 pin below tile 0
   and VDD and VSS are pins on their metal-2 spines at the left edge.
