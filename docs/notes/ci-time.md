@@ -98,7 +98,13 @@ held-code window, against 1.1 to 1.3 at the review): wall times here are not CI'
 - The same lock run at ff_cold with xtrtol = 7 and a 20 ps limit, side by side with it: 3.6 s a ns over its
   first 602 ns (2157 s of CPU), against 3.28 for the run above over 826 ns; over matching 32 ns stretches,
   about 125 s against 90. The window's 26 % fewer iterations did not carry into the climb, where a VAR line
-  switches every 4 cycles. Not taken.
+  switches every 4 cycles. Run to its end (826 ns, about 52.5 min of CPU, 16 % more than the run above), its
+  figures against the committed settings': lock_cycles 141 (141), delay_periods 0.9952 (0.9956), delay_error_ps
+  132.6 (131.4), settled_error_ps 54.7 (52.8), conv_error_lsb 0.2504 (0.2507): within 2 ps. Not taken, for cost.
+- `power` at tt: trim search 2 runs (lo 23, hi 24), power_mw 1.310. 1.7 min for the trim process and 8.7 min for
+  the 146 ns power process here, about 5.7 CPU-minutes at the review's speed: just over its budget of 5. The
+  README's 1.634 mW is an older commit's line with the old two-period window; the old deck was not run on this
+  commit, so the difference is not the window's alone.
 
 
 ## Estimate per bench (CPU minutes, all corners)
@@ -117,15 +123,15 @@ lock runs showed that a window's saving can vanish over a whole run, so they wan
 | lock | 13.5 (634 ns) | 8.9 (410 ns) | 12.2 (570 ns) | 24.6 (826 ns; run measured, scaled to the review's speed) | 59 | 40 | 87 |
 | codes | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 28 | 56 |
 | step | 9.1 | 9.3 | 9.3 | 12.1 | 40 | 40 | 62 |
-| power | 4.1 | - | - | - | 4 | 5 | 8 |
+| power | 5.7 (measured, scaled) | - | - | - | 6 | 5 | 8 |
 | dnl (20 samples a corner) | 15.0 | 18.7 | 18.7 | 16.8 | 65 | 56 | 86 |
-| whole circuit | | | | | 208 | 169 | 299 |
+| whole circuit | | | | | 210 | 169 | 299 |
 
 The longest single run is the lock at ff_cold: 826 ns, 24.6 minutes at the review's speed, over the 20-minute
-limit. Over their budgets still: lock by about 19, codes by about 12, dnl by about 9 CPU-minutes; step and power
-are within theirs. The whole-circuit share falls from 299 to about 208 CPU-minutes, which with the other rows'
+limit. Over their budgets still: lock by about 19, codes by about 12, dnl by about 9 CPU-minutes; step is
+within, power about 1 over. The whole-circuit share falls from 299 to about 210 CPU-minutes, which with the other rows'
 budgets (bbpd and ctrl_smoke 13, drc/lvs/pex/faults 18, line on the drawn line 20, model/ctrl/flow 20) is about
-279 against 240. Next levers, not taken yet: for lock at ff_cold, xtrtol = 7 (35 % less CPU on the window; D 3 ps longer on
+281 against 240. Next levers, not taken yet: for lock at ff_cold, xtrtol = 7 (35 % less CPU on the window; D 3 ps longer on
 steady cycles, which the locked delay's 131 of 150 ps may take, to be judged on a full run pair); xtrtol = 7
 without the 40 ps limit in codes and step (not measured);
 a first guess for the trim search that tells ss_hot from ss_cold (the temperature reaches the control block
