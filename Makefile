@@ -14,7 +14,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot design bbpd-corners clean
+.PHONY: all build sim test pytest signoff plot design bbpd-corners crossings dr13 clean
 all: build
 
 include rtl/rtl.mk
@@ -38,8 +38,15 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (the longest whole-circuit run sets the wall time, and the drawn line's
+# benches fill the cores meanwhile); each one's output is printed whole when all have ended, and any failure fails.
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	status=0; for entry in $$pids; do pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then echo "== signoff run $$name: exit 0"; else echo "== signoff run $$name: FAILED"; status=1; fi; \
+	  cat build/logs/signoff-$$name.log; done; exit $$status
 
 test: build pytest signoff
 
@@ -48,6 +55,18 @@ design: build
 
 bbpd-corners: build
 	signoff run signoff/extra/bbpd.toml -j 2
+
+# The crossings (fast and hot at low supply; passives against transistors): line, bbpd and lock, once, recorded
+crossings: build
+	signoff run signoff/extra/crossings.toml
+
+# DR-13: the drawn line with its extracted capacitors x 1.14 at ss_cold and x 0.86 at ff_cold, once, recorded
+dr13: build
+	signoff extract signoff/dline.toml dline --to build/dr13
+	$(PYTHON) layout/scale_caps.py build/dr13/dline.spice build/dr13/dline_hi.spice 1.14
+	$(PYTHON) layout/scale_caps.py build/dr13/dline.spice build/dr13/dline_lo.spice 0.86
+	signoff sim signoff/extra/dr13.toml line --corner ss_cold -D scale=hi --out build/signoff/dr13.hi
+	signoff sim signoff/extra/dr13.toml line --corner ff_cold -D scale=lo --out build/signoff/dr13.lo
 
 plot:
 	$(PYTHON) -m bittap.plot_lock build/signoff/bittap.sim.lock/spec docs/lock_tt.png

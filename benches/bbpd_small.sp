@@ -7,9 +7,15 @@ bbpd_small bench: the phase detector's first decision at small skews, from both 
 * started at 0 and at 1 by .ic, and the first FB-REF pair after the operating point is the
 * decision that is read.
 *
-* Inputs as in benches/bbpd.sp: one source each, through a stage shaped like a line stage
-* (inverter 1/2 um, res_high_po 0.35 x 12 um, two 2.4 x 1 um nfet gates, about 30 fF), so
-* the taps' rising edges are slow (about 1.1 to 1.5 ns 10-90 %). Both taps start low (the
+* Inputs: one source each, through a stage shaped like the line's last half-stage: the
+* line's inverter (nfet 3 / pfet 6 um), res_high_po 0.35 x 3 um and two 2.4 x 1 um nfet gates
+* (about 30 fF). The drawn line's taps rise in 10-90 % times of about 470 ps at ss_cold near
+* its lock code (3) and 670 ps at ff_cold near its (37) (the extracted line, re-centred;
+* docs/notes/dr11-recentre.md); this stage gives about the ss_cold figure (the deck prints
+* ref_rise_ps). The first cut's stage (inverter 1/2 um, res_high_po 0.35 x 12 um) made edges
+* of 1.1 to 1.5 ns, two to three times slower than the taps, which scales the input
+* buffers' trip-point mismatch into two to three times the offset the line's taps give; the
+* skew sweep of benches/bbpd.sp keeps those slower edges. Both taps start low (the
 * arbiter's grants off, the closer open); REF's first rising edge is the source's edge at
 * tref, FB's at tref + sk: these two edges are the first pair. A first run with both
 * sources together measures the two stages' own skew (their mismatch, in a mismatch
@@ -39,17 +45,17 @@ vdd vdd 0 {vdd}
 
 * ---- REF: source, line-stage-like shaping, tap node ----
 vrs rs 0 pulse({vdd} 0 {tref} 100p 100p {per/2-100p} {per})
-xrn ro rs 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp ro rs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrr ro ref 0 sky130_fd_pr__res_high_po w=0.35 l=12
+xrn ro rs 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrp ro rs vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrr ro ref 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xrc1 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrc2 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * ---- FB: the same, its first edge sk after REF's ----
 vfs fs 0 pulse({vdd} 0 {tref+skw} 100p 100p {per/2-100p} {per})
-xfn fo fs 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp fo fs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfr fo fb 0 sky130_fd_pr__res_high_po w=0.35 l=12
+xfn fo fs 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfp fo fs vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfr fo fb 0 sky130_fd_pr__res_high_po w=0.35 l=3
 xfc1 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xfc2 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
@@ -86,6 +92,14 @@ let tc1 = -1
 meas tran tr1 when v(ref)=$&vh rise=1 > /dev/null
 meas tran tf1 when v(fb)=$&vh rise=1 > /dev/null
 meas tran tc1 when v(ck)=$&vh rise=1 > /dev/null
+let r10 = -1
+let r90 = -1
+let v10 = 0.1*vdm
+let v90 = 0.9*vdm
+meas tran r10 when v(ref)=$&v10 rise=1 > /dev/null
+meas tran r90 when v(ref)=$&v90 rise=1 > /dev/null
+let rrise = (r90 - r10)*1e12
+echo "ref_rise_ps = $&rrise"
 let tckn = 1.1e-9 + tr1 - tc1
 if (tr1 lt 0) or (tc1 lt 0) or (tf1 lt 0)
   let tckn = 1.1e-9

@@ -129,16 +129,17 @@ set wr_singlescale
 set wr_vecnames
 let tper = 4e-9
 let slope = 60e-12
-* First guess: the lock codes of CI-1 (README: tt 23, ss_hot 10, ss_cold 4, ff_cold 36), picked by the supply,
-* which tells the corners apart except ss_hot from ss_cold (7 for both, 3 codes from either). Re-centring the line
-* moves them; a guess that is off costs a run or two of the search, never its answer.
+* First guess: the re-centred, drawn line's lock codes (the line bench on its extracted netlist: tt near 23,
+* ss_hot near 8, ss_cold near 3, ff_cold near 37), picked by the supply, which tells the corners apart except
+* ss_hot from ss_cold (5 for both, 2 or 3 codes from either). A guess that is off costs a run or two of the
+* search, never its answer.
 let vsup = @vdd[dc]
 let c = 23
 if vsup < 1.7
-  let c = 7
+  let c = 5
 end
 if vsup > 1.9
-  let c = 36
+  let c = 37
 end
 let lo = -1
 let hi = 41

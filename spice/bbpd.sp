@@ -54,14 +54,17 @@
 .subckt bbpd FB REF CK UP HALF VDD VSS
 
 * ---- input buffers (equal on both taps) ----
-* first inverter: the tap's only load (gate area 0.83 um2, about 8 fF). Its trip-point
-* mismatch sets the offset (mV over the tap's slope in mV/ps): the nMOS is long (L 0.35),
-* since at L 0.15 its mismatch dominates (trip-point sigma 13 mV for 1/2 um at L 0.15,
-* 5.9 mV here, tt, 60 samples); the pMOS stays short, keeping the trip point near vdd/2
-xm1   fbb  FB   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2   fbb  FB   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3   refb REF  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4   refb REF  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first inverter: the tap's only load (gate area 0.41 um2, about 4 fF), the same device as
+* the samplers' clock input, so that PHI0 and PHI8 carry equal loads (DR-6). Its trip-point
+* mismatch sets part of the offset (mV over the tap's slope in mV/ps): the nMOS is long
+* (L 0.35), since at L 0.15 its mismatch dominates (trip-point sigma 13 mV for 1/2 um at
+* L 0.15, 5.9 mV at 1.5/2 um, tt, 60 samples; about 8 mV at this half size); the pMOS stays
+* short, keeping the trip point near vdd/2. Halved with the samplers' when the line was
+* re-centred on its drawn wiring (docs/notes/dr11-recentre.md)
+xm1   fbb  FB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm2   fbb  FB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3   refb REF  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm4   refb REF  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * second inverter: sharpens the edge for the arbiter (drives about 7 fF of gates)
 xm5   fbi  fbb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6   fbi  fbb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

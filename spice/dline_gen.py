@@ -5,17 +5,19 @@ driving a kit poly resistor into a node carrying 40 nMOS varactor units, and 40 
 The file it writes is generated (720 varactor units and 40 bank drivers are one pattern); edit this script and
 run `make spice/dline.sp`, never the output. The sizing reasons live here and are copied beside the devices.
 
-Sizing (design note 'DR-1: the line stage' in docs/notes/ holds the runs behind these numbers):
-- Inverter nfet 3/0.15 um, pfet 6/0.15 um: strong enough that its on-resistance (about 1 kOhm at ss 1.62 V)
-  stays well under the poly resistor, so R_poly x C rather than the MOS drive sets the delay; larger ones add
-  gate capacitance to the previous node and power.
-- res_high_po w = 0.35 um, l = R_LEN um: about 3 kOhm with its head, the resistor that makes the stage
-  corner-flatter (its res corner still moves it by about +-14 %).
+Sizing (design notes 'DR-1: the line stage' and 'DR-11: re-centring the line' in docs/notes/ hold the runs):
+- Inverter nfet 3/0.15 um, pfet 6/0.15 um: its on-resistance (about 1 kOhm at ss 1.62 V) beside the poly
+  resistor; a smaller one (2/4) gave 10 % more start delay and more corner spread, a larger one (4/8) less range
+  for its gate capacitance on the previous node.
+- res_high_po w = 0.35 um, l = R_LEN um (0.6: about 550 + 390 Ohm of heads): shortened from the first cut's
+  2.22 um when the drawn wiring (9.8 fF a node) came in; each 0.1 um less takes about 40 ps off D(0) at ss_cold,
+  and costs some corner flatness of the step (a unit's step at ss_hot 1.33 times its ff_cold step at 1 um,
+  1.45 at 0.5 um).
 - Unit k: nfet_01v8 w = 0.42 um (minimum: overlap capacitance, which stays when the unit is off, grows with w),
-  length graded linearly from L_FIRST to L_LAST um: the slow corners lock at low codes and need small steps there,
-  the fast corner locks near the top and needs range, so the step grows with the code.
+  length from GRADE (below): long units for range, since the on-state gate capacitance grows faster with length
+  than the off-state part (about 0.66 fF per um of unit length on a node, the start delay's price).
 - Bank driver k: two inverters (nfet 0.42/pfet 0.84, then nfet 1/pfet 2 um) hold VAR k against the charge that
-  18 switching nodes inject through the units' channels, and meet the 22 fF of the VAR wire.
+  18 switching nodes inject through the units' channels, and meet the 17 to 23 fF of the drawn VAR wire.
 """
 import sys
 from pathlib import Path
@@ -23,22 +25,28 @@ from pathlib import Path
 N_UNITS = 40
 N_STAGES = 8          # taps PHI1..PHI8; the lead-in stage makes PHI0
 W_N, W_P = 3.0, 6.0   # stage inverter
-R_W, R_LEN = 0.35, 2.22
+R_W, R_LEN = 0.35, 0.6
 U_W = 0.42
-L_FIRST, L_LAST = 0.45, 0.80
-# Wiring estimates (DR-11), for the schematic before the line is drawn (--estimate): the drawn block's own
-# schematic, spice/dline.sp, holds devices only (LVS refuses ideal elements; DR-12), and the extracted line
-# carries its real wiring. The taps' wires outside the cell are in spice/bittap.sp and benches/line.sp.
-# Each loaded node (18 stage nodes and the PHI8 dummy's node), from the kit's extraction table (Magic's sky130A
-# tech: poly on field 106 aF/um2 and 55 aF/um of edge; metal 1 26 aF/um2 and 41 aF/um of edge, about 0.09 fF/um):
-#   node wire on metal 1 along a half-row of 20 units, about 35 um                      3.2 fF
-#   one poly comb bar shared by the two half-rows, outside the channels, about 35 um
-#   under the node wire, with the finger ends (the bar's edges and area)                3.5 fF
-#   40 VAR crossings on metal 2 over the node wire                                     1.0 fF
-#   the tap's route to its pin at the tile edge (taps only, about 10 um)               0.9 fF
-C_NODE_EST = 7.7      # fF, every loaded node
-C_TAPPIN_EST = 0.9    # fF more on the eight taps and PHI0
-C_VAR_EST = 22.0      # fF, a VAR line across 19 tiles on metal 2, about 150 um
+# Unit lengths (um), piecewise linear in the unit's index k between these knots (re-centring on the drawn line's
+# wiring, docs/notes/dr11-recentre.md). A unit's step is nearly proportional to its length, and 1.3 (tt) to 1.6
+# (ss_hot) times larger at the other corners than at ff_cold. Three levels, each the longest that keeps the step
+# of the corners locking there under 73 ps (the row's 75 less 2): units 0..13 where ss_cold (near code 3) and
+# ss_hot (near 8) lock; 16..28 where tt locks (near 23); 31..39 where ff_cold locks (near 37) and the range is
+# made; short ramps between them. Each level was set from the step per unit length that the drawn line showed
+# at each code and corner (the previous grade's extracted line runs).
+GRADE = ((0, 0.725), (13, 0.735), (16, 0.93), (28, 0.945), (31, 1.12), (39, 1.20))
+# Wiring estimates (DR-11), for design runs on the schematic (--estimate): the drawn block's own schematic,
+# spice/dline.sp, holds devices only (LVS refuses ideal elements; DR-12), and the extracted line carries its real
+# wiring. The taps' wires outside the cell are in spice/bittap.sp and benches/line.sp.
+# First estimate, from the kit's extraction table (Magic's sky130A tech: poly on field 106 aF/um2 and 55 aF/um of
+# edge; metal 1 about 0.09 fF/um): node wire 3.2 fF, poly comb 3.5 fF, 40 VAR crossings 1.0 fF, and 0.9 fF more
+# on the taps for the route to the pin: 7.7 fF a node. The drawn line (layout/dline.py), extracted whole by
+# `signoff extract`, gives 9.77 fF on each of the 18 loaded nodes (taps and inner nodes alike, within 0.01 fF),
+# 8.08 fF on the PHI8 dummy's node and 17 to 23 fF a VAR line (docs/notes/dline-layout.md); the estimates below
+# are those figures, so that a design run on the schematic sees the drawn line's wiring.
+C_NODE_EST = 9.77     # fF, every stage node (inner nodes and taps): the extracted line's
+C_DUMMY_EST = 8.08    # fF, the PHI8 dummy's node (no next inverter on it)
+C_VAR_EST = 20.0      # fF, a VAR line across 19 tiles on metal 2 (the extracted line's 17.2 to 22.8)
 # Bank driver k (widths in um, both inverters at l = 0.15): the first light on the control wire, the second
 # holding VAR k_i against the charge the units inject (layout/dline.py draws these sizes too)
 BANK_A_N, BANK_A_P = 0.42, 0.84
@@ -51,7 +59,11 @@ def junction(w):
 
 
 def unit_length(k):
-    return round((L_FIRST + (L_LAST - L_FIRST) * k / (N_UNITS - 1)) / 0.005) * 0.005
+    """Length of unit k in um: GRADE interpolated linearly, on the kit's 0.005 um grid."""
+    for (k0, l0), (k1, l1) in zip(GRADE, GRADE[1:]):
+        if k0 <= k <= k1:
+            return round(round((l0 + (l1 - l0) * (k - k0) / (k1 - k0)) / 0.005) * 0.005, 3)
+    raise ValueError(f"unit {k} outside the grade")
 
 
 def half_stage(name, inp, node, out, wire=None):
@@ -79,7 +91,7 @@ def main(path, estimate=False):
     out.append("* Unit k of all 18 nodes shares VAR k: VAR k high = unit off (no channel), low = unit on (delay added).")
     out.append("* PHIL, the lead-in stage's inner node (PHI0 inverted, half a stage earlier), feeds the clock buffer's CK branch.")
     out.append(f"* Stage: inverter n {W_N}/p {W_P} um -> res_high_po {R_W}x{R_LEN} um -> node with units w={U_W} um,")
-    out.append(f"* l graded {L_FIRST}..{L_LAST} um over k = 0..39. Reasons: see the generator's docstring.")
+    out.append("* l graded " + ", ".join(f"{l} um at unit {k}" for k, l in GRADE) + " (linear between). Reasons: see the generator.")
     out.append(f".subckt dline {ports}")
     # Bank drivers
     out.append("* Bank drivers: VAR k (from the controller's bridge) -> two inverters -> VAR k_i on the units")
@@ -98,11 +110,11 @@ def main(path, estimate=False):
         inner = "PHIL" if s == 0 else f"n{s}"
         out.append(f"* ---- stage {s} ({'lead-in: shapes PHI0 like every other tap (DR-6)' if s == 0 else f'PHI{s-1} -> PHI{s}'})")
         half_stage(f"s{s}a", prev, inner, out, C_NODE_EST if estimate else None)
-        half_stage(f"s{s}b", inner, tap, out, C_NODE_EST + C_TAPPIN_EST if estimate else None)
+        half_stage(f"s{s}b", inner, tap, out, C_NODE_EST if estimate else None)
         prev = tap
     out.append("* ---- PHI8 has no next stage: a dummy half-stage, drawn like the others (DR-6: equal load on every tap;")
     out.append("* DR-12: its load is real units on the VAR lines, so its Miller load follows the code as a stage's does)")
-    half_stage("dm", "PHI8", "PHI8_dn", out, C_NODE_EST if estimate else None)
+    half_stage("dm", "PHI8", "PHI8_dn", out, C_DUMMY_EST if estimate else None)
     out.append(".ends dline")
     Path(path).write_text("\n".join(out) + "\n")
 

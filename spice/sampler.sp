@@ -27,10 +27,13 @@
 .subckt sampler D CLKS CK Q VDD VSS
 
 * ---- local clock buffer ----
-* first inverter: the tap's only load (gate area 0.83 um2, about 8 fF); long nMOS for a
-* well-matched trip point (sampling instant), same device as the phase detector's input
-xm1   ck1  CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2   ck1  CLKS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first inverter: the tap's only load (gate area 0.41 um2, about 4 fF); long nMOS for a
+* well-matched trip point (sampling instant), same device as the phase detector's input.
+* Halved from 1.5/2 um when the line was re-centred on its drawn wiring (every fF on a tap
+* costs about 4 ps of D(0) at ss_cold): its trip-point sigma grows by 1.4 to about 8 mV,
+* under 3 ps on a tap edge of about 3 mV/ps, against a 500 ps bin
+xm1   ck1  CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm2   ck1  CLKS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * second inverter: drives the four clocked gates of the TSPC flop (about 5 fF) with an
 * edge of a few tens of ps
 xm3   c    ck1  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
