@@ -353,6 +353,10 @@ def measure_codes(folder, vdd=None, latency=2, edges=64):
         thermometric = is_thermometric if rising else is_falling_thermometric
         if not all(thermometric(word) for word in around):
             bubbles[rising] += 1
+            # DR-19: each bubble's edge and its words (bit 0 first), so that its cause can be read
+            words_text = " ".join("".join(str(int(bit)) for bit in word_bits(word)) for word in around)
+            note(f"bubble: {kind} in_src edge at {edge * 1e9:.3f} ns, words of cycles {holding - 1} to"
+                 f" {holding + 1}: {words_text}")
     yield "bubbles", bubbles[True] + bubbles[False]
     yield "bubbles_rising", bubbles[True]
     yield "bubbles_falling", bubbles[False]

@@ -424,6 +424,19 @@ def test_codes_falling_word_of_rising_form_is_a_bubble(tmp_path):
     assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (1, 1, 2)
 
 
+def test_codes_bubble_prints_its_edge_and_words(tmp_path, capsys):
+    """DR-19: a bubble's note names its edge's kind and time and its three words, bit 0 first, with the
+    flipped bit where it was flipped (rise 10 reads 00111111, then 00111101 with bit 6 cleared)."""
+    n = codes_edge(10)[0]
+    write_codes(tmp_path, flips=[(n, 6)])
+    got = figures(measure_codes(tmp_path))
+    assert got["bubbles"] == 1
+    notes = [line for line in capsys.readouterr().err.splitlines() if "bubble:" in line]
+    assert len(notes) == 1
+    assert "rising in_src edge" in notes[0]
+    assert "00111101" in notes[0]
+
+
 def test_codes_falling_bubble_in_the_wrap_bin(tmp_path):
     """Fall 59 lies after tap 7, so its transition is into bit 0 of the next cycle, and its words
     are that cycle's neighbours: 11111111, 00000000, 00000000. A bubble two cycles after the fall
