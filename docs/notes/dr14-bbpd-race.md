@@ -129,3 +129,24 @@ for 20 seeds at ss_cold, ctrl_smoke about 0.5 at four corners, from the ss_cold 
   full CI run would also judge the new rows against signoff/pending.
 - CI's stock ngspice timing of these benches.
 - pytest: `python3 -m pytest -q tests` passed (275) on the new netlist.
+
+## Later: the small-skew bench on the line's own tap edges, and the halved input inverters
+
+- **Symptom.** The small-skew bench's input stages (inverter 1/2 um into res_high_po 0.35 x 12 um) rose in 1.1 to
+  1.5 ns (10-90 %). The drawn, re-centred line's taps rise in about 470 ps at ss_cold near its lock code (3) and
+  670 ps at ff_cold near its lock code (37): scratch runs of the line on its extracted netlist (the three-level
+  grade with resistor 0.6 um), PHI4 and PHI8 at codes 3 and 37. An input buffer's trip-point mismatch in mV
+  turns into skew in proportion to the edge's time, so the first stage read two to three times the offset that
+  the line's taps give.
+- **Fix.** `benches/bbpd_small.sp`'s stages are now the line's inverter (3/6 um) into res_high_po 0.35 x 3 um and
+  the same two gate loads; the deck prints `ref_rise_ps` (401 to 439 ps over the 20 seeds at ss_cold). The
+  skew sweep of `benches/bbpd.sp` keeps its slower edges (its rows hold there).
+- **Also changed.** With the line's re-centring (docs/notes/dr11-recentre.md) the phase detector's first
+  inverters (xm1 to xm4) were halved with the samplers' (0.75/0.35 and 1/0.15 um), so that PHI0 and PHI8 carry
+  the same 4 fF as every other tap's sampler.
+- **Run** `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold -j 3` on the working tree that became commit
+  70eed07, with these two changes (build/scratch/bs1): wrong decisions in 3 samples of 20 (2, 14, 15), 5 reads of 480, every
+  one at the +10 ps point (pin skew +9.3 to +9.4 ps), none at 20 ps or more; `start_dependent` 1 point of 240
+  (sample 2 at +9.4 ps, where its offset lies: from h = 1 it read UP = 1, from h = 0 UP = 0), a tie at the
+  threshold rather than the DR-14 race, which gave 19 such points at 10 to 130 ps. Both rows stay in
+  `signoff/pending` with these figures; the offset's cause (input buffers and arbiter mismatch) is unchanged.
