@@ -7,7 +7,7 @@
 Every size comes from spice/dline_gen.py (imported), so the drawing follows a re-centring of the line with no edit.
 No PCells, no router, no generator library: rectangles on the kit's layers, placed by the arithmetic below.
 
-Floorplan (architecture.md, "The drawn line"; docs/notes/dline-layout.md); x to the right, y up, um:
+Floorplan (the architecture, section "The drawn line"; docs/notes/dline-layout.md); x to the right, y up, um:
 - 19 tiles alike, stacked in y at pitch TILE_H (more if the longest unit needs it), all in the same orientation:
   tile 0 is the lead-in's first half (CKL -> PHIL), tile 1 its second (PHIL -> PHI0), tiles 2..17 the stages
   (PHI1..PHI8 on the odd ones), tile 18 the PHI8 dummy (node PHI8_dn). A tile is, from the left: its inverter (nfet

@@ -6,7 +6,7 @@
 directly: no wrapper, no other build. CI runs the same binary. (An earlier version of this note described a
 wrapper that gave sessions a faster build; there is none now, and every figure below is the stock build's.)
 
-## Budget (architecture.md, CI budget)
+## Budget (the architecture, section "CI budget")
 
 At most 240 CPU-minutes for the whole CI and 30 minutes on 8 cores here; no single run over 20 minutes. The
 plan's whole-circuit share: lock 40, codes 28, step 40, power 5, dnl 56 CPU-minutes (all corners). At the last

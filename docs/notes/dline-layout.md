@@ -44,7 +44,7 @@ across its slot. Its output drops onto its own VAR k_i line; lines of the rows a
 inputs VAR k come down from the block's top edge on metal 3 (pins there), so no two wires of one layer meet.
 Rows alternate in y and share rails.
 
-Where it departs from the sketch in architecture.md ("The drawn line"): the sketch has two half-rows of 20 units
+Where it departs from the sketch in the architecture (section "The drawn line"): the sketch has two half-rows of 20 units
 either side of the node wire, their gates a poly comb (spine plus a finger per unit). That was drawn first (see
 "The first tile" below) and extracted at 15.3 fF on the node, twice the estimate: the comb's spine and fingers
 carried 132 um of poly edge. Turning the units so that their gates are the strip itself removes the fingers and
