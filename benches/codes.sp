@@ -1,7 +1,7 @@
 bittap codes bench: conversion codes across one period, register preset to the locked code
 * Run by bittap.bench, which finds the locked code by the trim search (benches/dnl.sp) and sets lcode to lo.
-* From 22 ns (2 cycles after load released the register at the locked code, which it has held since reset release
-* at 10 ns), 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
+* From 34 ns (2 cycles after load released the register at the locked code, which it has held since it left
+* reset), 64 IN edges 62.5 ps apart across one period, one edge every two cycles: 32 pulses of
 * 16.125 ns, each 8.0625 ns high, so rising and falling edges interleave at 62.5 ps steps of phase and every
 * pulse is more than two periods long. Writes codes.txt (time, ck, phi0, in_src, q0..q7); bittap.measure
 * makes bubbles (edges with a non-thermometric retimed code) and the PHI0-to-CK skew (DR-5).
@@ -16,12 +16,15 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clks clk 200
 cclk clk 0 10f
-vin in_src 0 pulse(0 {vdd} 22n 100p 100p 7.9625n 16.125n)
+vin in_src 0 pulse(0 {vdd} 34n 100p 100p 7.9625n 16.125n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-* load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
+* load: high through reset release and the controller's two-flop reset synchroniser (rst_n rises at 10.1 ns; the
+* register leaves reset after the second rising CKC edge, near 17.5 ns), so the first edge out of reset (near
+* 21.5 ns) presets lcode; then tracking from 26 ns. (Released at 14 ns, load fell while the register was still
+* in reset, and the loop climbed from code 0: CI-2, docs/notes/benches.md.)
+vload load 0 pwl(0 {vdd} 26n {vdd} 26.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}
@@ -40,7 +43,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.tran 40p 552n
+.tran 40p 564n
 .save v(xdut.ck) v(xdut.phi0) v(in_src) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 bittap power bench: supply power, locked, with a 10 MHz input
 * Run by bittap.bench, which finds the locked code by the trim search and sets lcode to lo. The register holds lo
-* from reset release (10 ns) and tracks from 14 ns; IN is a 10 MHz square wave (100 ns period, 25 clock periods,
+* from its first edge out of reset (near 21.5 ns) and tracks from 26 ns; IN is a 10 MHz square wave (100 ns period, 25 clock periods,
 * 100 ps edges) from 40 ns. power_mw = the average of VDD times its current over one whole input period (45 to
 * 145 ns), after 30 ns of the locked loop settling: the analog
 * blocks only; the controller stays outside until it runs as the kit's cell transistors (see signoff/pending).
@@ -17,8 +17,11 @@ vin in_src 0 pulse(0 {vdd} 40n 100p 100p 49.9n 100n)
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-* load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
+* load: high through reset release and the controller's two-flop reset synchroniser (rst_n rises at 10.1 ns; the
+* register leaves reset after the second rising CKC edge, near 17.5 ns), so the first edge out of reset (near
+* 21.5 ns) presets lcode; then tracking from 26 ns. (Released at 14 ns, load fell while the register was still
+* in reset, and the loop climbed from code 0: CI-2, docs/notes/benches.md.)
+vload load 0 pwl(0 {vdd} 26n {vdd} 26.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}

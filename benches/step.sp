@@ -2,8 +2,8 @@ bittap step bench: a 100 mV supply step and its return, register preset to the l
 * Run by bittap.bench, which finds the locked code by the trim search and sets lcode to hi (the limit
 * cycle's code above one period, loaded at reset release). VDD steps by vstep (the corner's parameter,
 * inward from its supply) with a 10 ns edge at 44 ns, and back at 300 ns: 64 cycles after each edge (the row's
-* 60 cycles of recovery, and 4 to see that it stays). The register holds hi from reset release (10 ns) and
-* tracks from 14 ns: the loop is at its locked code before the step, so 30 ns of preset are enough.
+* 60 cycles of recovery, and 4 to see that it stays). The register holds hi from its first edge out of reset
+* (near 21.5 ns) and tracks from 26 ns: the loop is at its locked code before the step.
 * Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
 .include blocks.inc
 .include ctrl_cosim.inc
@@ -19,8 +19,11 @@ vin in_src 0 0
 rin in_src in 200
 cin in 0 10f
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-* load: high through reset release, so the register holds lcode when the controller starts; then tracking
-vload load 0 pwl(0 {vdd} 14n {vdd} 14.1n 0)
+* load: high through reset release and the controller's two-flop reset synchroniser (rst_n rises at 10.1 ns; the
+* register leaves reset after the second rising CKC edge, near 17.5 ns), so the first edge out of reset (near
+* 21.5 ns) presets lcode; then tracking from 26 ns. (Released at 14 ns, load fell while the register was still
+* in reset, and the loop climbed from code 0: CI-2, docs/notes/benches.md.)
+vload load 0 pwl(0 {vdd} 26n {vdd} 26.1n 0)
 vlc0 lc0 0 {vdd*(floor(lcode/1) - 2*floor(lcode/2))}
 vlc1 lc1 0 {vdd*(floor(lcode/2) - 2*floor(lcode/4))}
 vlc2 lc2 0 {vdd*(floor(lcode/4) - 2*floor(lcode/8))}

@@ -55,4 +55,32 @@ Three things bind together:
 | 0.6 | 0.78 0.78 0.83 0.97 1.04 1.29 | 3.788 | 4.211 | 1.112 |
 | 0.5 | 0.81 0.81 0.86 1.01 1.08 1.33 | 3.747 | 4.197 | 1.120 |
 
-RESULT_PLACEHOLDER
+The chosen line: resistor 0.6 um with a three-level grade (units 0.725 to 0.735 um at codes 0 to 13, where
+ss_cold and ss_hot lock; 0.93 to 0.945 um at 16 to 28, where tt locks; 1.12 to 1.20 um at 31 to 39, where ff_cold
+locks; short ramps between), set from the resistor-0.6 um profile's measured step per unit length at each code
+and corner (its `line` runs on the extracted line: the ss_hot and ff_cold steps next to lock read 77 ps there).
+The samplers' and the phase detector's input inverters were halved with it (4 fF less on every tap).
+
+On the drawn, extracted line (CI-2: `signoff run signoff/dline.toml` in the clean-clone CI run of commit 70eed07,
+SIGNOFF PASS):
+
+| corner | D(0) ns | D(40) ns | largest step ps | lock code | step next to lock ps |
+|---|---|---|---|---|---|
+| tt | 2.532 | 5.313 | 92.8 | 24 | 72.8 |
+| ss_hot | 3.338 | 6.926 | 117.6 | 9 | 72.0 |
+| ss_cold | 3.766 | 7.105 | 113.5 | 4 | 66.7 |
+| ff_cold | 1.953 | 4.167 | 73.7 | 38 | 73.7 |
+
+Every line row is met: D(0) at ss_cold 84 ps under 3.85 ns, D(40) at ff_cold 17 ps over 4.15 ns, every step
+within 120 ps (2.4 ps of margin at ss_hot), the steps next to lock within 75 ps (1.3 ps at ff_cold).
+
+## What stays open
+The re-centring targets are not met: with 3 sigma of mismatch (86 ps) and +14 % on the wiring (about 118 ps),
+D(0) at ss_cold reaches about 3.97 ns, over 3.85 though still under one period, so the loop still starts below T;
+with 3 sigma and -14 %, D(40) at ff_cold falls to about 4.0 ns, under 4.15 ns, where the fast corner may not
+reach one period. Power at tt with the re-centred line: see the README (CI-2's `power`). Listed as
+`recentre_margin` in signoff/pending, with these three attempts; DR-13's scaled runs (`make dr13`) were written
+and not run on this line. What would move it: a unit whose off state holds less capacitance for its on-state
+step (the depletion under a long gate is most of the start delay the units add), or less fixed wiring on each
+node than this floorplan's 9.8 fF (its poly strip's outline and the VAR crossings are most of it).
+
