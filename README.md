@@ -29,68 +29,68 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 
 ## Results
 
-Every figure below is schematic (no block is drawn yet) and comes from one of these runs:
+The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
+the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Figures name their run:
 
-- **CI-1**: `.ci/run` in a clean clone of commit 788e286, with the session's ngspice build. It ran every bench of
-  `signoff/bittap.toml`, the line sweep included, since that was still in it then.
-- **step-2**: `signoff sim signoff/bittap.toml step --corner ss_cold,ss_hot` on commit 38877f2. This is after the
-  fix that takes vstep from the corner (see docs/notes/benches.md).
-- **power-3**: `signoff sim signoff/bittap.toml power --corner tt` on commit 87933c1.
-- **design-1**: `signoff run` of the duty-start configuration on commit 788e286 (now part of
-  `signoff/extra/design.toml`).
-- **tt-40p**: `signoff sim signoff/bittap.toml lock codes step --corner tt` on commit 2e1fc17 (the long runs' 40 ps
-  step limit, added for CI's time after CI-1). Its tt figures:
-  - lock: 89 cycles, 1.005 periods, locked delay 99 ps, settled error 57 ps, conversion 0.252 LSB, 2 codes;
-  - codes: 0 bubbles, skew 51 ps;
-  - step: 0 slips, recovery 13 cycles.
+- **CI-2**: `.ci/run` in a clean clone of commit 70eed07, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+  HOME), on this machine's stock ngspice 45. Two faults of that run are not the design's: the decks `codes`,
+  `step` and `power` released `load` before the controller left reset, so their register climbed from code 0
+  instead of holding the preset code (docs/notes/benches.md; fixed in commit 220b76c), and runs started beside
+  it by hand ran the machine out of memory, which killed the `lock` run at ff_cold. Its time is therefore not a
+  CI time (see CI time below).
+- **FIX-1**: `signoff sim signoff/bittap.toml BENCH --corner C` on commit 220b76c (the fixed decks), one run a
+  bench and corner: the `codes`, `step`, `power` and `lock` figures marked so.
+- The figures of the first cut's runs (CI-1 and others) are in the git history of this file.
 
-  These lie within a few picoseconds of CI-1's. CI's own run on the final commit prints the figures of record.
-
-The dnl figures are CI-1's waveforms measured again by the final `bittap.measure`, which leaves each trim run's
-first cycle out.
-
-| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | kind, run |
 |---|---|---|---|---|---|---|
-| lock_time (lock.lock_cycles) | <= 200 cycles | 89 | 53 | 73 | 141 | CI-1 |
-| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 1.004 | 0.995 | 0.994 | 1.004 | CI-1 |
-| locked_delay (lock.delay_error_ps, from the first cycle inside the band) | <= 150 ps | 103 | 108 | 141 | 98 | CI-1 |
-| settled limit cycle (lock.settled_error_ps, last 32 cycles) | (DR-7) | 53 | 53 | 53 | 51 | CI-1 |
-| function, function_tt (lock.conv_error_lsb, 16 edges) | <= 1 LSB | 0.250 | 0.250 | 0.250 | 0.251 | CI-1 |
-| lock_codes (lock.codes_settled, DR-4) | <= 2 | 2 | 2 | 2 | 2 | CI-1 |
-| thermometric (codes.bubbles, 64 edges) | <= 1 | 0 | 0 | 0 | 0 | CI-1 |
-| ck_skew (codes.skew_max_ps, DR-5) | <= 300 ps | 50 | 40 | 51 | 92 | CI-1 |
-| step_slip (step.slips) | 0 | 0 | 0 | 0 | 0 | CI-1 (tt, ff_cold), step-2 (ss) |
-| step_recovery (step.recovery_cycles) | <= 60 cycles | 13 | 13 | 22 | 5 | CI-1 (tt, ff_cold), step-2 (ss) |
-| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.158 | 0.150 | **0.360** (sample 7; the other 19 <= 0.124) | 0.152 | CI-1, re-measured |
-| dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | CI-1, re-measured |
-| power (power.power_mw, analog blocks, controller left out) | <= 2.0 mW (stretch 1.0, missed) | 1.634 | - | - | - | power-3 |
-| bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | CI-1 |
-| bbpd offset (bbpd.offset_ps, no mismatch; the 2 ps grid's midpoint) | (<= 15 ps with mismatch) | -1.0 | -1.0 | -1.0 | -1.0 | CI-1 |
-| ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | CI-1 |
-| line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.627 | 3.379 | 3.781 | 2.033 | CI-1 |
-| line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.312 | 6.674 | 6.879 | 4.261 | CI-1 |
-| line_max_step (line.max_step_ps) | <= 120 ps | 86.2 | 108.7 | 98.4 | 70.5 | CI-1 |
-| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.3 (23) | 72.4 (10) | 61.3 (4) | 70.5 (36) | CI-1 |
-| lock_d45 / lock_d55 (45 % and 55 % clock duty: lock_cycles, delay_periods) | <= 200, 0.5 to 1.5 | - | - | - | 141, 1.004 / 141, 1.004 | design-1 |
+| lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | not measured (run killed) | extracted line, CI-2 |
+| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | not measured | extracted, CI-2 |
+| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | not measured | extracted, CI-2 |
+| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | not measured | extracted, CI-2 |
+| lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | not measured | extracted, CI-2 |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | not measured | extracted, CI-2 |
+| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.151 | 0.174 | extracted, CI-2 (DR-14's sample 7 at ss_cold: 0.060) |
+| dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted, CI-2 |
+| thermometric (codes.bubbles) | <= 1 | 1 (register not preset) | 0 (not preset) | 1 (not preset) | 11 (not preset) | extracted, CI-2 with the deck fault; on the fixed deck: not measured by the end of the session |
+| ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 64 | extracted, CI-2 (not preset) |
+| step_slip, step_recovery (step.slips, step.recovery_cycles) | 0, <= 60 | 0, 65 (not preset) | 0, 41 (not preset) | 0, 29 (not preset) | 9, 65 (not preset) | extracted, CI-2 with the deck fault: these runs climbed from code 0 through the supply step; on the fixed deck: not measured by the end of the session |
+| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | POWER_TT | - | - | - | extracted |
+| bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic, CI-2 |
+| bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic, CI-2 |
+| bbpd_small_wrong, bbpd_small_start (20 seeds at ss_cold) | 0, 0 | - | - | 2 in sample 14; 1 start-dependent point (sample 2) | - | schematic, CI-2 (pending: the offset) |
+| ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | CI-2 |
+| line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted, CI-2 (signoff/dline.toml) |
+| line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted, CI-2 |
+| line_max_step (line.max_step_ps) | <= 120 ps | 92.8 | 117.6 | 113.5 | 73.7 | drawn line, extracted, CI-2 |
+| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.7 (38) | drawn line, extracted, CI-2 |
+| drawn line: DRC (KLayout, Magic), LVS, layout fault | 0, 0, match, caught | | | | | CI-2: SIGNOFF PASS of signoff/dline.toml |
 
 Notes on the figures:
 
-- **Conversion error.** The lock bench places its 16 edges at (k + 1/2) T/16 after the clock edge, a quarter of a
-  bin from each bin edge. An ideal converter is then 0.25 LSB off on every edge; the run's 0.250 to 0.251 says
-  the taps are within a few picoseconds of ideal where those edges fall.
-- **Locked delay.** `delay_error_ps` counts from the first cycle that enters the 150 ps band, so the last step of
-  the approach is in it. The loop's settled two-code limit cycle is 51 to 53 ps from T at every corner.
-- **Power.** The power figure leaves the controller out until it runs as the kit's cell transistors (a later
-  issue): see `power_controller` in `signoff/pending`.
-- **DNL.** At ss_cold, 1 of the 20 seeds misses. Its trim search took a phase-detector decision of UP = 0 at
-  D = T - 132 ps, so the limit cycle it found sits a code low (open in `signoff/pending`).
-- **Outside CI.** The line sweep and the duty starts are in `signoff/extra/design.toml`, run by `make design`.
-  CI runs the stock ngspice build, which is too slow for them (docs/notes/ci-time.md).
+- **Lock at ff_cold** was the one whole-circuit run that CI-2 lost (killed for memory by runs started beside it),
+  and a FIX-1 run of it had not ended when the session closed. Its figures on the first cut's line were met
+  (141 cycles, 131 ps, 0.251 LSB; docs/notes/ci-time.md); on this line they are not measured here.
+- **Conversion.** The 16 edges are now the first 16 after lock, while the loop is still settling, so the error
+  is larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
+- **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
+  enters the band, a step plus the approach.
+- **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
+  re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
+  `recentre_margin` (docs/notes/dr11-recentre.md).
+- **Runs outside CI not made on this line**: the crossings, DR-13's scaled-capacitance runs, the duty starts, and
+  `lock` on seed 7 and with the hold latch started at 1 (all in signoff/pending).
 
-![lock from reset at tt](docs/lock_tt.png)
+![the drawn line](docs/dline_layout.png)
 
-`docs/lock_tt.png`: the register code and the line delay per cycle from reset at tt (CI-1's lock run, drawn by
-`make plot`, i.e. `bittap/plot_lock.py`).
+`docs/dline_layout.png`: the drawn delay line (40.3 x 115 um: 19 tiles and, on top, the 40 bank drivers), generated
+by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
+draws.
+
+**CI time.** Over the aim: CI-2 took over 100 minutes on 8 cores (the time `.ci/run` prints), but runs of the
+session's own stood beside it for its last 40 minutes and ran the machine out of memory once, so it is no clean
+figure; uncontended, CI is estimated at 80 to 95 minutes, over the 30-minute aim and over 50 (pending `ci_time`;
+docs/notes/ci-time.md). The drawn line's extracted netlist simulates 1.5 to 2 times slower than the schematic.
 
 ## Use
 

@@ -137,3 +137,23 @@ without the 40 ps limit in codes and step (not measured);
 a first guess for the trim search that tells ss_hot from ss_cold (the temperature reaches the control block
 only after a run, through a B source on `temper`). The lock run's length is now the climb (4 cycles a code,
 the controller's) and the 16 pulses (53 cycles), which the bench can't shorten further.
+
+## CI-2: the first clean-clone run with the drawn line (commit 70eed07)
+
+- Run: `env -i PATH PDK_ROOT PDK HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, the stock ngspice 45,
+  8 cores; `signoff run` on signoff/bittap.toml and signoff/dline.toml side by side (the Makefile's `signoff`).
+- The first hour: 12 processes (the four `lock`, the four `codes` and the drawn line's four `line` runs) on 8
+  cores. The drawn line's `line` bench took about 30 CPU-minutes a corner (348 ns), the schematic's with the
+  same wiring as estimates about 17 under similar load: the extracted netlist (2,039 capacitors, the inverters
+  as their drawn fingers) costs 1.5 to 2 times the schematic's time.
+- From its 64th minute the session ran `step`, `codes`, `power` and `lock` beside it to check a deck fix
+  (docs/notes/benches.md): 17 ngspice processes of 1.4 GB on 24 GB, and the kernel killed two of them for memory,
+  CI-2's `lock` at ff_cold among them. Its printed time is therefore not CI's: over 100 minutes.
+- Estimate for an uncontended run, from the CPU the runs took (set-up included): lock 4 x 30 to 45, codes and
+  step 4 x 25 to 30 each, dnl 80 x 2 to 2.5, line 4 x 30, power, bbpd, bbpd_small, ctrl_smoke and the faults
+  about 30: 650 to 760 CPU-minutes, 80 to 95 minutes on 8 cores. Over the aim, and over the 50 minutes past which
+  the next work can't land: `ci_time` stays pending, not resolved.
+- Attempts recorded: the first cut's cuts (KLU, shorter runs; this note's first part), the levers measured on
+  60 ns windows and the benches' new forms (above), and the drawn line's CI-2. What would move it next: the
+  `line` bench on fewer codes per run in parallel runs, a `lock` that stops once its 16 edges are read, and the
+  whole-circuit benches' trim searches shared through one command bench.
