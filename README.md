@@ -55,7 +55,7 @@ the other blocks are schematic, with the taps' outside wires as estimates (DR-12
 | thermometric (codes.bubbles) | <= 1 | 1 (register not preset) | 0 (not preset) | 1 (not preset) | 11 (not preset) | extracted, CI-2 with the deck fault; on the fixed deck: not measured by the end of the session |
 | ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 64 | extracted, CI-2 (not preset) |
 | step_slip, step_recovery (step.slips, step.recovery_cycles) | 0, <= 60 | 0, 65 (not preset) | 0, 41 (not preset) | 0, 29 (not preset) | 9, 65 (not preset) | extracted, CI-2 with the deck fault: these runs climbed from code 0 through the supply step; on the fixed deck: not measured by the end of the session |
-| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | POWER_TT | - | - | - | extracted |
+| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.066** (over) | - | - | - | extracted line, FIX-1 (pending) |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic, CI-2 |
 | bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic, CI-2 |
 | bbpd_small_wrong, bbpd_small_start (20 seeds at ss_cold) | 0, 0 | - | - | 2 in sample 14; 1 start-dependent point (sample 2) | - | schematic, CI-2 (pending: the offset) |
@@ -73,6 +73,9 @@ Notes on the figures:
   (141 cycles, 131 ps, 0.251 LSB; docs/notes/ci-time.md); on this line they are not measured here.
 - **Conversion.** The 16 edges are now the first 16 after lock, while the loop is still settling, so the error
   is larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
+- **Power** at tt is 2.066 mW for the analog blocks alone (FIX-1), over the 2.0 mW row before the controller's
+  share: the re-centring's longer units and the drawn wiring (9.8 fF a node) add switched capacitance on all 19
+  nodes. Pending `bittap:spec:power`; no attempt to cut it has been made yet.
 - **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
   enters the band, a step plus the approach.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
