@@ -44,17 +44,18 @@ the other blocks are schematic, with the taps' outside wires as estimates (DR-12
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind, run |
 |---|---|---|---|---|---|---|
-| lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | not measured (run killed) | extracted line, CI-2 |
-| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | not measured | extracted, CI-2 |
-| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | not measured | extracted, CI-2 |
-| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | not measured | extracted, CI-2 |
-| lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | not measured | extracted, CI-2 |
-| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | not measured | extracted, CI-2 |
+| lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line; CI-2, ff_cold FIX-1 |
+| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted; CI-2, ff_cold FIX-1 |
+| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | 132.2 | extracted; CI-2, ff_cold FIX-1 |
+| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | 50.1 | extracted; CI-2, ff_cold FIX-1 |
+| lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted; CI-2, ff_cold FIX-1 |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | 0.254 | extracted; CI-2, ff_cold FIX-1 |
 | dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.151 | 0.174 | extracted, CI-2 (DR-14's sample 7 at ss_cold: 0.060) |
 | dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted, CI-2 |
-| thermometric (codes.bubbles) | <= 1 | 1 (register not preset) | 0 (not preset) | 1 (not preset) | 11 (not preset) | extracted, CI-2 with the deck fault; on the fixed deck: not measured by the end of the session |
-| ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 64 | extracted, CI-2 (not preset) |
-| step_slip, step_recovery (step.slips, step.recovery_cycles) | 0, <= 60 | 0, 65 (not preset) | 0, 41 (not preset) | 0, 29 (not preset) | 9, 65 (not preset) | extracted, CI-2 with the deck fault: these runs climbed from code 0 through the supply step; on the fixed deck: not measured by the end of the session |
+| thermometric (codes.bubbles) | <= 1 | 1 | 1 | 1 | 0 | extracted, FIX-1 (each bubble the falling edge of docs/notes/dr19-codes-bubble.md) |
+| ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted, FIX-1 |
+| step_slip (step.slips) | 0 | 0 | 0 | 0 | **5** (pending) | extracted, FIX-1 |
+| step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted, FIX-1 |
 | power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.066** (over) | - | - | - | extracted line, FIX-1 (pending) |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic, CI-2 |
 | bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic, CI-2 |
@@ -68,9 +69,11 @@ the other blocks are schematic, with the taps' outside wires as estimates (DR-12
 
 Notes on the figures:
 
-- **Lock at ff_cold** was the one whole-circuit run that CI-2 lost (killed for memory by runs started beside it),
-  and a FIX-1 run of it had not ended when the session closed. Its figures on the first cut's line were met
-  (141 cycles, 131 ps, 0.251 LSB; docs/notes/ci-time.md); on this line they are not measured here.
+- **Lock at ff_cold** was the one whole-circuit run that CI-2 lost (killed for memory by runs started beside it);
+  its figures come from the FIX-1 run. `codes`, `step` and `power` come from FIX-1 too: CI-2's decks did not hold
+  the preset (docs/notes/benches.md).
+- **Step slip at ff_cold**: 5 cycles of D outside 0.5 to 1.5 T through the supply step (error up to 187 ps),
+  recovered in 3 cycles; not analysed yet (pending).
 - **Conversion.** The 16 edges are now the first 16 after lock, while the loop is still settling, so the error
   is larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
 - **Power** at tt is 2.066 mW for the analog blocks alone (FIX-1), over the 2.0 mW row before the controller's

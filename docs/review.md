@@ -40,4 +40,4 @@ where no later run replaced them, and say so.
 | DR-16 CI fails on a new machine | `.ci/run` makes its own venv (numpy, pytest, matplotlib pinned) and runs in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME | met: CI-2 ran so (its pytest: 281 passed) |
 | DR-17 the line rows run outside CI | the line rows on the drawn line in signoff/dline.toml, in CI | met: `signoff run signoff/dline.toml` in CI-2, SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout fault caught by LVS) |
 | DR-18 every bench forces the phase detector's start | `bbpd` reads decisions from the start opposite to the right one and again after a re-arm; `bbpd_small` runs both starts; the trim search reads the third decision, which the start can't reach (benches/dnl.sp) | met in `bbpd` at four corners; `bbpd_small`: one tie at a sample's threshold (above); `lock` from reset with the latch started at 1: not run (pending `lock_latch1`) |
-| DR-19 the README's figures are an older commit's; a falling-edge bubble at ss_cold | the README's table from CI-2 and FIX-1; `codes` prints each bubble's edge and words (bittap/measure.py) | the bubble is the next rising edge's correct word (00000001) inside the falling edge's window, at tt and ss_cold in CI-2: no sampler or retime margin (docs/notes/dr19-codes-bubble.md); thermometric at tt and ss_cold 1, ss_hot 0 in CI-2, whose `codes` deck did not hold the preset (docs/notes/benches.md); ff_cold read 11 there, with the register climbing through the sweep; the fixed deck's runs had not ended when the session closed |
+| DR-19 the README's figures are an older commit's; a falling-edge bubble at ss_cold | the README's table from CI-2 and FIX-1; `codes` prints each bubble's edge and words (bittap/measure.py) | the bubble is the next rising edge's correct word (00000001) inside the falling edge's window, at tt and ss_cold in CI-2: no sampler or retime margin (docs/notes/dr19-codes-bubble.md); thermometric at on the fixed deck (FIX-1): 1 at tt, ss_hot and ss_cold, 0 at ff_cold, met; CI-2's deck had not held the preset (docs/notes/benches.md) |
