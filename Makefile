@@ -4,8 +4,8 @@
 #   make test   build, pytest, then `signoff run` on each configuration in signoff/
 #   make plot   docs/lock_tt.png from the lock bench's saved run at tt (run `make sim` first)
 #   make docs/dline_layout.png   a picture of the drawn line, from its GDS (KLayout's LayoutView)
-#   make design the line at every code (DR-1) and lock from reset with a 45 % and a 55 % clock duty at ff_cold
-#               (signoff/extra/design.toml): outside CI, whose stock ngspice is too slow for them; results recorded
+#   make design lock from reset with a 45 % and a 55 % clock duty at ff_cold (signoff/extra/design.toml): outside
+#               CI, whose time can't hold them; results recorded (the line at every code is in CI: signoff/dline.toml)
 #   make bbpd-corners  the phase detector's small-skew sweep, 20 mismatch seeds at tt, ss_hot and ff_cold
 #               (signoff/extra/bbpd.toml; CI runs ss_cold): outside CI for its budget; results in
 #               docs/notes/dr14-bbpd-race.md
