@@ -14,7 +14,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot design bbpd-corners crossings dr13 clean
+.PHONY: all build sim test pytest signoff plot design bbpd-corners crossings dr13 latch1 clean
 all: build
 
 include rtl/rtl.mk
@@ -59,6 +59,10 @@ bbpd-corners: build
 # The crossings (fast and hot at low supply; passives against transistors): line, bbpd and lock, once, recorded
 crossings: build
 	signoff run signoff/extra/crossings.toml
+
+# DR-18: lock from reset with the phase detector's hold latch started at 1, at ss_cold and ff_cold, once, recorded
+latch1: build
+	signoff run signoff/extra/latch1.toml -j 2
 
 # DR-13: the drawn line with its extracted capacitors x 1.14 at ss_cold and x 0.86 at ff_cold, once, recorded
 dr13: build

@@ -84,8 +84,10 @@ Notes on the figures:
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
   re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
   `recentre_margin` (docs/notes/dr11-recentre.md).
-- **Runs outside CI not made on this line**: the crossings, DR-13's scaled-capacitance runs, the duty starts, and
-  `lock` on seed 7 and with the hold latch started at 1 (all in signoff/pending).
+- **Runs outside CI on this line** (run OCI-1, docs/notes/outside-ci-runs.md): the duty starts, `lock` on seed 7 and
+  with the hold latch started at 1 meet every row; the crossings meet every row but the line's step next to lock at
+  the two fast crossings (76.5 and 78.9 ps, pending `crossing_lock_step`); DR-13's wiring +-14 % misses the range by
+  15 ps (D(0)) and 34 ps (D(40)) (pending under recentre_margin).
 
 ![the drawn line](docs/dline_layout.png)
 
@@ -106,6 +108,7 @@ docs/notes/ci-time.md). The drawn line's extracted netlist simulates 1.5 to 2 ti
     make design  # the 45 % and 55 % clock-duty starts (signoff/extra/design.toml), outside CI
     make bbpd-corners  # the phase detector's small-skew sweep, 20 seeds at tt, ss_hot, ff_cold, outside CI
     make crossings     # line, bbpd and lock at the crossings (signoff/extra/crossings.toml), outside CI
+    make latch1        # lock from reset with the hold latch started at 1 (signoff/extra/latch1.toml), outside CI
     make dr13          # the drawn line with its extracted capacitors x 1.14 / x 0.86 (DR-13), outside CI
     make docs/dline_layout.png  # the layout picture, drawn by KLayout from the GDS
 
