@@ -412,7 +412,13 @@ def recovery(starts, delays, period, begin, end):
 def measure_step(folder, vdd=None):
     """Figures of the `step` bench (file step.txt, with a vdd column), yielded as (name, value).
 
-    slips              cycles whose D lies outside 0.5 T .. 1.5 T, over the run.
+    slips              cycles whose D lies outside 0.5 T .. 1.5 T, from the start of
+                       the first supply edge to the end: the slips through the step
+                       and its return, which the row counts.
+    out_before_step    the same count over the cycles before the step starts, printed
+                       for the record and judged by no row: the bench's first cycles
+                       run at code 0 until `load` presets the register, and at ff_cold
+                       D(0) is under T/2 (docs/notes/step-slips.md).
     recovery_cycles    for each supply edge, cycles from its start until
                        |D - T| <= 150 ps and stays so until the next edge starts
                        (or the run ends); the larger of the two. If an edge never
@@ -424,8 +430,9 @@ def measure_step(folder, vdd=None):
     starts, delays = line_delays(waves.rising_edges("phi0"), waves.rising_edges("phi8"))
     first, second = supply_edges(waves.time, waves.column("vdd"))
 
-    slips = int(np.sum((delays < 0.5 * period) | (delays > 1.5 * period)))
-    yield "slips", slips
+    out = (delays < 0.5 * period) | (delays > 1.5 * period)
+    yield "slips", int(np.sum(out[starts >= first]))
+    yield "out_before_step", int(np.sum(out[starts < first]))
 
     worst = 0
     for begin, end in ((first, second), (second, np.inf)):

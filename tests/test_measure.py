@@ -590,11 +590,14 @@ def test_step_recovery_is_the_larger_of_the_two_edges(tmp_path, recover, vstep):
     assert got["step_error_max_ps"] == pytest.approx(300, abs=1)
 
 
-def test_step_counts_slips_over_the_run(tmp_path):
-    delays = step_delays(slip_cycles=[(5, 0.45 * T), (95, 1.55 * T), (120, 1.45 * T)])
+def test_step_counts_slips_from_the_step_on(tmp_path):
+    # cycle 5 is before the first supply edge (cycle 30): out of range, but not a slip through the step (the
+    # bench's cycles before its preset, docs/notes/step-slips.md); it is printed on its own
+    delays = step_delays(slip_cycles=[(5, 0.45 * T), (95, 1.55 * T), (120, 1.45 * T), (31, 0.49 * T)])
     write_step(tmp_path, delays)
     got = figures(measure_step(tmp_path))
     assert got["slips"] == 2
+    assert got["out_before_step"] == 1
     assert got["step_error_max_ps"] == pytest.approx(0.55 * T / PS, abs=1)
     assert got["recovery_cycles"] == 120 - STEP_EDGES[1] + 1
 
