@@ -4,9 +4,10 @@ bittap dnl bench and trim search: whole circuit, VAR lines set by the bench, the
 * lines are set from the start), runs 3.5 clock cycles and reads UP after the falling CK edge that follows REF
 * edge 3 (the decision compares FB edge 2 with REF edge 3); D = PHI0 edge 2 to PHI8 edge 2. The first cycle starts
 * from the operating point, so the bins leave it out (bittap.measure); a shorter run would read that cycle.
-* The first code is a guess from the supply (below), the next a secant step on D towards one period, kept inside
-* the bracket that the UP readings have set; at most 10 runs. Runs after the first need a `reset`, not a new set-up, so
-* a better guess saves whole runs: the search takes two when the guess is lo or hi, three when it is a code off.
+* The first code is a guess from the supply and the temperature (below), the next a secant step on D towards one
+* period, kept inside the bracket that the UP readings have set; at most 10 runs. Runs after the first need a
+* `reset`, not a new set-up, so a better guess saves whole runs: the search takes two when the guess is lo or hi,
+* three when it is a code off.
 * Every run writes trim_c<code>.txt (time, ck, phi0..phi8); trim.txt holds lo, hi and the number of runs.
 * bittap.measure turns the two codes' files into dnl_lsb (the worse code), dnl_a_lsb, dnl_b_lsb and wrap_bin_lsb.
 * The controller is not in this deck: its place is taken by sources through 200 ohm, as its bridges are.
@@ -130,13 +131,17 @@ set wr_vecnames
 let tper = 4e-9
 let slope = 60e-12
 * First guess: the re-centred, drawn line's lock codes (the line bench on its extracted netlist: tt near 23,
-* ss_hot near 8, ss_cold near 3, ff_cold near 37), picked by the supply, which tells the corners apart except
-* ss_hot from ss_cold (5 for both, 2 or 3 codes from either). A guess that is off costs a run or two of the
+* ss_hot near 8, ss_cold near 3, ff_cold near 37), picked by the supply and, at the low supply, by the
+* temperature (the `temp` option that the header's .temp sets). A guess that is off costs a run or two of the
 * search, never its answer.
 let vsup = @vdd[dc]
+let tc = $temp
 let c = 23
 if vsup < 1.7
-  let c = 5
+  let c = 3
+  if tc > 50
+    let c = 8
+  end
 end
 if vsup > 1.9
   let c = 37
