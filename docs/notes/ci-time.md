@@ -157,3 +157,58 @@ the controller's) and the 16 pulses (53 cycles), which the bench can't shorten f
   60 ns windows and the benches' new forms (above), and the drawn line's CI-2. What would move it next: the
   `line` bench on fewer codes per run in parallel runs, a `lock` that stops once its 16 edges are read, and the
   whole-circuit benches' trim searches shared through one command bench.
+
+## Stop 10: the benches one at a time on a quiet machine, and two cuts
+
+Runs on commit 43da1b5 (copies of it for the variants), `signoff sim` on the stock ngspice 45, 2 to 9 processes
+on this machine's 8 cores; CPU seconds by `/usr/bin/time` around `signoff sim` (its extraction and post script
+included). The same benches took about half the CPU that CI-2 gave them under 12 to 17 processes (the
+estimate above): that estimate was inflated by contention, and the per-bench figures here replace it.
+
+| bench, corner | CPU s | simulated | note |
+|---|---|---|---|
+| lock, ff_cold | 1560 | 858 ns (stopped itself) | 1.82 s a ns; over the 20-minute limit for one run; lock_cycles 145, delay_error 132.2 ps |
+| codes, ff_cold | 1097 | trim search (2 runs) and 552 ns | bubbles 0, skew_max 83.2 ps |
+| step, ff_cold | 815 | trim search (2 runs) and 556 ns | run STEP-1 (docs/notes/step-slips.md) |
+| line, ff_cold / tt | 699 / 560 | 348 ns | drawn line, extracted |
+| dnl, ss_cold | 55 a sample | 2 or 3 runs of 14 ns | |
+| bbpd / bbpd_small / ctrl_smoke, ss_cold | 31 / 8 a sample / 4 | | |
+
+Set-up is not where the time goes: one ngspice process of the whole circuit parses in 3.1 s with the
+`.spiceinit` that the sign-off tool writes (ng_nomodcheck, hsa compatibility), against 56 s without it; every
+bench gets it, the command benches' logs included ("Compatibility modes selected: hs a").
+
+Run LINE-1, the `line` bench's settings (ff_cold unless named; D(0), D(40), largest step, step next to lock):
+
+| variant | CPU s | RSS | D(0) ns | D(40) ns | max step ps | lock step ps |
+|---|---|---|---|---|---|---|
+| committed: every node saved, 20 ps limit | 699 | 2.02 GB | 1.9534 | 4.1673 | 73.7 | 73.7 |
+| three vectors saved, 20 ps | 695 | 1.26 GB | 1.9534 | 4.1673 | 73.7 | 73.7 |
+| three vectors, 10 ps (reference) | 1044 | 1.26 GB | 1.9502 | 4.1660 | 73.9 | 73.9 |
+| three vectors, 40 ps | 683 | 1.26 GB | 1.9640 | 4.1725 | 74.0 | 74.0 |
+| three vectors, 100 ps | 1176 | 1.26 GB | 1.9982 | 4.1834 | 81.1 | 78.8 (lock code 37) |
+| three vectors, 100 ps, tt | 299 (560 at 20 ps) | | 2.5833 (2.5321) | 5.3451 (5.313) | 96.3 (92.8) | 78.9 (72.8) |
+
+- Taken: the line saves only the three vectors its control block reads. The figures are the same to the last
+  digit, and a run's memory falls from 2.0 to 1.26 GB (CI-2 lost a run to the kernel's memory killer).
+- Kept: the 20 ps limit. The 10 ps reference moves no figure by more than 3.2 ps. The 40 ps limit saves 2 % and
+  moves D(0) by 11 ps. The 100 ps limit halves the time at tt, but it moves D(0) by 45 to 51 ps and the step
+  next to lock by 5 to 6 ps, over its row; at ff_cold it is slower than 20 ps. Rejected.
+
+Run DNL-2, the trim search's first guess: at the low supply the deck now reads the temperature (the `temp`
+option, set by the header's .temp) and guesses 3 at -40 C and 8 at 125 C, where it guessed 5 for both. Two
+mismatch samples at ss_cold: 2 runs each against 3 before, 111 CPU s against 133 for the pair, the same codes
+(lo 2 and 3) and the same dnl_lsb (0.0830 and 0.0906). At ss_hot: 2 and 3 runs (lo 8 and 9).
+
+Estimate for the whole CI on this machine, uncontended, from the table: lock about 77 (ff_cold 26, the others
+about 17 each), codes 64, step 50, dnl 70, line 42, power 8, the short benches, layout checks and faults about
+10: about 320 CPU-minutes, so at least 40 minutes on 8 cores, over the 30-minute aim and over the 240
+CPU-minutes, with one run (lock at ff_cold) over 20 minutes. The clean-clone run of this stop's final commit
+gives the measured figure (README).
+
+Attempts at the 30-minute aim recorded so far: (1) the first cut's cuts (KLU, shorter runs); (2) the levers
+measured on 60 ns windows and the benches' new forms; (3) the drawn line's CI-2 and its per-bench figures;
+(4) this stop's line and trim-search cuts. What would move it next, none of it a bench setting: the lock run is
+the climb at four cycles a code (DR-4's loop latency; 145 cycles at ff_cold) plus the 53 cycles that hold its 16
+conversions, so a shorter lock run needs a controller that climbs faster while far from lock; codes and step
+are at their rows' minimum lengths (64 edges at one every two cycles; 60 cycles of recovery after each edge).
