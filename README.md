@@ -30,55 +30,58 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 ## Results
 
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
-the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Figures name their run:
+the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
+from one run:
 
-- **CI-2**: `.ci/run` in a clean clone of commit 70eed07, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
-  HOME), on this machine's stock ngspice 45. Two faults of that run are not the design's: the decks `codes`,
-  `step` and `power` released `load` before the controller left reset, so their register climbed from code 0
-  instead of holding the preset code (docs/notes/benches.md; fixed in commit 220b76c), and runs started beside
-  it by hand ran the machine out of memory, which killed the `lock` run at ff_cold. Its time is therefore not a
-  CI time (see CI time below).
-- **FIX-1**: `signoff sim signoff/bittap.toml BENCH --corner C` on commit 220b76c (the fixed decks), one run a
-  bench and corner: the `codes`, `step`, `power` and `lock` figures marked so.
-- The figures of the first cut's runs (CI-1 and others) are in the git history of this file.
+- **CI-3**: `.ci/run` in a clean clone of commit 40fac7b, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+  HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, `signoff run` SIGNOFF OPEN on
+  bittap.toml (every failure on `signoff/pending`) and SIGNOFF PASS on dline.toml; pytest 283 passed. Printed run
+  time 2624 s.
+- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-3 gives the same figures
+  as CI-2 and FIX-1 wherever the decks are the same; the one change is `step_slip` at ff_cold (below).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | kind, run |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | kind |
 |---|---|---|---|---|---|---|
-| lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line; CI-2, ff_cold FIX-1 |
-| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted; CI-2, ff_cold FIX-1 |
-| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | 132.2 | extracted; CI-2, ff_cold FIX-1 |
-| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | 50.1 | extracted; CI-2, ff_cold FIX-1 |
-| lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted; CI-2, ff_cold FIX-1 |
-| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | 0.254 | extracted; CI-2, ff_cold FIX-1 |
-| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.151 | 0.174 | extracted, CI-2 (DR-14's sample 7 at ss_cold: 0.060) |
-| dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted, CI-2 |
-| thermometric (codes.bubbles) | <= 1 | 1 | 1 | 1 | 0 | extracted, FIX-1 (each bubble the falling edge of docs/notes/dr19-codes-bubble.md) |
-| ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted, FIX-1 |
-| step_slip (step.slips) | 0 | 0 | 0 | 0 | **5** (pending) | extracted, FIX-1 |
-| step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted, FIX-1 |
-| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.066** (over) | - | - | - | extracted line, FIX-1 (pending) |
-| bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic, CI-2 |
-| bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic, CI-2 |
-| bbpd_small_wrong, bbpd_small_start (20 seeds at ss_cold) | 0, 0 | - | - | 2 in sample 14; 1 start-dependent point (sample 2) | - | schematic, CI-2 (pending: the offset) |
-| ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | CI-2 |
-| line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted, CI-2 (signoff/dline.toml) |
-| line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted, CI-2 |
-| line_max_step (line.max_step_ps) | <= 120 ps | 92.8 | 117.6 | 113.5 | 73.7 | drawn line, extracted, CI-2 |
-| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.7 (38) | drawn line, extracted, CI-2 |
-| drawn line: DRC (KLayout, Magic), LVS, layout fault | 0, 0, match, caught | | | | | CI-2: SIGNOFF PASS of signoff/dline.toml |
+| lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line |
+| no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted line |
+| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | 132.2 | extracted line |
+| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | 50.1 | extracted line |
+| lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted line |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | 0.254 | extracted line |
+| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.151 | 0.174 | extracted line |
+| dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted line |
+| thermometric (codes.bubbles) | <= 1 | 1 | 1 | 1 | 0 | extracted line (each bubble the falling edge of docs/notes/dr19-codes-bubble.md) |
+| ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted line |
+| step_slip (step.slips) | 0 | 0 | 0 | 0 | 0 | extracted line |
+| step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
+| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.066** (over) | - | - | - | extracted line (pending) |
+| bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic |
+| bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic |
+| bbpd_small_wrong, bbpd_small_start (20 seeds at ss_cold) | 0, 0 | - | - | 2 in sample 14; 1 start-dependent point (sample 2) | - | schematic (pending: the offset) |
+| ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | d_cosim, no transistors |
+| line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted (signoff/dline.toml) |
+| line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted |
+| line_max_step (line.max_step_ps) | <= 120 ps | 92.8 | 117.6 | 113.5 | 73.7 | drawn line, extracted |
+| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.7 (38) | drawn line, extracted |
+| drawn line: DRC (KLayout, Magic), LVS, extraction, layout fault | 0, 0, match, done, caught | | | | | SIGNOFF PASS of signoff/dline.toml |
+| planted circuit fault (bbpd_swap) | caught by bbpd_wrong | | | | | signoff/bittap.toml faults: PASS |
+
+The tt, ss_hot and ss_cold line rows that the table gives beyond their rows' corners (D(0) at tt and ff_cold,
+D(40) at tt and ss) are the same runs' figures as their post script printed them; `signoff` judges d0 at ss and
+d40 at ff_cold only.
 
 Notes on the figures:
 
-- **Lock at ff_cold** was the one whole-circuit run that CI-2 lost (killed for memory by runs started beside it);
-  its figures come from the FIX-1 run. `codes`, `step` and `power` come from FIX-1 too: CI-2's decks did not hold
-  the preset (docs/notes/benches.md).
-- **Step slip at ff_cold**: 5 cycles of D outside 0.5 to 1.5 T through the supply step (error up to 187 ps),
-  recovered in 3 cycles; not analysed yet (pending).
-- **Conversion.** The 16 edges are now the first 16 after lock, while the loop is still settling, so the error
-  is larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
-- **Power** at tt is 2.066 mW for the analog blocks alone (FIX-1), over the 2.0 mW row before the controller's
-  share: the re-centring's longer units and the drawn wiring (9.8 fF a node) add switched capacitance on all 19
-  nodes. Pending `bittap:spec:power`; no attempt to cut it has been made yet.
+- **Step slip at ff_cold** now reads 0. The 5 that FIX-1 counted were the bench's first five cycles, at code 0
+  before `load` presets the register (D(0) = 1.96 ns, just under T/2 at ff_cold), 27 to 43 ns before the supply
+  step; the measure now counts slips from the step's start, as the row reads, and prints the cycles before it as
+  `out_before_step` (5 at ff_cold, 0 elsewhere; docs/notes/step-slips.md).
+- **Conversion.** The 16 edges are the first 16 after lock, while the loop is still settling, so the error is
+  larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
+- **Power** at tt is 2.066 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. The
+  line takes 1.605 mW of it (78 %) and the other blocks 0.46 mW together (run POW-1, docs/notes/power.md), so a
+  cut means re-centring the line with smaller units and a longer resistor. Pending `bittap:spec:power`; no attempt
+  to cut it has been made yet.
 - **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
   enters the band, a step plus the approach.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
@@ -95,10 +98,11 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** Over the aim: CI-2 took over 100 minutes on 8 cores (the time `.ci/run` prints), but runs of the
-session's own stood beside it for its last 40 minutes and ran the machine out of memory once, so it is no clean
-figure; uncontended, CI is estimated at 80 to 95 minutes, over the 30-minute aim and over 50 (pending `ci_time`;
-docs/notes/ci-time.md). The drawn line's extracted netlist simulates 1.5 to 2 times slower than the schematic.
+**CI time.** CI-3 printed 2624 s (43.7 minutes) on 8 cores: under the 50 minutes past which the next work can't
+land, over the 30-minute aim (pending `ci_time`). Its `spec` checks took 2551 s (bittap.toml) and 1417 s
+(dline.toml, side by side). The longest single run is `lock` at ff_cold, 26 CPU-minutes when measured alone (over
+the 20-minute limit for one run); the whole is about 320 CPU-minutes, over the 240 of the plan
+(docs/notes/ci-time.md). A landing machine twice as slow would take about 90 minutes, within CI's 120.
 
 ## Use
 

@@ -212,3 +212,17 @@ measured on 60 ns windows and the benches' new forms; (3) the drawn line's CI-2 
 the climb at four cycles a code (DR-4's loop latency; 145 cycles at ff_cold) plus the 53 cycles that hold its 16
 conversions, so a shorter lock run needs a controller that climbs faster while far from lock; codes and step
 are at their rows' minimum lengths (64 edges at one every two cycles; 60 cycles of recovery after each edge).
+
+## CI-3: the clean-clone run of commit 40fac7b
+
+`env -i PATH PDK_ROOT PDK HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, the stock ngspice 45, 8
+cores, nothing else running: exit 0, printed time **2624 s (43.7 minutes)**. The `spec` check took 2551 s on
+bittap.toml and 1417 s on dline.toml, the two side by side (the Makefile's `signoff`). For its first 23 minutes 12
+ngspice processes shared the 8 cores (four `lock`, four `codes`, the drawn line's four `line`), 16 GB in use; a
+`line` run at ff_cold had taken 15.7 CPU-minutes after 23 minutes there, against 11.6 for the whole run alone
+(LINE-1), so sharing costs CPU as well as time. `lock` at ff_cold was the last long run (about 40 minutes of wall
+time), then the `dnl` samples and `power`. Per-bench CPU is not printed by the sign-off tool; the table of this
+stop's section above gives it bench by bench.
+
+Against the done-when: over the 30-minute aim and under 50 minutes; over the 240 CPU-minutes (about 320) and
+one run over 20 minutes. `ci_time` stays pending with these figures.
