@@ -220,8 +220,8 @@ cores, nothing else running: exit 0, printed time **2624 s (43.7 minutes)**. The
 bittap.toml and 1417 s on dline.toml, the two side by side (the Makefile's `signoff`). For its first 23 minutes 12
 ngspice processes shared the 8 cores (four `lock`, four `codes`, the drawn line's four `line`), 16 GB in use; a
 `line` run at ff_cold had taken 15.7 CPU-minutes after 23 minutes there, against 11.6 for the whole run alone
-(LINE-1), so sharing costs CPU as well as time. `lock` at ff_cold was the last long run (about 40 minutes of wall
-time), then the `dnl` samples and `power`. Per-bench CPU is not printed by the sign-off tool; the table of this
+(LINE-1), so sharing costs CPU as well as time. `lock` at ff_cold was the last long run (it ended between 33 and 41
+minutes of wall time), then the `dnl` samples and `power`. Per-bench CPU is not printed by the sign-off tool; the table of this
 stop's section above gives it bench by bench.
 
 Against the done-when: over the 30-minute aim and under 50 minutes; over the 240 CPU-minutes (about 320) and

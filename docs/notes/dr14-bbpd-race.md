@@ -150,3 +150,36 @@ for 20 seeds at ss_cold, ctrl_smoke about 0.5 at four corners, from the ss_cold 
   (sample 2 at +9.4 ps, where its offset lies: from h = 1 it read UP = 1, from h = 0 UP = 0), a tie at the
   threshold rather than the DR-14 race, which gave 19 such points at 10 to 130 ps. Both rows stay in
   `signoff/pending` with these figures; the offset's cause (input buffers and arbiter mismatch) is unchanged.
+
+## Stop 10: where the offset comes from, and three attempts at the +10 ps point (run BBPD-1)
+
+The wrong decisions that stay (3 samples of 20 at +10 ps, CI-3) are the detector's offset, not the race. Each
+variant below is a copy of commit 3c02719 with one change, run as `signoff sim signoff/bittap.toml bbpd_small
+--corner ss_cold --samples 20` (the row's 20 fixed seeds); the committed circuit is the first line. None was
+adopted.
+
+| variant | samples with a wrong decision | start-dependent points | REF 10-90 % (ps) |
+|---|---|---|---|
+| committed (xm1-xm4 0.75/0.35 and 1/0.15 um) | 3 (2, 14, 15) | 1 (sample 2) | 401 to 439 |
+| attempt 1: input inverters xm1-xm4 twice as wide | 2 (14 among them) | 0 | 434 to 475 |
+| attempt 2a: second inverters xm5-xm8 twice as wide | 2 (14 among them) | 0 | 403 to 441 |
+| attempt 2b: arbiter NANDs xm9-xm16 twice as wide | 2 (14 among them) | 0 | 401 to 439 |
+| attempt 2c: grant filters xm17-xm20 twice as wide | 3 | 0 | 401 to 439 |
+| attempt 3: input inverters four times as wide (diagnostic) | 1 (15) | 0 | 498 to 546 |
+| diagnostic: L 0.3 from xm5 to xm20 (slower arbiter) | 14 | 14 | 402 to 440 |
+| diagnostic: the bench's shaping resistors 1.4 x 12 um (less mismatch in the bench) | 4 | 0 | 356 to 363 |
+
+Sample 14, the worst (2 wrong reads), decides wrongly at +9.3 ps and rightly at +20.1 ps at the pins in the
+committed circuit. It keeps its wrong reads through every change behind the input inverters (2a to 2c) and loses
+them only when the input inverters grow; the bench's own stages are not the cause (less mismatch there made no
+sample better). So the offset is the input inverters' trip-point mismatch over the tap's slope (about 3 mV/ps at
+ss_cold), as the block's header says, with the rest of the detector adding little.
+
+Why none is taken: the input inverter is the tap's only load and is the samplers' first inverter too, so that
+PHI0 and PHI8 carry the same load as every other tap (DR-6). Lower offset needs more gate area (Pelgrom), and four
+times the area, which still leaves one sample wrong, adds about 12 fF to PHI8 and PHI0. At about 4 ps of D(0) at
+ss_cold a fF on a tap, the whole set of taps grown alike would take most of the line's 84 ps of D(0) margin,
+which DR-13's wiring spread already exceeds (recentre_margin); grown on PHI0 and PHI8 alone it would unbalance the
+bins. The row's +10 ps point is under the architecture's 15 ps offset budget; the rows stay pending with these
+figures, as out of reach for this tap load and line. Also seen: the start-dependent point disappears in every
+variant that moves sample 2's threshold away from its +9.4 ps point; it is a tie at the threshold, as above.
