@@ -181,5 +181,6 @@ times the area, which still leaves one sample wrong, adds about 12 fF to PHI8 an
 ss_cold a fF on a tap, the whole set of taps grown alike would take most of the line's 84 ps of D(0) margin,
 which DR-13's wiring spread already exceeds (recentre_margin); grown on PHI0 and PHI8 alone it would unbalance the
 bins. The row's +10 ps point is under the architecture's 15 ps offset budget; the rows stay pending with these
-figures, as out of reach for this tap load and line. Also seen: the start-dependent point disappears in every
-variant that moves sample 2's threshold away from its +9.4 ps point; it is a tie at the threshold, as above.
+figures, as out of reach for this tap load and line. Also seen: the start-dependent point is gone in attempts 1
+to 3, each of which moves sample 2's threshold off its +9.4 ps point, which fits a tie at the threshold, as above;
+the slower arbiter (L 0.3) made 14 points start-dependent, so the detector's speed matters there.
