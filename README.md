@@ -79,9 +79,10 @@ Notes on the figures:
 - **Conversion.** The 16 edges are the first 16 after lock, while the loop is still settling, so the error is
   larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
 - **Power** at tt is 2.066 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. The
-  line takes 1.605 mW of it (78 %) and the other blocks 0.46 mW together (run POW-1, docs/notes/power.md), so a
-  cut means re-centring the line with smaller units and a longer resistor. Pending `bittap:spec:power`; no attempt
-  to cut it has been made yet.
+  line takes 1.605 mW of it (78 %) and the other blocks 0.46 mW together (run POW-1, docs/notes/power.md), and
+  three attempts at the line's stage (run POW-2) show why: at lock its power times its start delay D(0) is set by
+  each node's fixed capacitance, so with D(0) at its bound the analog blocks would still take about 1.90 mW, over
+  the 1.8 mW the plan gives them. Pending `bittap:spec:power`, out of reach for this tile.
 - **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
   enters the band, a step plus the approach.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the

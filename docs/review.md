@@ -33,7 +33,7 @@ where no later run replaced them, and say so.
 
 | finding | test or run | result now |
 |---|---|---|
-| DR-11 the drawn tile carries 10 to 16 fF more on every node | one tile drawn and extracted against the estimate, then the whole line (`signoff extract`, docs/notes/dline-layout.md); the line re-centred (docs/notes/dr11-recentre.md); `line` at every corner on the drawn line (signoff/dline.toml) and `power` at tt | tile: the sketch's comb extracted at 15.3 fF, the units turned across one poly strip 8.1 fF (+1.8 fF of the next tile); whole line 9.77 fF on each of 18 nodes. Re-centred (resistor 0.6 um, three-level grade, input inverters halved): every line row met on the drawn line (CI-2): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.6 ps, steps next to lock 66.7 to 73.7 ps. The re-centring targets with 3 sigma and +-14 % are not met (pending `recentre_margin`, three attempts). Power at tt 2.066 mW for the analog blocks (FIX-1, CI-3): over the 2.0 mW row, and over the 1.8 mW the issue allows them before the controller's 0.2 mW; the line takes 1.605 mW of it (POW-1, docs/notes/power.md); pending `bittap:spec:power`, no attempt yet |
+| DR-11 the drawn tile carries 10 to 16 fF more on every node | one tile drawn and extracted against the estimate, then the whole line (`signoff extract`, docs/notes/dline-layout.md); the line re-centred (docs/notes/dr11-recentre.md); `line` at every corner on the drawn line (signoff/dline.toml) and `power` at tt | tile: the sketch's comb extracted at 15.3 fF, the units turned across one poly strip 8.1 fF (+1.8 fF of the next tile); whole line 9.77 fF on each of 18 nodes. Re-centred (resistor 0.6 um, three-level grade, input inverters halved): every line row met on the drawn line (CI-2): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.6 ps, steps next to lock 66.7 to 73.7 ps. The re-centring targets with 3 sigma and +-14 % are not met (pending `recentre_margin`, three attempts). Power at tt 2.066 mW for the analog blocks (FIX-1, CI-3): over the 2.0 mW row, and over the 1.8 mW the issue allows them before the controller's 0.2 mW; the line takes 1.605 mW of it (POW-1, docs/notes/power.md); three attempts at the stage (POW-2) show the line's power times its start delay fixed by each node's fixed capacitance: pending `bittap:spec:power`, out of reach for this tile |
 | DR-12 extraction drops the wires between the line and its loads; the PHI8 dummy's ideal 30 fF fails LVS | the taps' outside wires as estimated capacitors in spice/bittap.sp and benches/line.sp (6 fF each, equal on PHI0 to PHI8, PHIL 3 fF); the dummy as a real half-stage with 40 units; LVS | built; LVS matches (977 devices, 53 ports; CI-2); `line` on the extracted line with those loads met at four corners (CI-2); `dnl` on it: worst of 20 seeds 0.157 (tt), 0.177 (ss_hot), 0.151 (ss_cold), 0.174 (ff_cold) LSB, met at every corner (CI-2) |
 | DR-13 one extracted netlist serves every corner | `make dr13` (signoff/extra/dr13.toml, layout/scale_caps.py): `line` at ss_cold with the extracted capacitors x 1.14 and at ff_cold x 0.86 | run once (OCI-1, docs/notes/outside-ci-runs.md): x 1.14 at ss_cold gives D(0) 3.865 ns, 15 ps over; x 0.86 at ff_cold gives D(40) 4.116 ns, 34 ps under. Both miss; the margin it asks for is the re-centring's, which is short (pending `recentre_margin`) |
 | DR-14 the hold latch loses a race with the closer | self-timed closer in spice/bbpd.sp; `bbpd_small` (both starts, 20 seeds at ss_cold, rows bbpd_small_wrong and bbpd_small_start); `make bbpd-corners`; `dnl` at every corner | the race is gone: 0 start-dependent decisions in 80 samples at four corners on the first edges (docs/notes/dr14-bbpd-race.md), and dnl sample 7 at ss_cold now reads 0.060 LSB (CI-2). On the line's own tap edges and the halved inputs: wrong decisions at the +10 ps point in 3 of 20 samples, and one tie at a sample's own threshold that depends on the start (pending, both rows: the offset, not the race; three attempts at it in run BBPD-1 show it set by the input inverters' mismatch against the tap load). `lock` on seed 7 at ss_cold: 77 cycles, two codes, 124.0 ps (OCI-1, docs/notes/outside-ci-runs.md) |
