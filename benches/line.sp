@@ -134,7 +134,8 @@ rv39 vs39 var39 200
 
 * Only what the control block reads is kept: saving every node held 2.0 GB a run against 1.26 GB, for the same
 * figures to the last digit (run LINE-1, docs/notes/ci-time.md). The 20 ps step limit stays: 10 ps moves no figure
-* by more than 3 ps, 40 ps saves 2 % of the time, and 100 ps moves D(0) by 50 ps and the step next to lock by 5 ps.
+* by more than 3.2 ps, 40 ps saves 2 % of the time, and 100 ps moves D(0) by 45 to 51 ps and the step next to lock
+* by 5 to 6 ps.
 .save v(vdd) v(phi0) v(phi8)
 .tran 20p 348n
 .control
