@@ -31,13 +31,15 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
 the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
-from one run:
+from CI-4:
 
-- **CI-3**: `.ci/run` in a clean clone of commit 40fac7b, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+- **CI-4**: `.ci/run` in a clean clone of commit f9966bc, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
   HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, `signoff run` SIGNOFF OPEN on
   bittap.toml (every failure on `signoff/pending`) and SIGNOFF PASS on dline.toml; pytest 283 passed. Printed run
-  time 2624 s.
-- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-3 gives the same figures
+  time 2279 s. The commits after f9966bc change the README, notes, review table and pending's reasons only.
+- **CI-3**, the same on commit 40fac7b (the same benches and circuits; later commits changed notes, pending's
+  reasons and a comment in the line deck): every figure the same as CI-4's, printed time 2624 s.
+- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-4 gives the same figures
   as CI-2 and FIX-1 wherever the decks are the same; the one change is `step_slip` at ff_cold (below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind |
@@ -99,11 +101,12 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-3 printed 2624 s (43.7 minutes) on 8 cores: under the 50 minutes past which the next work can't
-land, over the 30-minute aim (pending `ci_time`). Its `spec` checks took 2551 s (bittap.toml) and 1417 s
-(dline.toml, side by side). The longest single run is `lock` at ff_cold, 26 CPU-minutes when measured alone (over
-the 20-minute limit for one run); the whole is about 320 CPU-minutes, over the 240 of the plan
-(docs/notes/ci-time.md). A landing machine twice as slow would take about 90 minutes, within CI's 120.
+**CI time.** CI-4 printed 2279 s (38.0 minutes) on 8 cores, and CI-3 2624 s (43.7 minutes) for the same benches: under
+the 50 minutes past which the next work can't land, over the 30-minute aim (pending `ci_time`). CI-4's `spec`
+checks took 2204 s (bittap.toml) and 1172 s (dline.toml, side by side). The longest single run is `lock` at
+ff_cold, 26 CPU-minutes when measured alone (over the 20-minute limit for one run); the whole is about 320
+CPU-minutes, over the 240 of the plan (docs/notes/ci-time.md). A landing machine twice as slow would take 76 to
+88 minutes, within CI's 120.
 
 ## Use
 

@@ -226,3 +226,7 @@ stop's section above gives it bench by bench.
 
 Against the done-when: over the 30-minute aim and under 50 minutes; over the 240 CPU-minutes (about 320) and
 one run over 20 minutes. `ci_time` stays pending with these figures.
+
+CI-4, the same run on commit f9966bc (the same benches; comments, notes and pending's reasons changed): exit 0,
+every figure the same as CI-3's, printed time **2279 s (38.0 minutes)**; `spec` 2204 s on bittap.toml and 1172 s on
+dline.toml. The 345 s between the two runs of the same simulations is this machine's own spread.
