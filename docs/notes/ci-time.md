@@ -229,4 +229,5 @@ one run over 20 minutes. `ci_time` stays pending with these figures.
 
 CI-4, the same run on commit f9966bc (the same benches; comments, notes and pending's reasons changed): exit 0,
 every figure the same as CI-3's, printed time **2279 s (38.0 minutes)**; `spec` 2204 s on bittap.toml and 1172 s on
-dline.toml. The 345 s between the two runs of the same simulations is this machine's own spread.
+dline.toml. Both ran with nothing else on the machine; the 345 s between them, for the same simulations, is read as the
+spread of this machine's speed from one run to the next (not measured otherwise).
