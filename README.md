@@ -85,6 +85,9 @@ Notes on the figures:
   three attempts at the line's stage (run POW-2) show why: at lock its power times its start delay D(0) is set by
   each node's fixed capacitance, so with D(0) at its bound the analog blocks would still take about 1.90 mW, over
   the 1.8 mW the plan gives them. Pending `bittap:spec:power`, out of reach for this tile.
+- **Phase detector offset** (bbpd_small_wrong): 3 of 20 seeds at ss_cold decide wrongly at +10 ps, none at 20 ps
+  or more; the race of DR-14 is gone. Three attempts (run BBPD-1, docs/notes/dr14-bbpd-race.md) show the offset set
+  by the input inverters' trip-point mismatch, which only more gate area on every tap would cut. Pending.
 - **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
   enters the band, a step plus the approach.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
