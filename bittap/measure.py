@@ -430,9 +430,10 @@ def measure_step(folder, vdd=None):
     starts, delays = line_delays(waves.rising_edges("phi0"), waves.rising_edges("phi8"))
     first, second = supply_edges(waves.time, waves.column("vdd"))
 
+    stepped = starts >= first   # the cycles from the first supply edge's start: the span the rows read
     out = (delays < 0.5 * period) | (delays > 1.5 * period)
-    yield "slips", int(np.sum(out[starts >= first]))
-    yield "out_before_step", int(np.sum(out[starts < first]))
+    yield "slips", int(np.sum(out[stepped]))
+    yield "out_before_step", int(np.sum(out[~stepped]))
 
     worst = 0
     for begin, end in ((first, second), (second, np.inf)):
@@ -444,7 +445,7 @@ def measure_step(folder, vdd=None):
         worst = max(worst, cycles)
     yield "recovery_cycles", worst
 
-    disturbed = delays[starts >= first]
+    disturbed = delays[stepped]
     if len(disturbed) == 0:
         raise MeasureError(f"{waves.name}: no cycle after the supply step starts")
     yield "step_error_max_ps", float(np.max(np.abs(disturbed - period)) * 1e12)
