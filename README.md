@@ -31,15 +31,15 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
 the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
-from CI-4:
+from CI-5:
 
-- **CI-4**: `.ci/run` in a clean clone of commit f9966bc, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+- **CI-5**: `.ci/run` in a clean clone of commit 73587d9, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
   HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, `signoff run` SIGNOFF OPEN on
   bittap.toml (every failure on `signoff/pending`) and SIGNOFF PASS on dline.toml; pytest 283 passed. Printed run
-  time 2279 s. The commits after f9966bc change the README, notes, review table and pending's reasons only.
-- **CI-3**, the same on commit 40fac7b (the same benches and circuits; later commits changed notes, pending's
-  reasons and a comment in the line deck): every figure the same as CI-4's, printed time 2624 s.
-- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-4 gives the same figures
+  time 2191 s. The commits after 73587d9 change the README, notes, the review table and pending's reasons only.
+- **CI-4** (commit f9966bc) and **CI-3** (commit 40fac7b), the same runs on earlier commits with the same benches and
+  circuits: every figure the same as CI-5's, printed times 2279 s and 2624 s.
+- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-5 gives the same figures
   as CI-2 and FIX-1 wherever the decks are the same; the one change is `step_slip` at ff_cold (below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind |
@@ -104,11 +104,11 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-4 printed 2279 s (38.0 minutes) on 8 cores, and CI-3 2624 s (43.7 minutes) for the same benches: under
-the 50 minutes past which the next work can't land, over the 30-minute aim (pending `ci_time`). CI-4's `spec`
-checks took 2204 s (bittap.toml) and 1172 s (dline.toml, side by side). The longest single run is `lock` at
-ff_cold, 26 CPU-minutes when measured alone (over the 20-minute limit for one run); the whole is about 320
-CPU-minutes, over the 240 of the plan (docs/notes/ci-time.md). A landing machine twice as slow would take 76 to
+**CI time.** CI-5 printed 2191 s (36.5 minutes) on 8 cores; CI-4 and CI-3 took 2279 s and 2624 s for the same
+benches: under the 50 minutes past which the next work can't land, over the 30-minute aim (pending `ci_time`).
+CI-5's `spec` checks took 2119 s (bittap.toml) and 1070 s (dline.toml, side by side). The longest single run is
+`lock` at ff_cold, 26 CPU-minutes when measured alone (over the 20-minute limit for one run); the whole is about
+320 CPU-minutes, over the 240 of the plan (docs/notes/ci-time.md). A landing machine twice as slow would take 73 to
 88 minutes, within CI's 120.
 
 ## Use

@@ -1,8 +1,8 @@
 # bittap review table
 
 Each finding of the design review, and each case of the second review of the plan, with the test or run that
-covers it and its result now. Results name the run that made them; CI-4 and CI-3 are named in the README, CI-2 and FIX-1 in its
-history (the line drawn and extracted, the other blocks schematic; CI-3 and CI-4 repeat their figures but
+covers it and its result now. Results name the run that made them; CI-5, CI-4 and CI-3 are named in the README, CI-2 and FIX-1 in its
+history (the line drawn and extracted, the other blocks schematic; CI-3 to CI-5 repeat their figures but
 step_slip at ff_cold); POW-1 and STEP-1 in docs/notes/power.md and docs/notes/step-slips.md; CI-1, step-2, power-3 and design-1 were the
 first cut's (schematic), named in the README's history. The first-round rows below keep the first cut's figures
 where no later run replaced them, and say so.
@@ -37,8 +37,8 @@ where no later run replaced them, and say so.
 | DR-12 extraction drops the wires between the line and its loads; the PHI8 dummy's ideal 30 fF fails LVS | the taps' outside wires as estimated capacitors in spice/bittap.sp and benches/line.sp (6 fF each, equal on PHI0 to PHI8, PHIL 3 fF); the dummy as a real half-stage with 40 units; LVS | built; LVS matches (977 devices, 53 ports; CI-2); `line` on the extracted line with those loads met at four corners (CI-2); `dnl` on it: worst of 20 seeds 0.157 (tt), 0.177 (ss_hot), 0.151 (ss_cold), 0.174 (ff_cold) LSB, met at every corner (CI-2) |
 | DR-13 one extracted netlist serves every corner | `make dr13` (signoff/extra/dr13.toml, layout/scale_caps.py): `line` at ss_cold with the extracted capacitors x 1.14 and at ff_cold x 0.86 | run once (OCI-1, docs/notes/outside-ci-runs.md): x 1.14 at ss_cold gives D(0) 3.865 ns, 15 ps over; x 0.86 at ff_cold gives D(40) 4.116 ns, 34 ps under. Both miss; the margin it asks for is the re-centring's, which is short (pending `recentre_margin`) |
 | DR-14 the hold latch loses a race with the closer | self-timed closer in spice/bbpd.sp; `bbpd_small` (both starts, 20 seeds at ss_cold, rows bbpd_small_wrong and bbpd_small_start); `make bbpd-corners`; `dnl` at every corner | the race is gone: 0 start-dependent decisions in 80 samples at four corners on the first edges (docs/notes/dr14-bbpd-race.md), and dnl sample 7 at ss_cold now reads 0.060 LSB (CI-2). On the line's own tap edges and the halved inputs: wrong decisions at the +10 ps point in 3 of 20 samples, and one tie at a sample's own threshold that depends on the start (pending, both rows: the offset, not the race; three attempts at it in run BBPD-1 show it set by the input inverters' mismatch against the tap load). `lock` on seed 7 at ss_cold: 77 cycles, two codes, 124.0 ps (OCI-1, docs/notes/outside-ci-runs.md) |
-| DR-15 the CI budget can't hold without new levers | the plan's levers and others, measured (docs/notes/ci-time.md); CI's printed time | open, under 50 minutes: CI-4 (the clean-clone run of commit f9966bc) printed 2279 s (38.0 minutes) on 8 cores, CI-3 (40fac7b, the same benches) 2624 s, over the 30-minute aim; about 320 CPU-minutes, and `lock` at ff_cold alone 26 CPU-minutes, over the 20-minute limit for one run. Four attempts recorded (the last: the line saves three vectors, the trim search guesses by temperature); the benches are at their rows' minimum lengths, so the next lever is the controller's climb (pending `ci_time`) |
-| DR-16 CI fails on a new machine | `.ci/run` makes its own venv (numpy, pytest, matplotlib pinned) and runs in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME | met: CI-2, CI-3 and CI-4 ran so (CI-4's pytest: 283 passed) |
-| DR-17 the line rows run outside CI | the line rows on the drawn line in signoff/dline.toml, in CI | met: `signoff run signoff/dline.toml` in CI-2, CI-3 and CI-4, SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout fault caught by LVS) |
+| DR-15 the CI budget can't hold without new levers | the plan's levers and others, measured (docs/notes/ci-time.md); CI's printed time | open, under 50 minutes: CI-5 (the clean-clone run of commit 73587d9) printed 2191 s (36.5 minutes) on 8 cores, CI-4 and CI-3 (the same benches) 2279 s and 2624 s, over the 30-minute aim; about 320 CPU-minutes, and `lock` at ff_cold alone 26 CPU-minutes, over the 20-minute limit for one run. Four attempts recorded (the last: the line saves three vectors, the trim search guesses by temperature); the benches are at their rows' minimum lengths, so the next lever is the controller's climb (pending `ci_time`) |
+| DR-16 CI fails on a new machine | `.ci/run` makes its own venv (numpy, pytest, matplotlib pinned) and runs in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME | met: CI-2 to CI-5 ran so (CI-5's pytest: 283 passed) |
+| DR-17 the line rows run outside CI | the line rows on the drawn line in signoff/dline.toml, in CI | met: `signoff run signoff/dline.toml` in CI-2 to CI-5, SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout fault caught by LVS) |
 | DR-18 every bench forces the phase detector's start | `bbpd` reads decisions from the start opposite to the right one and again after a re-arm; `bbpd_small` runs both starts; the trim search reads the third decision, which the start can't reach (benches/dnl.sp) | met in `bbpd` at four corners; `bbpd_small`: one tie at a sample's threshold (above); `lock` from reset with the latch started at 1 (`make latch1`, OCI-1): ss_cold 77 cycles, 119.3 ps; ff_cold 145 cycles, 132.2 ps; the same as from 0 |
 | DR-19 the README's figures are an older commit's; a falling-edge bubble at ss_cold | the README's table from CI-2 and FIX-1; `codes` prints each bubble's edge and words (bittap/measure.py) | the bubble is the next rising edge's correct word (00000001) inside the falling edge's window, at tt and ss_cold in CI-2: no sampler or retime margin (docs/notes/dr19-codes-bubble.md); thermometric on the fixed deck (FIX-1): 1 at tt, ss_hot and ss_cold, 0 at ff_cold, met; CI-2's deck had not held the preset (docs/notes/benches.md) |

@@ -231,3 +231,6 @@ CI-4, the same run on commit f9966bc (the same benches; comments, notes and pend
 every figure the same as CI-3's, printed time **2279 s (38.0 minutes)**; `spec` 2204 s on bittap.toml and 1172 s on
 dline.toml. Both ran with nothing else on the machine; the 345 s between them, for the same simulations, is read as the
 spread of this machine's speed from one run to the next (not measured otherwise).
+
+CI-5, the same run on commit 73587d9 (the step measure's mask shared, pending's reasons): exit 0, every figure the
+same as CI-4's, printed time **2191 s (36.5 minutes)**; `spec` 2119 s on bittap.toml and 1070 s on dline.toml.
