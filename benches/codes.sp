@@ -7,8 +7,8 @@ bittap codes bench: conversion codes across one period, register preset to the l
 * makes bubbles (edges with a non-thermometric retimed code) and the PHI0-to-CK skew (DR-5).
 .include blocks.inc
 .include ctrl_cosim.inc
-* The last edge (the 32nd pulse's fall) comes at 22 + 31 x 16.125 + 8.06 = 530 ns; its words are read up to 4
-* cycles later: the run ends at 552 ns.
+* The last edge (the 32nd pulse's fall) comes at 34 + 31 x 16.125 + 8.06 = 542 ns; its words are read up to 4
+* cycles later: the run ends at 564 ns.
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search.
 .param lcode=20 
 

@@ -4,7 +4,9 @@ bittap step bench: a 100 mV supply step and its return, register preset to the l
 * inward from its supply) with a 10 ns edge at 44 ns, and back at 300 ns: 64 cycles after each edge (the row's
 * 60 cycles of recovery, and 4 to see that it stays). The register holds hi from its first edge out of reset
 * (near 21.5 ns) and tracks from 26 ns: the loop is at its locked code before the step.
-* Writes step.txt (time, ck, phi0, phi8, vdd); bittap.measure makes slips and recovery_cycles.
+* Writes step.txt (time, ck, phi0, phi8, vdd, up, code); bittap.measure makes slips (wrong phase-detector
+* decisions and line delays out of range) and recovery_cycles. code is the register code from the VAR lines,
+* as benches/lock.inc counts it.
 .include blocks.inc
 .include ctrl_cosim.inc
 * lcode: the code that load presets at reset release; bittap.bench sets it from its trim search. vstep comes
@@ -43,7 +45,7 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 
 .tran 40p 556n
-.save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd)
+.save v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(vdd) v(up) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
 .control
 set num_threads=1
 * xtrtol: ngspice sets trtol to 1 in any deck with XSPICE devices (here the controller's d_cosim and bridges)
@@ -56,10 +58,16 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
+* code: units on (VAR low) against half the supply at the start; the VAR lines swing rail to rail
+let vth = 0.5*v(vdd)[0]
+let code = (v(var0) lt vth) + (v(var1) lt vth) + (v(var2) lt vth) + (v(var3) lt vth) + (v(var4) lt vth) + (v(var5) lt vth) + (v(var6) lt vth) + (v(var7) lt vth) + (v(var8) lt vth) + (v(var9) lt vth)
+let code = code + (v(var10) lt vth) + (v(var11) lt vth) + (v(var12) lt vth) + (v(var13) lt vth) + (v(var14) lt vth) + (v(var15) lt vth) + (v(var16) lt vth) + (v(var17) lt vth) + (v(var18) lt vth) + (v(var19) lt vth)
+let code = code + (v(var20) lt vth) + (v(var21) lt vth) + (v(var22) lt vth) + (v(var23) lt vth) + (v(var24) lt vth) + (v(var25) lt vth) + (v(var26) lt vth) + (v(var27) lt vth) + (v(var28) lt vth) + (v(var29) lt vth)
+let code = code + (v(var30) lt vth) + (v(var31) lt vth) + (v(var32) lt vth) + (v(var33) lt vth) + (v(var34) lt vth) + (v(var35) lt vth) + (v(var36) lt vth) + (v(var37) lt vth) + (v(var38) lt vth) + (v(var39) lt vth)
 let ck = v(xdut.ck)
 let phi0 = v(xdut.phi0)
 let phi8 = v(xdut.phi8)
-wrdata step.txt ck phi0 phi8 v(vdd)
+wrdata step.txt ck phi0 phi8 v(vdd) v(up) code
 quit
 .endc
 .end

@@ -29,8 +29,9 @@ from bittap.decode import BITS, END, SHORT, decode, is_thermometric, word_bits
 from bittap.waves import Waves, clock_period, column_name, crossings, read_table
 
 LOCK_BAND = 150e-12      # s, |D - T| that counts as locked (the row's band)
-LAST_CYCLES = 32         # cycles averaged by delay_periods
-MIN_LOCKED_CYCLES = 32   # cycles after lock that delay_error_ps needs
+LAST_CYCLES = 32         # cycles averaged by delay_periods, and the settled figures' span
+LOCK_WINDOW = 64         # cycles after the lock event that the lock rows read (benches/lock.inc: window)
+BOOST_STEPS = 12         # the controller's up-steps after the climb, before it tracks UP (rtl/dll_ctrl.sv)
 Q_COLUMNS = [f"q{i}" for i in range(BITS)]
 TAP_COLUMNS = [f"phi{i}" for i in range(BITS)]
 CODES = 41               # register positions 0..40
@@ -101,11 +102,6 @@ def cycle_codes(waves, starts, period):
             f"{waves.name}: code reads {values[bad[0]]:.3f} at {times[bad[0]] * 1e9:.3f} ns,"
             " not a register position 0..40")
     return codes.astype(int)
-
-
-def codes_seen(waves, starts, period):
-    """Distinct register codes over the cycles that start at `starts` (cycle_codes)."""
-    return sorted(set(cycle_codes(waves, starts, period).tolist()))
 
 
 # ---- retimed words -------------------------------------------------------------
@@ -200,61 +196,106 @@ def conversion_errors(waves, period, ck_rises, phi0_rises, words, edges):
     return (errors - offset) / (period / BITS)
 
 
+def register_steps(codes):
+    """(cycle, direction) of each change of the register code from one cycle to the next, direction +1 or -1.
+
+    The register moves one position a step, so a change of more than one between two cycles is an error.
+    """
+    changes = np.diff(codes)
+    jumps = np.nonzero(np.abs(changes) > 1)[0]
+    if len(jumps):
+        raise MeasureError(f"the code moves from {codes[jumps[0]]} to {codes[jumps[0] + 1]} in one cycle"
+                           f" (cycle {jumps[0] + 1}); the register steps one position at a time")
+    moved = np.nonzero(changes)[0]
+    return [(int(k) + 1, int(np.sign(changes[k]))) for k in moved]
+
+
+def lock_event(steps, half_low):
+    """Cycle of the lock event, or None: the first reversal of the register's direction among its tracking steps.
+
+    steps: (cycle, direction) as register_steps gives them. half_low(cycle) tells whether HALF read low at that
+    cycle's PHI0 edge. The controller reads its synchronised HALF, captured one clock edge before the step, so the
+    boost's first step is the first step at cycle k with HALF low at cycle k - 1; it and the next BOOST_STEPS - 1
+    are the boost, and the steps after them track UP. The event is the first tracking step after the first whose
+    direction differs from the step before it (the boost's last up-step against the first tracking step is not a
+    reversal: an overshoot tracked back is not yet lock).
+    """
+    first = next((i for i, (cycle, _) in enumerate(steps) if half_low(cycle - 1)), None)
+    if first is None:
+        return None
+    tracking = steps[first + BOOST_STEPS:]
+    for (_, before), (cycle, direction) in zip(tracking, tracking[1:]):
+        if direction != before:
+            return cycle
+    return None
+
+
 def measure_lock(folder, vdd=None, latency=2, edges=16):
     """Figures of the `lock` bench (file lock.txt), yielded as (name, value).
 
-    lock_cycles       cycles from the reset release (rst_n rising) to the first
-                      cycle from which the line stays locked to the end of the
-                      run; the run's cycle count + 1 if it never does.
-    delay_periods     mean D over the last 32 cycles, in periods.
-    delay_error_ps    largest |D - T| over the cycles after lock (at least 32).
-    codes_after_lock  distinct register codes read mid-cycle after lock (the
-                      approach inside the 150 ps band included).
-    codes_settled     distinct register codes over the last 32 cycles: the
-                      limit cycle that the loop settles into (DR-4: two).
-    settled_error_ps  largest |D - T| over the last 32 cycles.
+    Every figure but lock_event_cycles is read over the window: the LOCK_WINDOW cycles after the lock event
+    (lock_event), the run's own end a fixed count of cycles after it. Fewer than LOCK_WINDOW cycles after the
+    event, or no event, is an error.
+
+    lock_event_cycles cycles from the reset release (rst_n rising) to the lock event.
+    lock_cycles       cycles from the reset release to the first cycle from which
+                      |D - T| <= 150 ps to the window's end; an error if its last
+                      cycle is outside that band.
+    delay_periods     mean D over the window's last 32 cycles, in periods.
+    delay_error_ps    largest |D - T| over the window.
+    codes_after_lock  distinct register codes read mid-cycle over the window.
+    codes_settled     distinct register codes over the window's last 32 cycles:
+                      the limit cycle that the loop settles into (DR-4: two).
+    settled_error_ps  largest |D - T| over the window's last 32 cycles.
     conv_error_lsb    largest |error| of the first `edges` in_src rising edges
-                      after lock, decoded from Q (see conversion_errors), in LSB.
-                      The bench's pulses run from reset on; those before lock
-                      and those after the first `edges` are not read. Fewer
-                      than `edges` after lock is an error.
+                      after the lock event, decoded from Q (see
+                      conversion_errors), in LSB. The bench's pulses run from
+                      reset on; the others are not read.
     edges_decoded     how many edges that was (must be `edges`).
     """
     waves = Waves(Path(folder) / "lock.txt",
-                  ["ck", "phi0", "phi8", "rst_n", "in_src", *Q_COLUMNS, "code"], vdd)
+                  ["ck", "phi0", "phi8", "rst_n", "in_src", "half", *Q_COLUMNS, "code"], vdd)
     ck_rises = waves.rising_edges("ck")
     period = clock_period(ck_rises)
     phi0_rises = waves.rising_edges("phi0")
     starts, delays = line_delays(phi0_rises, waves.rising_edges("phi8"))
     if len(delays) < LAST_CYCLES:
         raise MeasureError(f"{waves.name}: {len(delays)} cycles of line delay; at least {LAST_CYCLES} needed")
-    release = reset_release(waves)
-    locked = first_settled_cycle(delays, period)
-    if locked is None:
-        note(f"{waves.name}: the line delay never stays within 150 ps of the period to the end of the run")
-        yield "lock_cycles", len(delays) + 1
-    else:
-        yield "lock_cycles", max(0, locked - first_cycle_after(starts, release))
-    yield "delay_periods", float(np.mean(delays[-LAST_CYCLES:]) / period)
-    if locked is None:
-        raise MeasureError(f"{waves.name}: no cycles after lock")
-    after = delays[locked:]
-    if len(after) < MIN_LOCKED_CYCLES:
-        raise MeasureError(
-            f"{waves.name}: {len(after)} cycles after lock; at least {MIN_LOCKED_CYCLES} needed")
-    yield "delay_error_ps", float(np.max(np.abs(after - period)) * 1e12)
-    yield "codes_after_lock", len(codes_seen(waves, starts[locked:], period))
-    yield "codes_settled", len(codes_seen(waves, starts[-LAST_CYCLES:], period))
-    yield "settled_error_ps", float(np.max(np.abs(delays[-LAST_CYCLES:] - period)) * 1e12)
+    released = first_cycle_after(starts, reset_release(waves))
 
-    lock_time = starts[locked]
+    codes = cycle_codes(waves, starts, period)
+    event = lock_event(register_steps(codes),
+                       lambda cycle: not waves.logic_at("half", [starts[cycle]])[0])
+    if event is None:
+        yield "delay_periods", float(np.mean(delays[-LAST_CYCLES:]) / period)
+        raise MeasureError(f"{waves.name}: no lock event (the register never reverses while it tracks UP)")
+    yield "lock_event_cycles", event - released
+    end = event + 1 + LOCK_WINDOW
+    if end > min(len(delays), len(codes)):
+        raise MeasureError(f"{waves.name}: {min(len(delays), len(codes)) - event - 1} cycles after the lock"
+                           f" event at cycle {event}; the window needs {LOCK_WINDOW}")
+    window = delays[event + 1:end]
+    settled = window[-LAST_CYCLES:]
+    yield "delay_periods", float(np.mean(settled) / period)
+    yield "delay_error_ps", float(np.max(np.abs(window - period)) * 1e12)
+    yield "codes_after_lock", len(set(codes[event + 1:end].tolist()))
+    yield "codes_settled", len(set(codes[end - LAST_CYCLES:end].tolist()))
+    yield "settled_error_ps", float(np.max(np.abs(settled - period)) * 1e12)
+
+    locked = first_settled_cycle(delays[:end], period)
+    if locked is None:
+        raise MeasureError(f"{waves.name}: |D - T| is over 150 ps at the window's last cycle; the line never"
+                           " stays locked")
+    yield "lock_cycles", max(0, locked - released)
+
     in_rises = waves.rising_edges("in_src")
-    in_rises = in_rises[in_rises > lock_time]
+    in_rises = in_rises[in_rises > starts[event]]
     if len(in_rises) < edges:
-        raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges after lock; {edges} expected")
+        raise MeasureError(f"{waves.name}: {len(in_rises)} in_src rising edges after the lock event;"
+                           f" {edges} expected")
     if len(in_rises) > edges:
         note(f"{waves.name}: {len(in_rises) - edges} in_src rising edge(s) from {in_rises[edges] * 1e9:.3f} ns on"
-             f" come after the first {edges} after lock and are not read")
+             f" come after the first {edges} after the lock event and are not read")
     in_rises = in_rises[:edges]
     words = RetimedWords(waves, ck_rises, latency)
     errors = conversion_errors(waves, period, ck_rises, phi0_rises, words, in_rises)
@@ -319,12 +360,13 @@ def measure_codes(folder, vdd=None, latency=2, edges=64):
 
     bubbles          number of edges, of both kinds, with a non-thermometric word
                      among the cycle holding the edge's transition and its two
-                     neighbours. The transition is the first 0-to-1 (rising edge)
-                     or 1-to-0 (falling edge) transition in the words from the
-                     cycle before the edge's PHI0 cycle to the cycle after it. A
-                     word is thermometric for a rising edge if it reads 0..01..1
-                     in bit order 0..7, for a falling edge if it reads 1..10..0
-                     (all zeros and all ones are both).
+                     neighbours, a neighbour that holds another edge's transition
+                     left out. The transition is the first 0-to-1 (rising edge)
+                     or 1-to-0 (falling edge) transition in the words of the
+                     edge's PHI0 cycle and the cycle after it. A word is
+                     thermometric for a rising edge if it reads 0..01..1 in bit
+                     order 0..7, for a falling edge if it reads 1..10..0 (all
+                     zeros and all ones are both).
     bubbles_rising   how many of them are rising edges;
     bubbles_falling  and how many falling.
     skew_ps          mean of (CK rising - PHI0 rising) over the run.
@@ -340,23 +382,37 @@ def measure_codes(folder, vdd=None, latency=2, edges=64):
     words = RetimedWords(waves, ck_rises, latency)
     cycles = phi0_cycles(phi0_rises, ck_rises)
 
-    bubbles = {True: 0, False: 0}
+    # holding cycles
+    # An edge is read in its own PHI0 cycle by a tap after it, or in the next cycle: IN lags in_src by the edge
+    # receiver's delay and never leads it. The cycle before is not searched, where the word of a bubble could
+    # pass for the transition and then be left out of the edge's neighbours (DR-22).
+    held = []
     for edge, rising in sweep:
-        kind = "rising" if rising else "falling"
         cycle = edge_cycle(edge, phi0_rises, cycles, waves.name)
-        window = words.window(cycle - 1, 3, edge)
-        holding = transition_cycle(window, cycle - 1, rising)
+        holding = transition_cycle(words.window(cycle, 2, edge), cycle, rising)
         if holding is None:
-            raise MeasureError(f"{waves.name}: no {'0-to-1' if rising else '1-to-0'} transition in the"
-                               f" words around the in_src {kind} edge at {edge * 1e9:.3f} ns")
+            raise MeasureError(f"{waves.name}: no {'0-to-1' if rising else '1-to-0'} transition in the words"
+                               f" around the in_src {'rising' if rising else 'falling'} edge at {edge * 1e9:.3f} ns")
+        held.append(holding)
+
+    # words judged
+    # Two edges come two cycles apart, so a wrap-bin edge's neighbour can be the next edge's transition, a word
+    # of the other form (DR-22): it is judged for the edge whose transition it holds only.
+    bubbles = {True: 0, False: 0}
+    for index, ((edge, rising), holding) in enumerate(zip(sweep, held)):
+        others = set(held[:index] + held[index + 1:])
         around = words.window(holding - 1, 3, edge)
+        judged = [word for cycle, word in zip(range(holding - 1, holding + 2), around)
+                  if cycle == holding or cycle not in others]
         thermometric = is_thermometric if rising else is_falling_thermometric
-        if not all(thermometric(word) for word in around):
+        if not all(thermometric(word) for word in judged):
             bubbles[rising] += 1
             # DR-19: each bubble's edge and its words (bit 0 first), so that its cause can be read
             words_text = " ".join("".join(str(int(bit)) for bit in word_bits(word)) for word in around)
-            note(f"bubble: {kind} in_src edge at {edge * 1e9:.3f} ns, words of cycles {holding - 1} to"
-                 f" {holding + 1}: {words_text}")
+            left_out = [cycle for cycle in (holding - 1, holding + 1) if cycle in others]
+            note(f"bubble: {'rising' if rising else 'falling'} in_src edge at {edge * 1e9:.3f} ns, words of cycles"
+                 f" {holding - 1} to {holding + 1}: {words_text}"
+                 + (f" (cycle {left_out[0]}, another edge's transition, not judged)" if left_out else ""))
     yield "bubbles", bubbles[True] + bubbles[False]
     yield "bubbles_rising", bubbles[True]
     yield "bubbles_falling", bubbles[False]
@@ -367,6 +423,13 @@ def measure_codes(folder, vdd=None, latency=2, edges=64):
 
 
 # ---- bench: step ---------------------------------------------------------------
+
+DETECTOR_OFFSET = 15e-12   # s, the phase detector's offset budget, mismatch included
+# A further 15 ps before a decision is judged: the step deck's time step (xtrtol 7, 40 ps limit) reads D up to
+# 17 ps off a 10 ps-step reference, and the detector's inputs switch at their own inverters' trip points, not
+# at the vdd/2 that the edges here are read at.
+DECISION_MARGIN = 15e-12   # s
+
 
 def first_crossing(time, level, rising, after, what):
     """The first crossing of `level` through zero later than `after`."""
@@ -409,30 +472,97 @@ def recovery(starts, delays, period, begin, end):
     return first_settled_cycle(delays[span], period)
 
 
-def measure_step(folder, vdd=None):
-    """Figures of the `step` bench (file step.txt, with a vdd column), yielded as (name, value).
+def pair_spacings(phi0_rises, starts, delays):
+    """REF - FB of each phase-detector pair n (FB = PHI8 edge n, REF = PHI0 edge n+1).
 
-    slips              cycles whose D lies outside 0.5 T .. 1.5 T, from the start of
-                       the first supply edge to the end: the slips through the step
-                       and its return, which the row counts.
-    out_before_step    the same count over the cycles before the step starts, printed
-                       for the record and judged by no row: the bench's first cycles
-                       run at code 0 until `load` presets the register, and at ff_cold
-                       D(0) is under T/2 (docs/notes/step-slips.md).
+    It is T - D_n plus the change of PHI0's own period (PHI0 edge n+1 - PHI0 edge n - T).
+    Returns (REF edge times, spacings), one a cycle that has a next PHI0 edge.
+    """
+    count = min(len(delays), len(phi0_rises) - 1)
+    refs = phi0_rises[1:count + 1]
+    return refs, refs - (starts[:count] + delays[:count])
+
+
+def up_reading_times(waves, refs, period):
+    """When UP holds the decision on the pair whose REF edge is at each of `refs`.
+
+    The UP flop takes the hold latch on the first falling CK edge after REF and
+    keeps it until the next falling edge; it is read half a period after the
+    first, at the rising CK edge where the controller's synchroniser takes it.
+    NaN where that instant lies past the end of the file.
+    """
+    falls = waves.falling_edges("ck")
+    index = np.searchsorted(falls, refs, side="right")
+    times = np.full(len(refs), np.nan)
+    inside = index < len(falls)
+    times[inside] = falls[index[inside]] + period / 2
+    times[times > waves.time[-1]] = np.nan
+    return times
+
+
+def measure_step(folder, vdd=None):
+    """Figures of the `step` bench (file step.txt, with vdd, up and code columns), yielded
+    as (name, value). Every figure but out_before_step reads the cycles from the start
+    of the first supply edge to the end of the run.
+
+    slips              cycles with a slip: a wrong decision on the cycle's pair of
+                       edges, or D outside 0.5 T .. 1.5 T, or both (counted once).
+    wrong_decisions    pairs n (FB = PHI8 edge n, REF = PHI0 edge n+1) whose UP
+                       disagrees with the sign of REF - FB (UP = 1 for FB first,
+                       the line short), among those judged.
+    out_of_range       cycles whose D lies outside 0.5 T .. 1.5 T.
+    decisions_judged   pairs with |REF - FB| above the offset budget plus the margin
+                       (15 + 15 ps); closer pairs may go either way and are not read.
+    out_before_step    cycles outside 0.5 T .. 1.5 T before the step starts, judged by
+                       no row: the bench's first cycles run at code 0 until `load`
+                       presets the register, and at ff_cold D(0) is under T/2
+                       (docs/notes/step-slips.md).
     recovery_cycles    for each supply edge, cycles from its start until
                        |D - T| <= 150 ps and stays so until the next edge starts
                        (or the run ends); the larger of the two. If an edge never
                        recovers, its count is its span's cycles + 1.
-    step_error_max_ps  largest |D - T| from the start of the first edge to the end.
+    step_error_max_ps  largest |D - T|.
+    phi0_period_change_max_ps
+                       largest |PHI0 edge n+1 - PHI0 edge n - T|: how far REF - FB
+                       strays from T - D_n.
+    code_min, code_max the register's range.
+
+    A decision is judged against its own pair's spacing, REF - FB, not against
+    T - D_n: that is the pair the detector is given, and while the supply moves the
+    lead-in stage changes PHI0's period, so T - D_n can ask for one sign while the
+    edges show the other. A UP that disagrees with its own pair is then the
+    detector's fault (a wrong pair of edges, or a wrong decision), not the loop's.
     """
-    waves = Waves(Path(folder) / "step.txt", ["ck", "phi0", "phi8", "vdd"], vdd)
+    waves = Waves(Path(folder) / "step.txt", ["ck", "phi0", "phi8", "vdd", "up", "code"], vdd)
     period = clock_period(waves.rising_edges("ck"))
-    starts, delays = line_delays(waves.rising_edges("phi0"), waves.rising_edges("phi8"))
+    phi0_rises = waves.rising_edges("phi0")
+    starts, delays = line_delays(phi0_rises, waves.rising_edges("phi8"))
     first, second = supply_edges(waves.time, waves.column("vdd"))
 
     stepped = starts >= first   # the cycles from the first supply edge's start: the span the rows read
     out = (delays < 0.5 * period) | (delays > 1.5 * period)
-    yield "slips", int(np.sum(out[stepped]))
+
+    # decisions
+    refs, spacing = pair_spacings(phi0_rises, starts, delays)
+    readings = up_reading_times(waves, refs, period)
+    judged = np.nonzero(stepped[:len(refs)] & (np.abs(spacing) > DETECTOR_OFFSET + DECISION_MARGIN)
+                        & np.isfinite(readings))[0]
+    if len(judged) == 0:
+        raise MeasureError(f"{waves.name}: no phase-detector decision from the supply step on has |REF - FB|"
+                           f" above {(DETECTOR_OFFSET + DECISION_MARGIN) * 1e12:.0f} ps to be judged by")
+    up = np.zeros(len(starts), dtype=int)
+    up[judged] = waves.logic_at("up", readings[judged])
+    wrong = np.zeros(len(starts), dtype=bool)
+    wrong[judged] = up[judged] != (spacing[judged] > 0)
+    for n in np.nonzero(wrong)[0]:
+        note(f"{waves.name}: wrong decision on PHI8 edge at {(starts[n] + delays[n]) * 1e9:.3f} ns against PHI0"
+             f" edge at {refs[n] * 1e9:.3f} ns (REF - FB {spacing[n] * 1e12:.1f} ps): UP reads {up[n]}"
+             f" at {readings[n] * 1e9:.3f} ns")
+
+    yield "slips", int(np.sum((out | wrong)[stepped]))
+    yield "wrong_decisions", int(np.sum(wrong[stepped]))
+    yield "out_of_range", int(np.sum(out[stepped]))
+    yield "decisions_judged", len(judged)
     yield "out_before_step", int(np.sum(out[~stepped]))
 
     worst = 0
@@ -449,6 +579,15 @@ def measure_step(folder, vdd=None):
     if len(disturbed) == 0:
         raise MeasureError(f"{waves.name}: no cycle after the supply step starts")
     yield "step_error_max_ps", float(np.max(np.abs(disturbed - period)) * 1e12)
+
+    periods = (refs - starts[:len(refs)])[stepped[:len(refs)]]
+    if len(periods) == 0:
+        raise MeasureError(f"{waves.name}: no PHI0 period after the supply step starts")
+    yield "phi0_period_change_max_ps", float(np.max(np.abs(periods - period)) * 1e12)
+
+    codes = cycle_codes(waves, starts[stepped], period)
+    yield "code_min", int(np.min(codes))
+    yield "code_max", int(np.max(codes))
 
 
 # ---- bench: dnl ----------------------------------------------------------------

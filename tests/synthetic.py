@@ -105,8 +105,14 @@ def q_columns(t, words, ck, latency, clk_to_q=200e-12):
 
 LOCK_SKEW = -70 * PS          # CK - PHI0: PHI0 lags CK by 70 ps
 RELEASE_CYCLE = 6             # rst_n rises 1.3 ns after CK edge 6: first cycle after is 7
-LOCK_CYCLE = 44               # first cycle of the locked run
-CYCLES = LOCK_CYCLE + 70      # cycles with a line delay
+HALF_LOW_CYCLE = 17           # HALF reads low at PHI0 edges from this cycle on
+CLIMB_STEPS = (11, 15)        # steps while HALF read high at the edge before: codes 1, 2
+BOOST_FIRST = 19              # the boost's first step (HALF low at cycle 18): codes 3 .. 14 at 19 .. 63
+EVENT_CYCLE = 75              # tracking: 67 up, 71 up, 75 down (the first reversal), then alternating
+WINDOW = 64                   # cycles the lock rows read after the event
+WINDOW_END = EVENT_CYCLE + 1 + WINDOW
+LOCK_CYCLE = 60               # first cycle from which |D - T| stays within 150 ps
+CYCLES = WINDOW_END + 3       # cycles with a line delay: the run ends a few cycles after the window
 IDEAL_TAPS = np.arange(8) * LSB
 UNEVEN_TAPS = IDEAL_TAPS + np.array([0, 150, -30, 0, 60, 0, -50, 80]) * PS
 
@@ -114,41 +120,59 @@ UNEVEN_TAPS = IDEAL_TAPS + np.array([0, 150, -30, 0, 60, 0, -50, 80]) * PS
 def lock_delays(peak=+123 * PS):
     """Line delay per cycle: 2.9 ns until the release, a climb whose last cycle
     outside the band is LOCK_CYCLE - 1 (one cycle inside the band before it),
-    then the limit cycle +60/-55 ps with one cycle at `peak` from T."""
+    then the limit cycle +60/-55 ps with one cycle at `peak` from T, inside the window."""
     delays = np.full(CYCLES, 2.9e-9)
     climb = np.arange(RELEASE_CYCLE + 1, LOCK_CYCLE)
     delays[climb] = np.linspace(2.9e-9, T - 160 * PS, len(climb))
     delays[LOCK_CYCLE - 6] = T + 10 * PS
     locked = np.arange(LOCK_CYCLE, CYCLES)
     delays[locked] = T + np.where(locked % 2, 60 * PS, -55 * PS)
-    delays[LOCK_CYCLE + 10] = T + peak
+    delays[EVENT_CYCLE + 10] = T + peak
     return delays
 
 
-def lock_codes():
-    codes = np.zeros(CYCLES + 10, dtype=int)
-    climb = np.arange(RELEASE_CYCLE + 1, LOCK_CYCLE)
-    codes[climb] = np.minimum((climb - RELEASE_CYCLE) // 4 + 12, 21)
-    codes[LOCK_CYCLE:] = np.where((np.arange(LOCK_CYCLE, CYCLES + 10) // 4) % 2, 23, 22)
+def lock_codes(tracking=(+1, +1, -1), cycles=CYCLES + 10):
+    """The register's code per cycle: two climb steps, twelve boost steps, then tracking steps every 4 cycles from
+    cycle 67 with the directions given, and after them the limit cycle, alternating (up first)."""
+    codes = np.zeros(cycles, dtype=int)
+    steps = [(cycle, +1) for cycle in CLIMB_STEPS]
+    steps += [(BOOST_FIRST + 4 * i, +1) for i in range(12)]
+    cycle = BOOST_FIRST + 4 * 12
+    for direction in tracking:
+        steps.append((cycle, direction))
+        cycle += 4
+    direction = +1
+    while cycle < cycles:
+        steps.append((cycle, direction))
+        direction, cycle = -direction, cycle + 4
+    for cycle, direction in steps:
+        codes[cycle:] += direction
     return codes
+
+
+def half_signal(t, ck, low_cycle=HALF_LOW_CYCLE):
+    """HALF: high until half a cycle before the PHI0 edge of low_cycle (None: never low)."""
+    if low_cycle is None:
+        return np.full_like(t, VDD)
+    return VDD - logic(t, [ck[low_cycle] - T / 2], [])
 
 
 def lock_pulses(count=16, width=2 * T + 0.3e-9):
     """(cycle, phase after PHI0, width) of in_src pulses, one every 4 cycles after lock,
     phases spread over every bin."""
-    return [(LOCK_CYCLE + 2 + 4 * j, (0.13e-9 + 0.4217e-9 * j) % T, width) for j in range(count)]
+    return [(EVENT_CYCLE + 2 + 4 * j, (0.13e-9 + 0.4217e-9 * j) % T, width) for j in range(count)]
 
 
 def write_lock(folder, delays=None, codes=None, pulses=None, taps=IDEAL_TAPS, latency=2,
-               phi8_early=False, drop=(), extra=None, seed=2):
+               phi8_early=False, drop=(), extra=None, half_low=HALF_LOW_CYCLE, seed=2):
     """A synthetic lock.txt; returns its path."""
     delays = lock_delays() if delays is None else delays
     codes = lock_codes() if codes is None else codes
     pulses = lock_pulses() if pulses is None else pulses
-    ck = T0 + T * np.arange(CYCLES + 8)
+    ck = T0 + T * np.arange(len(delays) + 8)
     phi0 = ck - LOCK_SKEW
     t = time_grid(ck[-1] + 0.75 * T, seed)
-    phi8 = phi0[:CYCLES] + delays
+    phi8 = phi0[:len(delays)] + delays
     if phi8_early:
         phi8 = np.concatenate([[0.4e-9], phi8])
     in_pulses = [(phi0[n] + phase, phi0[n] + phase + width) for n, phase, width in pulses]
@@ -160,6 +184,7 @@ def write_lock(folder, delays=None, codes=None, pulses=None, taps=IDEAL_TAPS, la
         "v(phi8)": logic(t, phi8, edge=TAP_EDGE),
         "rst_n": logic(t, [ck[RELEASE_CYCLE] + 1.3e-9], []),
         "in_src": logic(t, [r for r, _ in in_pulses], [f for _, f in in_pulses]),
+        "half": half_signal(t, ck, half_low),
         **q_columns(t, words, ck, latency),
         "code": steps_signal(t, ck[1:len(codes)] + 1e-9, codes),
     }

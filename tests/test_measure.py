@@ -15,9 +15,9 @@ from bittap import MeasureError
 from bittap.measure import (format_value, is_falling_thermometric, main, measure_codes, measure_dnl,
                             measure_line, measure_lock, measure_step, trim_codes)
 from bittap.waves import Waves, clock_period, column_name, crossings, read_table
-from synthetic import (CYCLES, IDEAL_TAPS, LOCK_CYCLE, LOCK_SKEW, LSB, PS, RELEASE_CYCLE, ROOT, T, T0,
+from synthetic import (CYCLES, EVENT_CYCLE, WINDOW_END, IDEAL_TAPS, LOCK_CYCLE, LOCK_SKEW, LSB, PS, RELEASE_CYCLE, ROOT, T, T0,
                        TAP_EDGE, UNEVEN_TAPS, VDD, ideal_words, lock_codes, lock_delays, lock_pulses, logic,
-                       q_columns, replace_value, time_grid, write_lock, write_wrdata)
+                       q_columns, replace_value, steps_signal, time_grid, write_lock, write_wrdata)
 
 
 def first_tap_at_or_after(phase, taps):
@@ -148,10 +148,13 @@ def test_lock_figures_known_answer(tmp_path):
     write_lock(tmp_path)
     got = figures(measure_lock(tmp_path))
     delays = lock_delays()
+    assert got["lock_event_cycles"] == EVENT_CYCLE - (RELEASE_CYCLE + 1)
     assert got["lock_cycles"] == LOCK_CYCLE - (RELEASE_CYCLE + 1)
-    assert got["delay_periods"] == pytest.approx(np.mean(delays[-32:]) / T, abs=1e-6)
+    assert got["delay_periods"] == pytest.approx(np.mean(delays[WINDOW_END - 32:WINDOW_END]) / T, abs=1e-6)
     assert got["delay_error_ps"] == pytest.approx(123, abs=0.01)
     assert got["codes_after_lock"] == 2
+    assert got["codes_settled"] == 2
+    assert got["settled_error_ps"] == pytest.approx(60, abs=0.01)
     pulses = [(phase, width) for _, phase, width in lock_pulses()]
     assert got["conv_error_lsb"] == pytest.approx(expected_conv_error(pulses, IDEAL_TAPS, LOCK_SKEW),
                                                   abs=1e-4)
@@ -161,6 +164,75 @@ def test_lock_figures_known_answer(tmp_path):
 def test_lock_delay_error_takes_the_worst_of_either_sign(tmp_path):
     write_lock(tmp_path, delays=lock_delays(peak=-137 * PS))
     assert figures(measure_lock(tmp_path))["delay_error_ps"] == pytest.approx(137, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(+151, -100), (-100, +151), (-151, +100), (+100, -151)])
+def test_lock_an_excursion_of_151_ps_in_the_window_fails_the_row(tmp_path, first, second):
+    """DR-20: the window is fixed by the lock event, so an excursion past the band inside it is read as it is, in
+    either order with a smaller one; the first settled cycle then moves past it too."""
+    delays = lock_delays(peak=0)
+    delays[EVENT_CYCLE + 5] = T + first * PS
+    delays[EVENT_CYCLE + 40] = T + second * PS
+    write_lock(tmp_path, delays=delays)
+    got = figures(measure_lock(tmp_path))
+    assert got["delay_error_ps"] == pytest.approx(151, abs=0.01)
+    late = EVENT_CYCLE + 5 if abs(first) == 151 else EVENT_CYCLE + 40
+    assert got["lock_cycles"] == late + 1 - (RELEASE_CYCLE + 1)
+
+
+def test_lock_window_starts_after_the_event_and_ends_64_cycles_later(tmp_path):
+    """Cycles outside the window (the event's own, and those after the window that end the run) are not read."""
+    delays = lock_delays(peak=0)
+    delays[EVENT_CYCLE] = T + 149 * PS
+    delays[WINDOW_END] = T - 149 * PS
+    delays[EVENT_CYCLE + 1] = T + 88 * PS
+    delays[WINDOW_END - 1] = T - 91 * PS
+    write_lock(tmp_path, delays=delays)
+    got = figures(measure_lock(tmp_path))
+    assert got["delay_error_ps"] == pytest.approx(91, abs=0.01)
+    assert got["settled_error_ps"] == pytest.approx(91, abs=0.01)
+
+
+def test_lock_event_skips_the_boost_and_its_overshoot(tmp_path):
+    """An overshoot tracked back (down, down after the boost's up-steps) is not the event; the first reversal
+    among the tracking steps is (up at cycle 75)."""
+    write_lock(tmp_path, codes=lock_codes(tracking=(-1, -1, +1)))
+    assert figures(measure_lock(tmp_path))["lock_event_cycles"] == EVENT_CYCLE - (RELEASE_CYCLE + 1)
+
+
+def test_lock_event_waits_for_half_low_before_counting_the_boost(tmp_path):
+    """With HALF low only from cycle 40, the steps up to 39 are the climb, so the boost runs from cycle 43 to 87
+    and the first reversal after it is later: at cycle 95 (tracking 91 down, 95 up), too late for this file's
+    window, which then fails the bench."""
+    write_lock(tmp_path, half_low=40)
+    result = run_cli("lock", tmp_path)
+    assert result.returncode == 1
+    assert f"lock_event_cycles = {95 - (RELEASE_CYCLE + 1)}" in result.stdout.splitlines()
+    assert "the window needs 64" in result.stderr
+
+
+def test_lock_fails_without_a_lock_event(tmp_path, capsys):
+    write_lock(tmp_path, codes=lock_codes(tracking=(+1,) * 30))
+    assert run_cli("lock", tmp_path).returncode == 1
+    write_lock(tmp_path, half_low=None)
+    result = run_cli("lock", tmp_path)
+    assert result.returncode == 1
+    assert "no lock event" in result.stderr
+    assert "delay_periods" in result.stdout and "delay_error_ps" not in result.stdout
+
+
+def test_lock_fails_on_a_code_jump(tmp_path):
+    codes = lock_codes()
+    codes[EVENT_CYCLE + 20:] += 2
+    write_lock(tmp_path, codes=codes)
+    with pytest.raises(MeasureError, match="one position at a time"):
+        figures(measure_lock(tmp_path))
+
+
+def test_lock_fails_with_a_window_short_of_64_cycles(tmp_path):
+    write_lock(tmp_path, delays=lock_delays()[:WINDOW_END - 1])
+    with pytest.raises(MeasureError, match="63 cycles after the lock event at cycle 75; the window needs 64"):
+        figures(measure_lock(tmp_path))
 
 
 def test_lock_counts_edges_from_the_start_so_long_delays_read_long(tmp_path):
@@ -173,21 +245,54 @@ def test_lock_counts_edges_from_the_start_so_long_delays_read_long(tmp_path):
     assert got["lock_cycles"] == LOCK_CYCLE - (RELEASE_CYCLE + 1)
 
 
-def test_lock_delay_periods_averages_the_last_32_cycles(tmp_path):
+def test_lock_delay_periods_averages_the_window_s_last_32_cycles(tmp_path):
     delays = lock_delays()
     delays[LOCK_CYCLE:] = T + 100 * PS
-    delays[-33] = T - 140 * PS   # one cycle before the last 32: not averaged
-    delays[-32] = T + 132 * PS   # the first of the last 32
+    delays[WINDOW_END - 33] = T - 140 * PS   # one cycle before the last 32: not averaged
+    delays[WINDOW_END - 32] = T + 132 * PS   # the first of the last 32
     write_lock(tmp_path, delays=delays)
     got = figures(measure_lock(tmp_path))
     assert got["delay_periods"] == pytest.approx(1 + (31 * 100 + 132) / 32 * PS / T, abs=1e-7)
 
 
-def test_lock_counts_every_code_seen_after_lock(tmp_path):
+def test_lock_counts_every_code_seen_in_the_window(tmp_path):
     codes = lock_codes()
-    codes[LOCK_CYCLE + 30] = 24
+    assert codes[EVENT_CYCLE + 30] == codes.max()
+    codes[EVENT_CYCLE + 30] += 1
     write_lock(tmp_path, codes=codes)
-    assert figures(measure_lock(tmp_path))["codes_after_lock"] == 3
+    got = figures(measure_lock(tmp_path))
+    assert got["codes_after_lock"] == 3
+    assert got["codes_settled"] == 2
+
+
+@pytest.mark.parametrize("low, high", [(-97, +80), (-80, +97)])
+def test_lock_settled_error_takes_the_worst_of_either_sign(tmp_path, low, high):
+    delays = lock_delays()
+    delays[WINDOW_END - 10] = T + low * PS
+    delays[WINDOW_END - 20] = T + high * PS
+    write_lock(tmp_path, delays=delays)
+    assert figures(measure_lock(tmp_path))["settled_error_ps"] == pytest.approx(97, abs=0.01)
+
+
+def test_lock_settled_figures_take_the_last_32_cycles_only(tmp_path):
+    # A third code and a 140 ps cycle just before the window's last 32 cycles are not part of the settled limit
+    # cycle; a third code inside them is.
+    codes = lock_codes()
+    top = codes.max()
+    early = next(k for k in range(WINDOW_END - 40, WINDOW_END - 32) if codes[k - 1] == codes[k] == codes[k + 1] == top)
+    codes[early] += 1
+    delays = lock_delays()
+    delays[WINDOW_END - 33] = T - 140 * PS
+    delays[WINDOW_END - 5] = T + 77 * PS
+    write_lock(tmp_path, codes=codes, delays=delays)
+    got = figures(measure_lock(tmp_path))
+    assert got["codes_after_lock"] == 3
+    assert got["codes_settled"] == 2
+    assert got["settled_error_ps"] == pytest.approx(77, abs=0.01)
+    late = next(k for k in range(WINDOW_END - 8, WINDOW_END) if codes[k - 1] == codes[k] == codes[k + 1] == top)
+    codes[late] += 1
+    write_lock(tmp_path, codes=codes, delays=delays)
+    assert figures(measure_lock(tmp_path))["codes_settled"] == 3
 
 
 def test_lock_conversion_error_with_uneven_taps(tmp_path):
@@ -209,23 +314,16 @@ def test_lock_latency_is_a_parameter(tmp_path):
                                                   abs=1e-4)
 
 
-def test_lock_never_locked_prints_run_length_plus_one_then_fails(tmp_path):
+def test_lock_never_settled_at_the_window_s_end_fails(tmp_path):
     delays = lock_delays()
-    delays[-1] = T + 200 * PS
+    delays[WINDOW_END - 1] = T + 200 * PS
     write_lock(tmp_path, delays=delays)
     result = run_cli("lock", tmp_path)
     assert result.returncode == 1
-    assert f"lock_cycles = {CYCLES + 1}" in result.stdout.splitlines()
-    assert "never stays within 150 ps" in result.stderr
-    assert "delay_error_ps" not in result.stdout
-
-
-def test_lock_fails_with_fewer_than_32_cycles_after_lock(tmp_path):
-    delays = lock_delays()
-    delays[CYCLES - 32] = T - 151 * PS
-    write_lock(tmp_path, delays=delays)
-    with pytest.raises(MeasureError, match="31 cycles after lock"):
-        figures(measure_lock(tmp_path))
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["delay_error_ps"]) == pytest.approx(200, abs=0.01)
+    assert "never stays locked" in result.stderr
+    assert "lock_cycles" not in result.stdout
 
 
 def test_lock_fails_on_a_short_pulse(tmp_path):
@@ -239,7 +337,7 @@ def test_lock_fails_on_a_short_pulse(tmp_path):
 
 def test_lock_needs_the_expected_number_of_edges(tmp_path):
     write_lock(tmp_path, pulses=lock_pulses(count=15))
-    with pytest.raises(MeasureError, match="15 in_src rising edges after lock; 16 expected"):
+    with pytest.raises(MeasureError, match="15 in_src rising edges after the lock event; 16 expected"):
         figures(measure_lock(tmp_path))
     assert figures(measure_lock(tmp_path, edges=15))["edges_decoded"] == 15
 
@@ -271,7 +369,7 @@ def bench_lock_pulses(first_cycle, count):
 def test_lock_converts_the_bench_pulses_with_a_short_low(tmp_path):
     """Pulses with only 1.19 T low still decode one rise each. With ideal taps each phase (k + 1/2) T/16 lies a
     quarter of a bin from a tap, +1/4 LSB for even k and -1/4 for odd k once the mean is removed: 0.25 LSB."""
-    pulses = bench_lock_pulses(LOCK_CYCLE + 1, 17)
+    pulses = bench_lock_pulses(EVENT_CYCLE + 1, 17)
     write_lock(tmp_path, pulses=pulses)
     got = figures(measure_lock(tmp_path))
     first = [(phase, width) for _, phase, width in pulses[:16]]
@@ -301,12 +399,12 @@ def test_lock_ignores_input_edges_before_lock(tmp_path):
 def test_lock_reads_only_the_words_it_decodes(tmp_path):
     """Q at a mid level through the climb (a start-up state) is never read."""
     def mid_level_until_lock(t, columns):
-        return {"q3": np.where(t < T0 + (LOCK_CYCLE - 5) * T, 0.9, columns["q3"])}
+        return {"q3": np.where(t < T0 + (EVENT_CYCLE - 5) * T, 0.9, columns["q3"])}
     write_lock(tmp_path, extra=mid_level_until_lock)
     assert figures(measure_lock(tmp_path))["edges_decoded"] == 16
 
 
-@pytest.mark.parametrize("column", ["v(phi8)", "rst_n", "in_src", "q5", "code"])
+@pytest.mark.parametrize("column", ["v(phi8)", "rst_n", "in_src", "half", "q5", "code"])
 def test_lock_fails_on_a_missing_column(tmp_path, column):
     write_lock(tmp_path, drop=[column])
     with pytest.raises(MeasureError, match="missing"):
@@ -416,12 +514,13 @@ def test_codes_counts_edges_of_both_kinds_with_a_non_thermometric_word(tmp_path)
 
 def test_codes_falling_word_of_rising_form_is_a_bubble(tmp_path):
     """Fall 31 (bin 3) reads 11110000, then 00000000; bit 7 of the zeros set reads 00000001, which
-    a rising edge may leave and a falling one may not. Rise 32 takes its transition there, and
-    then sees fall 31's word: both count."""
+    a rising edge may leave and a falling one may not. Rise 32 comes in the cycle after that word
+    and takes its transition in its own cycle, so the word holds no edge's transition: fall 31
+    counts, and rise 32, for which the word is thermometric, does not."""
     n31 = codes_edge(31)[0]
     write_codes(tmp_path, flips=[(n31 + 1, 7)])
     got = figures(measure_codes(tmp_path))
-    assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (1, 1, 2)
+    assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (0, 1, 1)
 
 
 def test_codes_bubble_prints_its_edge_and_words(tmp_path, capsys):
@@ -440,13 +539,31 @@ def test_codes_bubble_prints_its_edge_and_words(tmp_path, capsys):
 def test_codes_falling_bubble_in_the_wrap_bin(tmp_path):
     """Fall 59 lies after tap 7, so its transition is into bit 0 of the next cycle, and its words
     are that cycle's neighbours: 11111111, 00000000, 00000000. A bubble two cycles after the fall
-    (00000000 -> 00100000) is in its window; rise 60, in the wrap bin too, takes its transition
-    there: both count."""
+    (00000000 -> 00100000) is in its window, but rise 60, in the wrap bin too, takes its transition
+    there: the word is judged for rise 60 only, and counted once."""
     n59 = codes_edge(59)[0]
     assert codes_edge(59)[1] > CODES_TAPS[7]
     write_codes(tmp_path, flips=[(n59 + 2, 2)])
     got = figures(measure_codes(tmp_path))
-    assert (got["bubbles_rising"], got["bubbles_falling"]) == (1, 1)
+    assert (got["bubbles_rising"], got["bubbles_falling"]) == (1, 0)
+
+
+def test_codes_next_edge_word_is_not_a_bubble_of_the_wrap_bin_fall(tmp_path, capsys):
+    """DR-22: fall 59 (wrap bin) reads 11111111, 00000000 into bit 0 of cycle n59 + 1; rise 60, two cycles
+    and 62.5 ps later, is read by tap 7 of cycle n59 + 2 (00000001, then 11111111), as the bench showed. The
+    word 00000001 is rise 60's own thermometric code and holds its transition: no bubble. A bubble in the
+    fall's own word (00000000 -> 00010000) is still counted, for the fall alone."""
+    n59 = codes_edge(59)[0]
+    write_codes(tmp_path, flips=[(n59 + 2, 7)])
+    got = figures(measure_codes(tmp_path))
+    assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (0, 0, 0)
+    capsys.readouterr()
+    write_codes(tmp_path, flips=[(n59 + 2, 7), (n59 + 1, 3)])
+    got = figures(measure_codes(tmp_path))
+    assert (got["bubbles_rising"], got["bubbles_falling"], got["bubbles"]) == (0, 1, 1)
+    notes = [line for line in capsys.readouterr().err.splitlines() if "bubble:" in line]
+    assert len(notes) == 1
+    assert f"11111111 00010000 00000001 (cycle {n59 + 2}, another edge's transition, not judged)" in notes[0]
 
 
 @pytest.mark.parametrize("low, high", [(-120, 90), (-90, 120)])
@@ -559,20 +676,51 @@ def step_delays(recover=(12, 25), slip_cycles=(), startup_error=400 * PS):
     return delays
 
 
-def write_step(folder, delays, vstep=-0.1, ripple=3e-3, drop=(), seed=4):
+STEP_CODES = (22, 23, 19, 24, 5)   # register: the limit cycle, 19 and 24 after the step, 5 before it
+
+
+def step_phi0(shifts=None):
+    """PHI0 edges: CK + 30 ps, each edge k moved by shifts.get(k, 0) (the lead-in's delay change)."""
+    phi0 = T0 + T * np.arange(STEP_CYCLES + 3) + 30 * PS
+    for k, shift in (shifts or {}).items():
+        phi0[k] += shift
+    return phi0
+
+
+def step_spacings(delays, shifts=None):
+    """REF - FB of pair n (PHI0 edge n+1 - PHI8 edge n), as write_step draws them."""
+    phi0 = step_phi0(shifts)
+    return phi0[1:STEP_CYCLES + 1] - (phi0[:STEP_CYCLES] + delays)
+
+
+def step_code_column(t, ck):
+    """The register code: 22/23 every 4 cycles, 19 on cycle 40, 24 on cycle 100 and 5 on cycle 10."""
+    codes = np.where((np.arange(len(ck)) // 4) % 2, STEP_CODES[1], STEP_CODES[0])
+    codes[40], codes[100], codes[10] = STEP_CODES[2], STEP_CODES[3], STEP_CODES[4]
+    return steps_signal(t, ck[1:] + 1e-9, codes)
+
+
+def write_step(folder, delays, vstep=-0.1, ripple=3e-3, drop=(), seed=4, shifts=None, up=None, up_level=None):
+    """A synthetic step.txt. UP of pair n (PHI8 edge n against PHI0 edge n+1) is up[n], default the right
+    decision (1 for PHI8 first), from the falling CK edge after PHI0 edge n+1 (+150 ps) to the next one;
+    up_level: UP held at that voltage throughout."""
     ck = T0 + T * np.arange(STEP_CYCLES + 3)
-    phi0 = ck + 30 * PS
+    phi0 = step_phi0(shifts)
     t = time_grid(ck[-1] + 0.75 * T, seed)
     starts = [phi0[k] - 1e-9 for k in STEP_EDGES]
     supply = VDD + vstep * np.interp(t, [starts[0], starts[0] + 10e-9, starts[1], starts[1] + 10e-9],
                                      [0, 1, 1, 0])
     supply = supply + ripple * np.sin(2 * np.pi * t / 3.3e-9)
+    up = (step_spacings(delays, shifts) > 0).astype(int) if up is None else np.asarray(up)
+    up_column = supply * steps_signal(t, ck[1:STEP_CYCLES + 1] + T / 2 + 150 * PS, np.concatenate([[0], up]))
     columns = {
         "time": t,
         "ck": logic(t, ck, supply=supply),
         "v(phi0)": logic(t, phi0, edge=TAP_EDGE, supply=supply),
         "v(phi8)": logic(t, phi0[:STEP_CYCLES] + delays, edge=TAP_EDGE, supply=supply),
         "vdd": supply,
+        "v(up)": up_column if up_level is None else np.full_like(t, up_level),
+        "code": step_code_column(t, ck),
     }
     for name in drop:
         del columns[name]
@@ -617,6 +765,113 @@ def test_step_fails_without_a_supply_step_or_column(tmp_path):
         figures(measure_step(tmp_path))
     write_step(tmp_path, step_delays(), drop=["vdd"])
     with pytest.raises(MeasureError, match="vdd missing"):
+        figures(measure_step(tmp_path))
+
+
+def step_judged(delays, shifts=None):
+    """Pairs from the step's first cycle on with |REF - FB| > 30 ps (every later pair's UP is in the file)."""
+    spacing = step_spacings(delays, shifts)
+    return np.nonzero((np.arange(STEP_CYCLES) >= STEP_EDGES[0]) & (np.abs(spacing) > 30 * PS))[0]
+
+
+def test_step_right_decisions_known_answer(tmp_path):
+    """T +-40 ps and the recoveries' 300 and 160 ps: every pair from cycle 30 on is judged, none wrong; the
+    register's range is read from the step on (code 5 at cycle 10 is before it)."""
+    delays = step_delays()
+    write_step(tmp_path, delays)
+    got = figures(measure_step(tmp_path))
+    assert got["decisions_judged"] == STEP_CYCLES - STEP_EDGES[0] == len(step_judged(delays))
+    assert (got["slips"], got["wrong_decisions"], got["out_of_range"]) == (0, 0, 0)
+    assert (got["code_min"], got["code_max"]) == (19, 24)
+    assert got["phi0_period_change_max_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_step_counts_every_decision_of_an_inverted_up(tmp_path):
+    delays = step_delays()
+    up = (step_spacings(delays) <= 0).astype(int)
+    write_step(tmp_path, delays, up=up)
+    got = figures(measure_step(tmp_path))
+    assert got["wrong_decisions"] == got["slips"] == got["decisions_judged"] == STEP_CYCLES - STEP_EDGES[0]
+
+
+def test_step_reads_each_up_against_its_own_pair(tmp_path):
+    """UP one pair late (the decision on PHI8 edge n - 1 read as pair n's): wrong wherever the limit cycle
+    turns, which an off-by-one pairing of the measure would read as right."""
+    delays = step_delays()
+    right = (step_spacings(delays) > 0).astype(int)
+    late = np.concatenate([[0], right[:-1]])
+    write_step(tmp_path, delays, up=late)
+    got = figures(measure_step(tmp_path))
+    judged = step_judged(delays)
+    expected = int(np.sum(late[judged] != right[judged]))
+    assert expected > 60
+    assert got["wrong_decisions"] == expected
+
+
+def test_step_judges_decisions_beyond_the_offset_and_margin_only(tmp_path):
+    """Wrong UP at 25 ps (inside 15 + 15 ps: not judged) and at 35 ps (judged), of either sign."""
+    delays = step_delays(slip_cycles=[(60, T - 25 * PS), (62, T + 25 * PS), (64, T - 35 * PS), (66, T + 35 * PS)])
+    up = (step_spacings(delays) > 0).astype(int)
+    up[[60, 62, 64, 66]] ^= 1
+    write_step(tmp_path, delays, up=up)
+    got = figures(measure_step(tmp_path))
+    assert got["decisions_judged"] == STEP_CYCLES - STEP_EDGES[0] - 2
+    assert got["wrong_decisions"] == got["slips"] == 2
+
+
+def test_step_counts_wrong_decisions_from_the_step_on(tmp_path):
+    delays = step_delays()
+    up = (step_spacings(delays) > 0).astype(int)
+    up[[10, 29, 30, 70]] ^= 1
+    write_step(tmp_path, delays, up=up)
+    got = figures(measure_step(tmp_path))
+    assert got["wrong_decisions"] == 2
+
+
+def test_step_slips_count_a_cycle_once_and_print_their_parts(tmp_path):
+    """Cycle 95 out of range with a wrong UP, cycle 70 a wrong UP only, cycle 31 out of range only."""
+    delays = step_delays(slip_cycles=[(95, 1.55 * T), (31, 0.49 * T)])
+    up = (step_spacings(delays) > 0).astype(int)
+    up[[95, 70]] ^= 1
+    write_step(tmp_path, delays, up=up)
+    got = figures(measure_step(tmp_path))
+    assert (got["slips"], got["wrong_decisions"], got["out_of_range"]) == (3, 2, 2)
+
+
+@pytest.mark.parametrize("early, late", [(100 * PS, -120 * PS), (120 * PS, -100 * PS)])
+def test_step_judges_the_pair_spacing_not_t_minus_d(tmp_path, early, late):
+    """PHI0 edge 61 moved by `early` and edge 101 by `late` (the lead-in's delay change under the step). Pair 60
+    with D = T + 50 ps: T - D asks for less delay, but with PHI0's period 60 to 61 long by 100 or 120 ps, PHI8
+    edge 60 leads PHI0 edge 61 by 50 or 70 ps, and UP = 1 is right for that pair."""
+    shifts = {61: early, 101: late}
+    delays = step_delays(slip_cycles=[(60, T + 50 * PS)])
+    spacing = step_spacings(delays, shifts)
+    assert spacing[60] > 30 * PS
+    write_step(tmp_path, delays, shifts=shifts)
+    got = figures(measure_step(tmp_path))
+    assert got["wrong_decisions"] == 0
+    assert got["phi0_period_change_max_ps"] == pytest.approx(120, abs=0.01)
+    up = (step_spacings(delays) > 0).astype(int)    # the decisions T - D would ask for
+    write_step(tmp_path, delays, shifts=shifts, up=up)
+    got = figures(measure_step(tmp_path))
+    assert got["wrong_decisions"] == int(np.sum(up[step_judged(delays, shifts)]
+                                               != (spacing[step_judged(delays, shifts)] > 0)))
+    assert got["wrong_decisions"] >= 1
+
+
+@pytest.mark.parametrize("column", ["up", "code"])
+def test_step_fails_on_a_missing_up_or_code_column(tmp_path, column):
+    write_step(tmp_path, step_delays(), drop=["v(up)" if column == "up" else column])
+    with pytest.raises(MeasureError, match=f"{column} missing"):
+        figures(measure_step(tmp_path))
+
+
+def test_step_fails_when_up_is_not_a_logic_level_or_nothing_can_be_judged(tmp_path):
+    write_step(tmp_path, step_delays(), up_level=VDD / 2)
+    with pytest.raises(MeasureError, match="up = .* not a logic level"):
+        figures(measure_step(tmp_path))
+    write_step(tmp_path, np.full(STEP_CYCLES, T + 20 * PS))
+    with pytest.raises(MeasureError, match="no phase-detector decision"):
         figures(measure_step(tmp_path))
 
 
@@ -894,24 +1149,6 @@ def test_every_bench_fails_on_a_missing_or_garbled_file(tmp_path, bench, capsys)
         assert main([bench, str(tmp_path)]) == 1
         assert "file missing" in capsys.readouterr().err
         path.write_text(good)
-
-
-def test_lock_settled_figures_take_the_last_32_cycles_only(tmp_path):
-    # A third code and a 140 ps cycle just before the last 32 cycles are not part of the settled limit cycle;
-    # a third code inside them is.
-    codes = lock_codes()
-    codes[CYCLES - 40] = 24
-    delays = lock_delays()
-    delays[-33] = T - 140 * PS
-    delays[-5] = T + 77 * PS
-    write_lock(tmp_path, codes=codes, delays=delays)
-    got = figures(measure_lock(tmp_path))
-    assert got["codes_after_lock"] == 3
-    assert got["codes_settled"] == 2
-    assert got["settled_error_ps"] == pytest.approx(77, abs=0.01)
-    codes[CYCLES - 3] = 25
-    write_lock(tmp_path, codes=codes, delays=delays)
-    assert figures(measure_lock(tmp_path))["codes_settled"] == 3
 
 
 def test_dnl_leaves_the_first_cycle_out(tmp_path):

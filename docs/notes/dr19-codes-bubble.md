@@ -1,27 +1,68 @@
-# DR-19: the falling-edge bubble in `codes`
+# DR-19 and DR-22: the falling-edge bubble in `codes`
 
 ## Symptom
-The `codes` bench counts one non-thermometric edge at some corners, at the row's limit of one: at ss_cold in the
-first cut's landing CI, and at tt and ss_cold in CI-2 (the clean-clone run of commit 70eed07, the drawn and
-re-centred line). Always a falling edge.
+The `codes` bench counted one non-thermometric edge, at the row's limit of one, at tt, ss_hot and ss_cold in
+CI-5 and at tt and ss_cold in the runs below. It was always a falling edge, and the same words every time:
+
+    bubble: falling in_src edge at 412.986 ns, words of cycles 102 to 104: 11111111 00000000 00000001
+
+That line is CODES-1's (tt). CODES-2 (ss_cold) printed the same three words for the falling edge at 429.111 ns,
+cycles 106 to 108. The earlier reading of this bubble (at 400.986 ns) came from CI-2's `codes.txt`, on a deck
+whose sweep started at 22 ns and whose register had climbed from code 0, since `load` fell while the register
+was still in reset. The deck now holds `load` until 26 ns and starts the sweep at 34 ns, so the bubble was read
+again on the committed deck.
 
 ## What it is
-`bittap.measure` now prints each bubble's edge and its three words (bit 0 first). Re-measured from CI-2's saved
-`codes.txt` at tt and at ss_cold with that measure (`python3 -m bittap.measure codes FOLDER`), both give the same
-edge:
+The falling edge lies in the wrap bin, after tap 7 of its own cycle, so bit 0 of the next cycle is the first
+to read it. Its transition is therefore 11111111 then 00000000, a clean falling code. The third word,
+00000001, belongs to the sweep's next edge, a rising one 8.0625 ns later (two cycles and 62.5 ps of phase on),
+which tap 7 of its own cycle reads. That word is the rising edge's correct thermometric code and holds the
+rising edge's transition. The measure judged every word of an edge's three-cycle window against that edge's
+form, so the rising edge's word counted as a bubble of the falling edge.
 
-    bubble: falling in_src edge at 400.986 ns, words of cycles 99 to 101: 11111111 00000000 00000001
+The table below lists the two edges at each corner, with each in_src edge's phase after the PHI0 edge of its
+own cycle. The measure reads `in_src`, the source, and IN follows it through the edge receiver.
 
-The falling edge lies in the wrap bin (after tap 7 of cycle 99), so its transition is into bit 0 of cycle 100:
-11111111 then 00000000, a clean falling code. The third word, 00000001, is cycle 101's: the sweep's next edge, a
-rising one 8.0625 ns later (two cycles and 62.5 ps of phase on), reaches IN just before tap 7 of cycle 101, and
-00000001 is that rising edge's own thermometric code (ones from the bin it fell in). The measure judges every word
-of an edge's three-cycle window against that edge's form, so the rising edge's correct word counts as a bubble
-of the falling edge. The same word is judged again, as thermometric, in the rising edge's own window.
+| run | edge | in_src edge (ns) | phase (ps) | transition in cycle | words of cycles h - 1, h, h + 1 |
+|---|---|---|---|---|---|
+| CODES-1 (tt) | 47, falling | 412.986 | 3407 | 103 | 11111111 00000000 00000001 |
+| CODES-1 (tt) | 48, rising | 421.051 | 3478 | 104 | 00000000 00000001 11111111 |
+| CODES-2 (ss_cold) | 49, falling | 429.111 | 3505 | 107 | 11111111 00000000 00000001 |
+| CODES-2 (ss_cold) | 50, rising | 437.177 | 3565 | 108 | 00000000 00000001 11111111 |
+
+The rising edge comes later in its cycle than the falling edge in its own, yet tap 7 reads the rising edge and
+not the falling one. Tap 7's instant is not the same in the two cycles (the loop's limit cycle moves D by one
+code between them), and the edge receiver need not delay both kinds of edge equally. Either effect puts the two
+edges on opposite sides of tap 7. Every other edge of the sweep reads thermometric in both runs.
 
 ## Cause and fix
-No sampler or retime margin is involved: each word is the right code for the edge that made it, and the samplers'
-and the retime flops' timing (DR-5) is the same as at the other 63 edges. It comes from the sweep's geometry (an
-edge every two cycles, so a wrap-bin falling edge's window reaches the next edge's transition cycle) and from
-the measure's window, which is the row's conservative reading. The measure was left as it is: the row is met
-(1, limit 1), and the count stays on its strict side. The circuit needs no mend.
+The bubble came from the measure, not from the circuit. Each word is the right code for the edge that made it,
+and the samplers' and the retime flops' timing (DR-5) is the same as at the other 63 edges. A wrap-bin falling
+edge's window reaches the next edge's transition cycle because the sweep places an edge every two cycles.
+
+`measure_codes` now first finds every edge's holding cycle, the cycle whose word holds its transition, and then
+judges an edge's two neighbour words only where they hold no other edge's transition. A word is thus judged
+against the edge whose transition it holds. The holding cycle is searched in the edge's own PHI0 cycle and the
+next one, no longer in the cycle before. An edge can't be read before its own cycle, because IN lags `in_src`,
+and with that cycle searched a bubble's word could pass for the transition and so escape being judged. A bad
+word between two edges that holds neither edge's transition is still judged for both.
+
+The same `codes.txt` files, measured again with `python3 -m bittap.measure codes FOLDER`, give the figures below.
+
+| run | trim lo, hi (loaded) | bubbles, earlier measure | bubbles | skew_ps | skew_max_ps |
+|---|---|---|---|---|---|
+| CODES-1 (tt) | 23, 24 (23) | 1 (falling) | 0 | -22.78 | 29.80 |
+| CODES-2 (ss_cold) | 3, 4 (3) | 1 (falling) | 0 | 39.98 | 60.09 |
+
+`test_codes_next_edge_word_is_not_a_bubble_of_the_wrap_bin_fall` holds the pattern of the table, a wrap-bin fall
+and then a rise read by tap 7. It gives no bubble, where the earlier measure gave one, and a bubble put in the
+fall's own word still counts. Two tests now count a bad word once instead of twice. In
+`test_codes_falling_word_of_rising_form_is_a_bubble` the word belongs to the fall alone, and in
+`test_codes_falling_bubble_in_the_wrap_bin` it belongs to the rise alone. The circuit is unchanged. ss_hot and
+ff_cold were not run with the new measure (CI-5 gave 1 and 0 there).
+
+## Runs
+- **CODES-1**: `signoff sim signoff/bittap.toml codes --corner tt --out build/signoff/h2.codes_tt -j 1`, on the
+  circuit and `benches/codes.sp` of commit 5a0f671 (extracted line, no mismatch: the run's header sets
+  MC_MM_SWITCH 0), then the measure above on its `codes.txt`.
+- **CODES-2**: the same at `--corner ss_cold` (`build/signoff/h2.codes_ss_cold`).
