@@ -40,7 +40,6 @@ cq4 q4 0 5f
 cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
-cckc ckc 0 5f
 vv0 vs0 0 {(code > 0) ? 0 : vdd}
 rv0 vs0 var0 200
 vv1 vs1 0 {(code > 1) ? 0 : vdd}
