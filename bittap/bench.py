@@ -1,21 +1,6 @@
-"""Command benches that need the locked code before their main run: `codes`, `step` and `power`.
+# ==== bench.py: command benches run after the trim search ====
 
-Each runs two ngspice decks in $SIGNOFF_DIR, both on the netlist that the sign-off tool hands over:
-1. the trim search (benches/dnl.sp: the whole circuit with the VAR lines set by the bench and the phase
-   detector deciding), which finds lo and hi, the two codes of the locked limit cycle;
-2. the bench's own deck (benches/BENCH.sp), with the controller acting through d_cosim and `load` presetting
-   the register at reset release to the code that the bench names: lo for `codes` and `power`, hi (the code
-   whose delay is above one period) for `step` - so both codes of the limit cycle are loaded at reset release
-   somewhere in the suite.
-Then it prints the bench's figures (bittap.measure, or the deck's own for `power`).
-
-A deck reaches ngspice as one file: the model header ($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST), and the
-deck with its .include lines written out, $ROOT replaced by the project's root, and any included file that
-only defines cells of the netlist left out (the netlist's copies are the ones simulated). Two separate ngspice
-runs because d_cosim does not restart its model on ngspice's `reset` (seen here: the register kept its state).
-Exits non-zero with a plain message when a run fails or a figure can't be made.
-"""
-
+import math
 import os
 import re
 import subprocess
@@ -62,7 +47,7 @@ def deck_text(name, header, netlist, extra=()):
 
     ngspice takes the last .param of a name. The header's parameters (vdd and the corner's, such as vstep) come
     after the deck's body, as the sign-off tool puts them after a plain deck, so that a default the deck holds for
-    running it by hand can't override the corner. A missing header is left for ngspice's .include to report.
+    a run outside the sign-off tool can't override the corner. A missing header is left for ngspice's .include to report.
     """
     cells = subckt_names(Path(netlist).read_text())
     body = flatten(BENCHES / f"{name}.sp", cells)
@@ -92,6 +77,20 @@ def run_deck(folder, name, text):
     return output
 
 
+def power_mw(log, path):
+    """The power deck's one power_mw figure, from its log."""
+    values = re.findall(r"(?m)^power_mw\s*=\s*(\S+)", log)
+    if len(values) != 1:
+        raise MeasureError(f"the power deck printed {len(values)} power_mw lines; see {path}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"power_mw is not a number ({values[0]!r}); see {path}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"power_mw must be a finite positive figure, not {values[0]}; see {path}")
+    return value
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in LOADED:
@@ -103,6 +102,11 @@ def main(argv=None):
         if not all(env.values()):
             raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run it from signoff)")
         folder = Path(env["dir"])
+
+        # Trim search, then the bench in a second ngspice process: d_cosim keeps the register's state across
+        # ngspice's `reset`, so one process can't run the controller twice.
+        # The trim search and the bench are two ngspice runs, because d_cosim does not restart its model on
+        # ngspice's `reset`: the register kept its state.
         run_deck(folder, "trim", deck_text("dnl", env["header"], env["netlist"]))
         lo, hi = measure.trim_codes(folder)
         code = {"lo": lo, "hi": hi}[LOADED[bench]]
@@ -111,10 +115,7 @@ def main(argv=None):
         print(f"loaded_code = {code}")
         log = run_deck(folder, bench, deck_text(bench, env["header"], env["netlist"], [f".param lcode={code}"]))
         if bench == "power":
-            values = re.findall(r"(?m)^power_mw\s*=\s*(\S+)", log)
-            if len(values) != 1:
-                raise MeasureError(f"the power deck printed {len(values)} power_mw lines; see {folder}/power.log")
-            print(f"power_mw = {float(values[0]):.6g}")
+            print(f"power_mw = {power_mw(log, folder / 'power.log'):.6g}")
         else:
             for figure, value in getattr(measure, f"measure_{bench}")(folder):
                 print(f"{figure} = {measure.format_value(value)}")

@@ -1,31 +1,7 @@
 #!/usr/bin/env python3
-"""Draws the delay line `dline` into build/gds/dline.gds with klayout.db shapes on the kit's GDS layers.
-
-    $PYTHON_EXE layout/dline.py [build/gds/dline.gds]        the whole block, top cell dline
-    $PYTHON_EXE layout/dline.py --tile build/tile/tile.gds   one tile alone (top cell dline_tile_top), for extraction
-
-Every size comes from spice/dline_gen.py (imported), so the drawing follows a re-centring of the line with no edit.
-No PCells, no router, no generator library: rectangles on the kit's layers, placed by the arithmetic below.
-
-Floorplan (the architecture, section "The drawn line"; docs/notes/dline-layout.md); x to the right, y up, um:
-- 19 tiles alike, stacked in y at pitch TILE_H (more if the longest unit needs it), all in the same orientation:
-  tile 0 is the lead-in's first half (CKL -> PHIL), tile 1 its second (PHIL -> PHI0), tiles 2..17 the stages
-  (PHI1..PHI8 on the odd ones), tile 18 the PHI8 dummy (node PHI8_dn). A tile is, from the left: its inverter (nfet
-  and pfet fingers, the pfet in its own n-well with an n-tap), its res_high_po lying along x above the inverter,
-  then the loaded node: a row of 40 units whose gates are one poly strip under the metal-1 node wire (each unit's
-  diffusion crosses the strip in y, drain below, source above; the strip is unit_length(k) wide over unit k and is
-  contacted to the wire every STRAP_EVERY units), a shorted dummy unit at each end of the row, and a VSS rail with
-  a p-tap along the tile's bottom edge (shared with the tile below).
-- The node wire runs on from the resistor's head to the tile's right edge, where the taps are pins.
-- The tile also draws its input: a metal-2 jog from its inverter's input contact straight down onto the previous
-  tile's resistor head (tile 0's jog ends on a pad: the pin CKL). The node's only other wiring is that.
-- The 40 VAR k_i lines run in y on metal 2, line k over unit k's column, and cross every tile the same way.
-- The 40 bank drivers sit above tile 18 in four rows of ten; the driver of VAR k sits in row k mod 4 over the four
-  columns that its slot spans, so each line runs straight up from the array to its driver. The inputs VAR k come
-  down on metal 3 from the block's top edge, where they are pins.
-- VSS: metal-1 rails at every tile edge and bank row, joined by a metal-2 spine at the left edge; VDD: a metal-2
-  spine over the tiles' n-taps, with the bank's VDD rails.
-"""
+# ==== dline.py: layout of the delay line, klayout.db shapes ====
+# Every size comes from spice/dline_gen.py, so the drawing follows a re-centring of the line with no edit. The
+# floorplan is in docs/notes/dline-layout.md ("bittap architecture", section "The drawn line", has the sketch).
 import math
 import sys
 from pathlib import Path

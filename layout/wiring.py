@@ -1,53 +1,73 @@
 #!/usr/bin/env python3
-"""Sums the extracted wiring capacitance of the line's nets, from a Magic netlist with capacitors (signoff's pex or
-`signoff extract`): for each loaded node and each VAR k_i line, the total and its parts (to the supplies, which
-carry the substrate, and to every other net). Net names are compared in lower case (Magic writes some so).
-
-    python3 layout/wiring.py build/signoff/dline/netlists/dline.spice
-    python3 layout/wiring.py build/extracted/dline_tile_top.spice OUT IN
-"""
+# ==== wiring.py: extracted wiring capacitance of the delay line's nets ====
 import collections
 import re
 import sys
 
 SUPPLIES = {"vss", "vdd"}
+SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
+LINE_NETS = (["PHIL", "PHI0"] + [net for stage in range(1, 9) for net in (f"n{stage}", f"PHI{stage}")]
+             + ["PHI8_dn", "CKL"] + [f"VAR{k}_i" for k in range(40)])
+USAGE = "usage: wiring.py NETLIST [NET ...]  (default: the line's loaded nodes and VAR k_i lines)"
+
+
+class WiringError(ValueError):
+    pass
 
 
 def value(text):
-    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
-    scale = {"": 1, "f": 1e-15, "a": 1e-18, "p": 1e-12}[m.group(2).lower()[:1]]
-    return float(m.group(1)) * scale
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match or match[2].lower()[:1] not in SCALE:
+        raise WiringError(f"capacitor value not read: {text}")
+    return float(match[1]) * SCALE[match[2].lower()[:1]]
 
 
 def caps(path):
     """{net: {other: farads}} from the C lines of a netlist."""
     out = collections.defaultdict(lambda: collections.defaultdict(float))
     for line in open(path):
-        t = line.split()
-        if t and t[0][0] in "cC" and len(t) >= 4:
-            a, b, v = t[1].lower(), t[2].lower(), value(t[3])
-            out[a][b] += v
-            out[b][a] += v
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) >= 4:
+            a, b, farads = words[1].lower(), words[2].lower(), value(words[3])
+            out[a][b] += farads
+            out[b][a] += farads
+    if not out:
+        raise WiringError(f"{path}: no capacitor")
     return out
 
 
 def report(path, nets):
-    c = caps(path)
+    # Net names compared in lower case (Magic writes some so)
+    table = caps(path)
+    missing = [net for net in nets if net.lower() not in table]
+    if missing:
+        raise WiringError(f"{path}: no capacitance on {', '.join(missing)} (net missing from the netlist)")
+
     rows = []
-    for n in nets:
-        parts = c.get(n.lower(), {})
+    for net in nets:
+        parts = table[net.lower()]
         total = sum(parts.values())
-        supply = sum(v for o, v in parts.items() if o in SUPPLIES)
-        var = sum(v for o, v in parts.items() if re.fullmatch(r"var\d+_i", o))
-        rows.append((n, total * 1e15, supply * 1e15, var * 1e15, (total - supply - var) * 1e15))
+        supply = sum(farads for other, farads in parts.items() if other in SUPPLIES)
+        var = sum(farads for other, farads in parts.items() if re.fullmatch(r"var\d+_i", other))
+        rows.append((net, total * 1e15, supply * 1e15, var * 1e15, (total - supply - var) * 1e15))
+
     print(f"{'net':10s} {'total fF':>9s} {'to VSS/VDD':>11s} {'to VAR k_i':>11s} {'to others':>10s}")
-    for r in rows:
-        print(f"{r[0]:10s} {r[1]:9.2f} {r[2]:11.2f} {r[3]:11.2f} {r[4]:10.2f}")
+    for row in rows:
+        print(f"{row[0]:10s} {row[1]:9.2f} {row[2]:11.2f} {row[3]:11.2f} {row[4]:10.2f}")
     return rows
 
 
+def main(argv):
+    if not argv:
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        report(argv[0], argv[1:] or LINE_NETS)
+    except (WiringError, OSError) as error:
+        print(f"wiring.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    path = sys.argv[1]
-    nets = sys.argv[2:] or (["PHIL", "PHI0"] + [n for s in range(1, 9) for n in (f"n{s}", f"PHI{s}")] + ["PHI8_dn", "CKL"]
-                            + [f"VAR{k}_i" for k in range(40)])
-    report(path, nets)
+    sys.exit(main(sys.argv[1:]))

@@ -1,9 +1,4 @@
-"""Tests of bittap.bench (the command benches' driver) without ngspice.
-
-The deck writer (flatten, deck_text) is run on small decks written here; main is run
-with the SIGNOFF_ variables missing, and with a stand-in `ngspice` on PATH: a short
-Python script that writes the files a run would write and nothing else.
-"""
+# ==== test_bench.py: the command benches' driver, without ngspice ====
 
 import os
 import subprocess
@@ -130,7 +125,7 @@ def test_flatten_includes_one_file_twice_when_it_is_no_loop(tmp_path):
 
 
 def test_flatten_fails_on_a_missing_include(tmp_path):
-    """Not quietly dropped. (bittap.bench does not turn this into a MeasureError: see the report.)"""
+    """Not quietly dropped: an OSError, which main prints as a plain message."""
     top = write(tmp_path / "top.sp", "title\n.include nothing.inc\n")
     with pytest.raises((MeasureError, OSError)):
         bench.flatten(top, set())
@@ -331,4 +326,38 @@ def test_main_fails_on_an_ngspice_failure_or_a_missing_figure(signoff_run, monke
     assert bench.main(["power"]) == 1
     captured = capsys.readouterr()
     assert captured.err.startswith("bittap.bench power:")
+    assert "power_mw = " not in captured.out
+
+
+# ---- power_mw ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("log, expected", [
+    ("Note: run\npower_mw = 1.234567e+00\n", 1.234567),
+    ("power_mw = 2.066\nivdd = -1.148e-03\n", 2.066),
+    ("power_mw=0.5", 0.5),
+])
+def test_power_mw_reads_the_one_figure(tmp_path, log, expected):
+    assert bench.power_mw(log, tmp_path / "power.log") == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "1.2.3", "1,234", "2.0mW", "********", "0",
+                                   "-2.066"])
+def test_power_mw_fails_on_a_value_that_is_no_power(tmp_path, value):
+    with pytest.raises(MeasureError, match="power_mw"):
+        bench.power_mw(f"power_mw = {value}\n", tmp_path / "power.log")
+
+
+@pytest.mark.parametrize("log", ["", "power_w = 0.001\n", "  power_mw = 1.2\n", "power_mw = 1.1\npower_mw = 1.2\n"])
+def test_power_mw_fails_without_exactly_one_figure(tmp_path, log):
+    with pytest.raises(MeasureError, match="power_mw lines"):
+        bench.power_mw(log, tmp_path / "power.log")
+
+
+@pytest.mark.parametrize("printed", ["power_mw = nan", "power_mw = inf", "power_mw = 1.2x"])
+def test_main_power_fails_plainly_on_a_garbled_figure(signoff_run, monkeypatch, capsys, printed):
+    monkeypatch.setenv("FAKE_POWER", printed)
+    assert bench.main(["power"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("bittap.bench power: power_mw")
+    assert "Traceback" not in captured.err
     assert "power_mw = " not in captured.out

@@ -27,7 +27,7 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
                     +-----------+
 ```
 
-## Results
+## 1. Results
 
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
 the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
@@ -36,7 +36,8 @@ from CI-5:
 - **CI-5**: `.ci/run` in a clean clone of commit 73587d9, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
   HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, `signoff run` SIGNOFF OPEN on
   bittap.toml (every failure on `signoff/pending`) and SIGNOFF PASS on dline.toml; pytest 283 passed. Printed run
-  time 2191 s. The commits after 73587d9 change the README, notes, the review table and pending's reasons only.
+  time 2191 s. The commits after 73587d9 change the README, notes, the design review record and pending's reasons
+  only.
 - **CI-4** (commit f9966bc) and **CI-3** (commit 40fac7b), the same runs on earlier commits with the same benches and
   circuits: every figure the same as CI-5's, printed times 2279 s and 2624 s.
 - The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-5 gives the same figures
@@ -84,12 +85,15 @@ Notes on the figures:
   line takes 1.605 mW of it (78 %) and the other blocks 0.46 mW together (run POW-1, docs/notes/power.md), and
   three attempts at the line's stage (run POW-2) show why: at lock its power times its start delay D(0) is set by
   each node's fixed capacitance, so with D(0) at its bound the analog blocks would still take about 1.90 mW, over
-  the 1.8 mW the plan gives them. Pending `bittap:spec:power`, out of reach for this tile.
+  the 1.8 mW the plan gives them. Pending `bittap:spec:power`: out of reach for the committed tile only, and the
+  levers of the plan's section "The line at lower power" ("bittap architecture") are the power work still to come.
 - **Phase detector offset** (bbpd_small_wrong): 3 of 20 seeds at ss_cold decide wrongly at +10 ps, none at 20 ps
   or more; the race of DR-14 is gone. Three attempts (run BBPD-1, docs/notes/dr14-bbpd-race.md) show the offset set
   by the input inverters' trip-point mismatch, which only more gate area on every tap would cut. Pending.
-- **Locked delay** has 4.5 ps of margin at ss_hot: the largest |D - T| comes in the first cycles after the loop
-  enters the band, a step plus the approach.
+- **Locked delay** reads 145.5 ps at ss_hot, but as CI-5 measured it the figure can't exceed 150 ps: lock was read
+  from the first cycle after which |D - T| stays within 150 ps, and at ss_hot the loop leaves that band at cycles
+  52 to 55 (+198 ps). Lock is now defined by the register's first reversal once it tracks UP (DR-20,
+  doc/design_review.rst).
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
   re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
   `recentre_margin` (docs/notes/dr11-recentre.md).
@@ -105,26 +109,28 @@ by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) 
 draws.
 
 **CI time.** CI-5 printed 2191 s (36.5 minutes) on 8 cores; CI-4 and CI-3 took 2279 s and 2624 s for the same
-benches: under the 50 minutes past which the next work can't land, over the 30-minute aim (pending `ci_time`).
+benches, over the 30-minute aim (pending `ci_time`).
 CI-5's `spec` checks took 2119 s (bittap.toml) and 1070 s (dline.toml, side by side). The longest single run is
 `lock` at ff_cold, 26 CPU-minutes when measured alone (over the 20-minute limit for one run); the whole is about
 320 CPU-minutes, over the 240 of the plan (docs/notes/ci-time.md). A landing machine twice as slow would take 73 to
 88 minutes, within CI's 120.
 
-## Use
+## 2. Use
 
     make         # build from source: the controller's d_cosim library, the line's netlist and its layout (GDS)
     make sim     # the whole circuit at tt: lock from reset and conversion figures
     make test    # build, pytest, and `signoff run` on each configuration in signoff/ (bittap.toml, dline.toml)
     make design  # the 45 % and 55 % clock-duty starts (signoff/extra/design.toml), outside CI
     make bbpd-corners  # the phase detector's small-skew sweep, 20 seeds at tt, ss_hot, ff_cold, outside CI
+                       # (last run on an earlier detector: signoff/pending, bbpd_corners)
     make crossings     # line, bbpd and lock at the crossings (signoff/extra/crossings.toml), outside CI
     make latch1        # lock from reset with the hold latch started at 1 (signoff/extra/latch1.toml), outside CI
     make dr13          # the drawn line with its extracted capacitors x 1.14 / x 0.86 (DR-13), outside CI
     make docs/dline_layout.png  # the layout picture, drawn by KLayout from the GDS
 
-`.ci/run` makes a Python environment of its own with the packages the project imports (numpy, pytest,
-matplotlib), calls `make test`, prints `signoff/pending` and its own run time.
+`.ci/run` checks that `$PYTHON_EXE` (by default `/opt/eda/bin/python3`) imports klayout and makes a Python
+environment of its own with the packages the project imports (numpy, pytest, matplotlib). It then calls `make test`
+and prints `signoff/pending` and its own run time.
 
 Tools it needs, all on the `chip` machine image: `signoff` (the project's sign-off command; only its last line
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that what failed is listed in `signoff/pending`), ngspice 45
@@ -132,7 +138,7 @@ with its d_cosim and `vlnggen`, Verilator, KLayout's Python module (`$PYTHON_EXE
 netgen (through `signoff`), the sky130A kit under `PDK_ROOT`, GNU make, gcc, and Python 3.11 (`.ci/run` installs
 numpy, pytest and matplotlib into its own environment).
 
-## Repository
+## 3. Repository
 
 - `spice/`: one block a file. The blocks are `clkbuf.sp`, `dline.sp`, `edgerx.sp`, `bbpd.sp`, `sampler.sp` and
   `retime.sp`; `bittap.sp` wires them. `dline.sp` is generated by `dline_gen.py`.
@@ -148,4 +154,5 @@ numpy, pytest and matplotlib into its own environment).
 - `signoff/`: `bittap.toml` (kind models, every locked row, the whole circuit on the extracted line),
   `dline.toml` (kind analog: the drawn line's DRC, LVS, extraction, line rows and layout fault), the locked limits
   copy, `pending`, and `extra/` for the runs outside CI.
-- `docs/`: the review table (`review.md`), design notes (`notes/`) and plots.
+- `doc/design_review.rst`: the design review record (each failing case, its severity, fix, test and result).
+- `docs/`: design notes (`notes/`) and plots.

@@ -1,18 +1,21 @@
 # DR-10, DR-15: CI's time on the stock ngspice
 
-## The simulator
+## 1. The simulator
 
 `ngspice` on this machine is `/usr/local/bin/ngspice`, the stock ngspice-45 binary (compiled with KLU), called
-directly: no wrapper, no other build. CI runs the same binary. (An earlier version of this note described a
-wrapper that gave sessions a faster build; there is none now, and every figure below is the stock build's.)
+directly: no wrapper, no other build. CI runs the same binary, and every figure below is the stock build's.
 
-## Budget (the architecture, section "CI budget")
+## 2. Budget ("bittap architecture", section "CI budget")
 
 At most 240 CPU-minutes for the whole CI and 30 minutes on 8 cores here; no single run over 20 minutes. The
 plan's whole-circuit share: lock 40, codes 28, step 40, power 5, dnl 56 CPU-minutes (all corners). At the last
 review these took lock 87 (the longest run, ff_cold, 28 min), codes 56, step 62, power 8, dnl 86.
 
-## How the levers were measured
+## 3. How the levers were measured
+
+These runs, and those of sections 4 and 5, were made on the first cut (the line as a schematic, before it was
+drawn), so their CPU figures compare the levers with each other; the decks have changed since, and sections 6 to 8
+give the drawn line's figures.
 
 A 60 ns window of the whole circuit (`bittap` with the controller in d_cosim), the register held at one code
 (`load` high: code 20 at tt, 36 at ff_cold), IN pulsing from 20 ns, every tap saved; one ngspice process a run,
@@ -62,9 +65,9 @@ What they show:
 - **gear** is dearer and less accurate here. **bypass** moves nothing beyond 1 ps; its CPU saving (17 % at tt)
   did not show at ff_cold (+16 %, not run side by side): within this machine's noise, not claimed.
 
-## What the benches now do
+## 4. What the benches do after the levers
 
-| bench | before | now | why it keeps the figure |
+| bench | before | after the levers | why it keeps the figure |
 |---|---|---|---|
 | lock | 940 ns from reset; 16 pulses from cycle 170; trtol 1, 40 ps limit | trtol 1, 40 ps limit, bypass; IN pulses from reset, one every 3 T + 5 T/16 (2.1 T high, 1.2 T low); the deck stops itself once the last 60 cycles all had \|D - T\| <= 150 ps (checked every 8 cycles from 410 ns); never past `lock_cycles_max` (171) cycles of lock plus that window | bittap.measure converts the first 16 rising edges after lock, which fall at the 16 phases (k + 1/2) T/16; 60 cycles hold them (53) with the words' latency and decode window; delay_error_ps, codes_settled and settled_error_ps read the same cycles as before (after lock, at least 32; the last 32) |
 | codes | trim search, then 590 ns: load released at 40 ns, edges from 60 ns | trim search, then 552 ns: load released at 14 ns, edges from 22 ns; xtrtol = 7 | the same 64 edges 62.5 ps apart, the register preset to lo; bubbles are logic, the skew row has 300 ps |
@@ -72,7 +75,11 @@ What they show:
 | power | trim search, then 310 ns, two input periods | trim search, then 146 ns, one input period (45 to 145 ns) | whole input periods, locked from reset release |
 | dnl | trim search from code 20: 3 to 5 runs of 3.5 cycles | first guess from the supply (CI-1's lock codes: 7 at 1.62 V, 23 at 1.8 V, 36 at 1.98 V): 2 runs when the guess is lo or hi (tt, measured), 3 when a code off | runs stay 3.5 cycles; the decision read is the third FB-REF pair's, which the hold latch's start can't reach (DR-18, reason in the deck) |
 
-## Measured after the changes
+Later changes to these decks: `codes`, `step` and `power` hold `load` high to 26 ns, through the controller's reset
+synchroniser, and `codes`' edges start at 34 ns (docs/notes/benches.md). The `dnl` trim search's first guess
+also tells ss_hot from ss_cold by the temperature (DNL-2, section 8).
+
+## 5. Measured after the changes (first cut)
 
 All with `signoff sim signoff/bittap.toml BENCH --corner C` on the stock ngspice, on this shared machine, whose
 per-nanosecond cost was about twice the review's during these runs (2.1 s of CPU a simulated ns at tt on the
@@ -103,11 +110,10 @@ held-code window, against 1.1 to 1.3 at the review): wall times here are not CI'
   132.6 (131.4), settled_error_ps 54.7 (52.8), conv_error_lsb 0.2504 (0.2507): within 2 ps. Not taken, for cost.
 - `power` at tt: trim search 2 runs (lo 23, hi 24), power_mw 1.310. 1.7 min for the trim process and 8.7 min for
   the 146 ns power process here, about 5.7 CPU-minutes at the review's speed: just over its budget of 5. The
-  README's 1.634 mW is an older commit's line with the old two-period window; the old deck was not run on this
-  commit, so the difference is not the window's alone.
+  1.310 mW is the first cut's line; the drawn, re-centred line takes 2.066 mW (CI-5, docs/notes/power.md).
 
 
-## Estimate per bench (CPU minutes, all corners)
+## 6. Estimate per bench (CPU minutes, all corners)
 
 Model: CPU = set-up + simulated ns x cost a ns x lever factor, per ngspice process. From the review's own runs:
 set-up 20 s a process; 1.25 s of CPU a ns at tt, ss_hot and ss_cold, 1.8 at ff_cold (its lock runs: 59 min for
@@ -138,7 +144,7 @@ a first guess for the trim search that tells ss_hot from ss_cold (the temperatur
 only after a run, through a B source on `temper`). The lock run's length is now the climb (4 cycles a code,
 the controller's) and the 16 pulses (53 cycles), which the bench can't shorten further.
 
-## CI-2: the first clean-clone run with the drawn line (commit 70eed07)
+## 7. CI-2: the first clean-clone run with the drawn line (commit 70eed07)
 
 - Run: `env -i PATH PDK_ROOT PDK HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, the stock ngspice 45,
   8 cores; `signoff run` on signoff/bittap.toml and signoff/dline.toml side by side (the Makefile's `signoff`).
@@ -146,19 +152,19 @@ the controller's) and the 16 pulses (53 cycles), which the bench can't shorten f
   cores. The drawn line's `line` bench took about 30 CPU-minutes a corner (348 ns), the schematic's with the
   same wiring as estimates about 17 under similar load: the extracted netlist (2,039 capacitors, the inverters
   as their drawn fingers) costs 1.5 to 2 times the schematic's time.
-- From its 64th minute the session ran `step`, `codes`, `power` and `lock` beside it to check a deck fix
+- From its 64th minute `step`, `codes`, `power` and `lock` ran beside it to check a deck fix
   (docs/notes/benches.md): 17 ngspice processes of 1.4 GB on 24 GB, and the kernel killed two of them for memory,
   CI-2's `lock` at ff_cold among them. Its printed time is therefore not CI's: over 100 minutes.
 - Estimate for an uncontended run, from the CPU the runs took (set-up included): lock 4 x 30 to 45, codes and
   step 4 x 25 to 30 each, dnl 80 x 2 to 2.5, line 4 x 30, power, bbpd, bbpd_small, ctrl_smoke and the faults
-  about 30: 650 to 760 CPU-minutes, 80 to 95 minutes on 8 cores. Over the aim, and over the 50 minutes past which
-  the next work can't land: `ci_time` stays pending, not resolved.
+  about 30: 650 to 760 CPU-minutes, 80 to 95 minutes on 8 cores, over the aim. Section 8 measures the benches
+  alone and replaces this estimate.
 - Attempts recorded: the first cut's cuts (KLU, shorter runs; this note's first part), the levers measured on
   60 ns windows and the benches' new forms (above), and the drawn line's CI-2. What would move it next: the
   `line` bench on fewer codes per run in parallel runs, a `lock` that stops once its 16 edges are read, and the
   whole-circuit benches' trim searches shared through one command bench.
 
-## Stop 10: the benches one at a time on a quiet machine, and two cuts
+## 8. The benches one at a time on a quiet machine, and two cuts (LINE-1, DNL-2)
 
 Runs on commit 43da1b5 (copies of it for the variants), `signoff sim` on the stock ngspice 45, 2 to 9 processes
 on this machine's 8 cores; CPU seconds by `/usr/bin/time` around `signoff sim` (its extraction and post script
@@ -203,17 +209,17 @@ mismatch samples at ss_cold: 2 runs each against 3 before, 111 CPU s against 133
 Estimate for the whole CI on this machine, uncontended, from the table: lock about 77 (ff_cold 26, the others
 about 17 each), codes 64, step 50, dnl 70, line 42, power 8, the short benches, layout checks and faults about
 10: about 320 CPU-minutes, so at least 40 minutes on 8 cores, over the 30-minute aim and over the 240
-CPU-minutes, with one run (lock at ff_cold) over 20 minutes. The clean-clone run of this stop's final commit
-gives the measured figure (README).
+CPU-minutes, with one run (lock at ff_cold) over 20 minutes. CI-3 to CI-5 (section 9) give the measured
+figure.
 
 Attempts at the 30-minute aim recorded so far: (1) the first cut's cuts (KLU, shorter runs); (2) the levers
 measured on 60 ns windows and the benches' new forms; (3) the drawn line's CI-2 and its per-bench figures;
-(4) this stop's line and trim-search cuts. What would move it next, none of it a bench setting: the lock run is
+(4) the line's and the trim search's cuts (LINE-1, DNL-2). What would move it next, none of it a bench setting: the lock run is
 the climb at four cycles a code (DR-4's loop latency; 145 cycles at ff_cold) plus the 53 cycles that hold its 16
 conversions, so a shorter lock run needs a controller that climbs faster while far from lock; codes and step
 are at their rows' minimum lengths (64 edges at one every two cycles; 60 cycles of recovery after each edge).
 
-## CI-3: the clean-clone run of commit 40fac7b
+## 9. CI-3 to CI-5: the clean-clone runs of commits 40fac7b, f9966bc and 73587d9
 
 `env -i PATH PDK_ROOT PDK HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, the stock ngspice 45, 8
 cores, nothing else running: exit 0, printed time **2624 s (43.7 minutes)**. The `spec` check took 2551 s on
@@ -221,11 +227,11 @@ bittap.toml and 1417 s on dline.toml, the two side by side (the Makefile's `sign
 ngspice processes shared the 8 cores (four `lock`, four `codes`, the drawn line's four `line`), 16 GB in use; a
 `line` run at ff_cold had taken 15.7 CPU-minutes after 23 minutes there, against 11.6 for the whole run alone
 (LINE-1), so sharing costs CPU as well as time. `lock` at ff_cold was the last long run (it ended between 33 and 41
-minutes of wall time), then the `dnl` samples and `power`. Per-bench CPU is not printed by the sign-off tool; the table of this
-stop's section above gives it bench by bench.
+minutes of wall time), then the `dnl` samples and `power`. Per-bench CPU is not printed by the sign-off tool; the table of
+section 8 gives it bench by bench.
 
-Against the done-when: over the 30-minute aim and under 50 minutes; over the 240 CPU-minutes (about 320) and
-one run over 20 minutes. `ci_time` stays pending with these figures.
+Against the budget: over the 30-minute aim, over the 240 CPU-minutes (about 320), and one run over 20 minutes.
+`ci_time` stays pending with these figures.
 
 CI-4, the same run on commit f9966bc (the same benches; comments, notes and pending's reasons changed): exit 0,
 every figure the same as CI-3's, printed time **2279 s (38.0 minutes)**; `spec` 2204 s on bittap.toml and 1172 s on

@@ -10,7 +10,7 @@ draws `docs/dline_layout.png` from it with KLayout's LayoutView (`layout/plot_la
 `spice/dline.sp`, capacitance extraction, and the planted fault. `layout/wiring.py` sums the extracted
 capacitance of the nodes and VAR lines.
 
-## Floorplan
+## 1. Floorplan
 
 Block 40.27 x 111.98 um (4509 um2): 19 tiles of 40.07 x 4.80 um stacked in y, all alike and in the same
 orientation, then four rows of ten bank drivers (4 x 4.6 um) on top.
@@ -44,7 +44,7 @@ across its slot. Its output drops onto its own VAR k_i line; lines of the rows a
 inputs VAR k come down from the block's top edge on metal 3 (pins there), so no two wires of one layer meet.
 Rows alternate in y and share rails.
 
-Where it departs from the sketch in the architecture (section "The drawn line"): the sketch has two half-rows of 20 units
+Where it departs from the sketch in "bittap architecture" (section "The drawn line"): the sketch has two half-rows of 20 units
 either side of the node wire, their gates a poly comb (spine plus a finger per unit). That was drawn first (see
 "The first tile" below) and extracted at 15.3 fF on the node, twice the estimate: the comb's spine and fingers
 carried 132 um of poly edge. Turning the units so that their gates are the strip itself removes the fingers and
@@ -53,7 +53,7 @@ as long (32 um) as the sketch's half-row. The rest of the sketch holds: identica
 the gates strapped to the node wire (six straps, not a contact per unit), VAR lines on metal 2 crossing every
 node alike, bank drivers at one edge, taps as pins at the far edge.
 
-## The first tile, extracted, against the estimate
+## 2. The first tile, extracted, against the estimate
 
 One tile alone (top cell `dline_tile_top`: tile, upper rail, pins IN, OUT, VAR0_i..VAR39_i, VDD, VSS) was drawn
 by `layout/dline.py --tile`, checked (DRC, LVS against a one-half-stage schematic written by
@@ -79,7 +79,7 @@ to the substrate; the 40 VAR lines' crossings of the node cost 27 aF each (1.1 f
 lines left out); the units' contacts and via stacks carry the rest of the coupling to the VAR lines (moving the
 contacts from 0.06 to 0.46 um off the gate and the via stacks away from the node wire took about 1 fF off).
 
-## The whole line, extracted (signoff run signoff/dline.toml --only drc,lvs,pex,faults)
+## 3. The whole line, extracted (signoff run signoff/dline.toml --only drc,lvs,pex,faults)
 
 | nets | wiring fF each | to VSS/VDD | to VAR lines | to others |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ is on every node, so all are alike). At DR-11's 40 to 52 ps of D(0) at ss_cold f
 between PHI0 and PHI8, that is about 65 to 85 ps more D(0) at ss_cold than the schematic with its estimates gives,
 before DR-13's +-14 % of the kit's cap corners. The re-centring must take the extracted figure, not 7.7 fF.
 
-## Checks run
+## 4. Checks run
 
 - `signoff run signoff/dline.toml --only drc,lvs,pex,faults` on the committed script: drc pass (KLayout's deck:
   0; Magic's full rules: 0), lvs pass (977 devices and 53 ports match: 160 bank devices and 19 x 43 after the
@@ -113,13 +113,14 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
   wiring (9.8 fF on each node, 2.1 fF on each inverter's output) adds 0.71 ns to D(0) and 0.77 ns to D(40) at tt
   (27 % and 15 %) and moves the lock code from 24 to 13. Scaled by the ratio of D(0) at ss_cold to tt in
   docs/notes/dr1-line-stage.md (3.79 / 2.63 = 1.44; an estimate, not a run), D(0) at ss_cold on the drawn line
-  would be about 4.7 ns, above 3.85 ns and above T: the line rows at ss_cold and ss_hot are expected to fail
-  until the line is re-centred on this extraction.
-- Not run here: the `line` bench at ss_hot, ss_cold and ff_cold on the drawn line (its rows are in signoff/dline.toml, so
-  the full `signoff run signoff/dline.toml` needs it, 40 minutes of one core at tt here); DR-13's runs with the
-  extracted capacitors scaled by 1.14 and 0.86; antenna rules (signoff runs none); LEF (none handed over).
+  would be about 4.7 ns, above 3.85 ns and above T, so the line was re-centred on this extraction
+  (docs/notes/dr11-recentre.md).
+- The `line` bench at four corners on the re-centred, drawn line: `signoff run signoff/dline.toml` in CI, SIGNOFF
+  PASS from CI-2 to CI-5, every line row met (the README's table). DR-13's runs with the extracted capacitors
+  scaled by 1.14 and 0.86: run OCI-1 (docs/notes/outside-ci-runs.md).
+- Not run: antenna rules (signoff runs none). No LEF is written.
 
-## Failures met (symptom, cause, fix)
+## 5. Failures met (symptom, cause, fix)
 
 1. Comb tile extracted at 15.3 fF against 7.7: the poly spine and 40 fingers with end caps (132 um of poly edge)
    and 40 li straps over the fingers' ends (1.35 fF to the VAR lines). Fix: the units turned across one strip.
@@ -141,18 +142,16 @@ before DR-13's +-14 % of the kit's cap corners. The re-centring must take the ex
    changed, because the contacts were spread to 0.06 from the tap's ends; and a metal-1 notch between the input
    jog's pad and the wire's step with R_LEN 1.5. Fix: the rail's end contacts 0.12 in; the jog lands on the head
    only where it clears the step, else on the node wire past the resistor.
-10. (Scratch, outside the project) a res_high_po drawn by Magic's generator in a fresh session extracted nothing
+10. (Scratch, outside the project) a res_high_po drawn by Magic's generator in a fresh Magic process extracted nothing
    until written to GDS and read back; the reference geometry was taken from that GDS.
 
-## Open
+## 6. Open
 
-- The nodes' wiring, 9.8 fF, is 2.1 fF over the schematic's estimate on every node (1.2 fF on taps), and D(0) at
-  tt on the drawn line is 3.29 ns against 2.58 ns on the bare schematic: the line must be re-centred on the
-  extracted figure (DR-11) before its rows at ss_hot and ss_cold can hold; the strip's outline (about 3.4 fF) and the VAR crossings
-  (1.1 fF) are most of what is left, and neither has an easy way down in this floorplan.
-- The line rows on the drawn line are written but run here at tt only; the four corners put about 160 minutes of
-  one core (40 at tt here, on the extracted netlist) into `make test`, which the CI budget (DR-10) must hold.
-- `signoff run signoff/dline.toml` in full was not run with the bench in it; before the bench was added it failed
-  only `spec` (no row), with lock, drc, lvs, pex and faults passing.
+- The nodes' wiring, 9.8 fF, is 2.1 fF over the schematic's estimate on every node (1.2 fF on taps). The line
+  was re-centred on it (DR-11), and its margins with mismatch and the wiring's spread are still short (pending
+  recentre_margin). The strip's outline (about 3.4 fF) and the VAR crossings (1.1 fF) are most of the wiring, and
+  neither has an easy way down in this floorplan.
+- The line rows at four corners on the drawn line cost about 42 CPU-minutes in CI (LINE-1, docs/notes/ci-time.md), part
+  of the CI time that stays over its aim (pending ci_time).
 - The inputs VAR k are pins on metal 3 at the block's top edge, over the bank; CKL is a metal-2 pin below tile 0
   and VDD and VSS are pins on their metal-2 spines at the left edge.

@@ -1,10 +1,13 @@
 # DR-1: the line stage
 
+This note records the first cut's stage. The line has since been re-centred on its drawn wiring
+(docs/notes/dr11-recentre.md), and CI-5's figures are in the README.
+
 Finding DR-1 of the design review: equal MOS-driven units can't give both the range (D(40) >= 4.15 ns at ff_cold)
 and a step of 120 ps or less; the plan asked for a corner-flat stage built on a kit poly resistor first, and for
 geometrically graded units only if that can't close.
 
-## Choice
+## 1. Choice
 
 A poly-resistor stage with linearly graded units, a mix of the two plans:
 
@@ -21,7 +24,7 @@ lock-step row allows. The corners lock at different codes, though: ss_cold near 
 24, ff_cold near 37. Steps that grow with the code keep the step small where the slow corners lock and large where
 the fast corner needs range.
 
-## Runs
+## 2. Runs
 
 Stage-only sweeps ran first: a chain of four stages in a scratch deck (not in the project), at codes 0, 1, 39 and
 40, at the four corners, sweeping the inverter size, the resistor length and the unit size. They gave these
@@ -61,12 +64,16 @@ Attempt 1 missed the lock step at tt and ff_cold (77 and 76 ps against 75) and l
 ss_cold. Attempt 2 met every line row with the stand-in loads. The real loads were heavier: the sampler's clock
 pin is about 8 fF against the stand-in's 2 fF, and it put D(0) at ss_cold to 3.845 ns, 5 ps under its bound.
 Attempt 3 shortened the resistor by 2.5 % and meets every row: 61 ps of margin on D(0) at ss_cold, 117 ps on
-D(40) at ff_cold, and 2.6 ps on the lock step. CI-1 (the README names it) ran the final netlist: D(0) 3.781 ns at ss_cold, D(40) 4.261 ns at ff_cold, lock steps 61.3 to 72.4 ps, largest step 108.7 ps (ss_hot).
+D(40) at ff_cold, and 2.6 ps on the lock step. CI-1, the first cut's CI run (in the README's history), ran the
+first cut's final netlist: D(0) 3.781 ns at ss_cold, D(40) 4.261 ns at ff_cold, lock steps 61.3 to 72.4 ps,
+largest step 108.7 ps (ss_hot).
 
-## What is left open
+## 3. What is left open
 
 - The margins are thin. Mismatch (3 sigma of D, about 85 ps for a stage sigma of 10 ps) eats most of the D(40)
-  and D(0) margins. The next issue closes corners and mismatch.
+  and D(0) margins. On the re-centred, drawn line the margins with mismatch and wiring spread are still short
+  (pending recentre_margin, docs/notes/dr11-recentre.md).
 - The lock-step row holds only where each corner's lock code falls. The linear grade puts the step at about 74 ps
   at every lock code from tt to ff; a supply or temperature between the corners moves the lock code, and with it
-  the step.
+  the step. The crossings show it on the drawn line: 76.5 and 78.9 ps at the two fast crossings (OCI-1, pending
+  crossing_lock_step).

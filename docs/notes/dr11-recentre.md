@@ -1,6 +1,6 @@
 # DR-11: re-centring the line on its drawn wiring
 
-## Symptom
+## 1. Symptom
 The first cut's line (res_high_po 0.35 x 2.22 um, units 0.45 to 0.80 um, inner node 1.5 fF and tap 6 fF of
 estimated wire) met every line row with thin margins (D(0) 3.781 ns at ss_cold, D(40) 4.261 ns at ff_cold, CI-1).
 With the drawn line's wiring in the schematic it no longer starts below one period where it is slowest:
@@ -10,7 +10,7 @@ With the drawn line's wiring in the schematic it no longer starts below one peri
 | first cut, first wiring estimate (7.7 fF a node, 0.9 fF more on taps, taps' outside wires 6 fF) | 4.371 ns | 4.585 ns | scratch `line` runs, estimate schematic |
 | the extracted line's wiring as estimate (9.77 fF a node) | 4.508 ns | 4.658 ns | scratch run, codes 0 and 40 |
 
-## Cause
+## 2. Cause
 Every loaded node carries 9.77 fF of drawn wiring (docs/notes/dline-layout.md), where the first cut held 1.5 fF on
 inner nodes. Measured here, one fF more on every node moves D(0) at ss_cold by about 66 ps and D(40) at ff_cold by
 about 35 ps (the two estimate runs above, 2.07 fF apart). Fixed capacitance lowers the ratio of the line's range to
@@ -30,7 +30,7 @@ Three things bind together:
 - the start's corner spread, D(0) ss_cold / ff_cold = 1.86 to 1.94 over every sizing tried: the resistor's own
   corner goes with the slow corner (res high at ss), and the inverter and its slow input edge carry the rest.
 
-## Attempts
+## 3. Attempts
 1. Linear grades on the estimate schematic (scratch configuration, codes 0 and 40, then the `line` bench at four
    corners). Resistor 0.5 to 2.22 um, units scaled 1.2 to 2.2 times, inverter 2/4, 3/6, 3/4.5 and 4/8 um, the
    samplers' and the phase detector's input inverters halved. Best ratio 1.28 (units 0.99 to 1.76 um, resistor
@@ -61,8 +61,8 @@ locks; short ramps between), set from the resistor-0.6 um profile's measured ste
 and corner (its `line` runs on the extracted line: the ss_hot and ff_cold steps next to lock read 77 ps there).
 The samplers' and the phase detector's input inverters were halved with it (4 fF less on every tap).
 
-On the drawn, extracted line (CI-2: `signoff run signoff/dline.toml` in the clean-clone CI run of commit 70eed07,
-SIGNOFF PASS):
+On the drawn, extracted line (CI-5: `signoff run signoff/dline.toml` in the clean-clone CI run of commit 73587d9,
+SIGNOFF PASS; CI-2, on commit 70eed07, gave the same figures):
 
 | corner | D(0) ns | D(40) ns | largest step ps | lock code | step next to lock ps |
 |---|---|---|---|---|---|
@@ -74,13 +74,14 @@ SIGNOFF PASS):
 Every line row is met: D(0) at ss_cold 84 ps under 3.85 ns, D(40) at ff_cold 17 ps over 4.15 ns, every step
 within 120 ps (2.4 ps of margin at ss_hot), the steps next to lock within 75 ps (1.3 ps at ff_cold).
 
-## What stays open
+## 4. What stays open
 The re-centring targets are not met: with 3 sigma of mismatch (86 ps) and +14 % on the wiring (about 118 ps),
 D(0) at ss_cold reaches about 3.97 ns, over 3.85 though still under one period, so the loop still starts below T;
 with 3 sigma and -14 %, D(40) at ff_cold falls to about 4.0 ns, under 4.15 ns, where the fast corner may not
-reach one period. Power at tt with the re-centred line: see the README (CI-2's `power`). Listed as
-`recentre_margin` in signoff/pending, with these three attempts; DR-13's scaled runs (`make dr13`) were written
-and not run on this line. What would move it: a unit whose off state holds less capacitance for its on-state
+reach one period. Power at tt with the re-centred line is 2.066 mW for the analog blocks (CI-5,
+docs/notes/power.md). Listed as `recentre_margin` in signoff/pending, with these three attempts. DR-13's scaled
+runs (`make dr13`, OCI-1, docs/notes/outside-ci-runs.md) measure the wiring's part: x 1.14 at ss_cold gives D(0)
+3.865 ns, 15 ps over, and x 0.86 at ff_cold gives D(40) 4.116 ns, 34 ps under. What would move it: a unit whose off state holds less capacitance for its on-state
 step (the depletion under a long gate is most of the start delay the units add), or less fixed wiring on each
 node than this floorplan's 9.8 fF (its poly strip's outline and the VAR crossings are most of it).
 

@@ -1,5 +1,7 @@
 # Runs outside CI on the drawn line (run OCI-1, commit 18f6b69 with benches/lock_h1.sp and signoff/extra/latch1.toml added)
 
+## 1. Runs
+
 All runs below were made once on this machine, on the drawn, extracted line (`build/gds/dline.gds`, capacitance
 only) with every other block from its schematic, the stock ngspice 45, one thread a run, fixed seeds. They ran side
 by side (about 11 ngspice processes on 8 cores), so no CPU time is claimed for them.
@@ -12,14 +14,14 @@ by side (about 11 ngspice processes on 8 cores), so no CPU time is claimed for t
 | crossings, bbpd | same | all three | wrong_decisions 0, offset 0.31 ps | met |
 | crossings, lock | same | ff_hot_low / ss_passlow / ff_passhigh | lock_cycles 85 / 34 / 114; delay_error 106.6 / 137.1 / 141.3 ps; codes_settled 2 / 2 / 2; conv_error 0.689 / 0.689 / 0.252 LSB | met (SIGNOFF FAIL of the run only for the line's lock step) |
 | duty starts | `signoff run signoff/extra/design.toml -j 2` (`make design`) | ff_cold, 45 % and 55 % | lock_cycles 145 and 145; delay_periods 0.995 and 0.997; delay_error 135.7 and 133.8 ps; conv_error 0.254 and 0.254 LSB | SIGNOFF PASS |
-| hold latch started at 1 (DR-18) | `signoff run signoff/extra/latch1.toml -j 2` (`make latch1`) | ss_cold / ff_cold | lock_cycles 77 / 145; delay_error 119.3 / 132.2 ps; codes_settled 2 / 2; conv_error 0.689 / 0.253 LSB | SIGNOFF PASS; the same lock cycles and, within 0.4 ps, the same error as the CI lock runs (latch at 0: 77 cycles, 119.7 ps at ss_cold in CI-2; 145 cycles, 132.2 ps at ff_cold in FIX-1) |
-| lock, seed 7 (DR-14's dnl sample) | the lock run folder that `signoff sim signoff/bittap.toml lock --corner ss_cold` wrote, with `MC_MM_SWITCH=1` and `.option seed=7` (the dnl sample's own header lines), then `ngspice -b run.sp` and `python3 -m bittap.measure lock` by hand | ss_cold, mismatch seed 7 | lock_cycles 77, delay_periods 1.0016, delay_error 124.0 ps, codes_settled 2, settled_error 41.0 ps, conv_error 0.562 LSB | as expected: two codes, under 150 ps |
+| hold latch started at 1 (DR-18) | `signoff run signoff/extra/latch1.toml -j 2` (`make latch1`) | ss_cold / ff_cold | lock_cycles 77 / 145; delay_error 119.3 / 132.2 ps; codes_settled 2 / 2; conv_error 0.689 / 0.253 LSB | SIGNOFF PASS; the same lock cycles and, within 0.4 ps, the same error as the CI lock runs (latch at 0: 77 cycles, 119.7 ps at ss_cold; 145 cycles, 132.2 ps at ff_cold; CI-5) |
+| lock, seed 7 (DR-14's dnl sample) | the lock run folder that `signoff sim signoff/bittap.toml lock --corner ss_cold` wrote, with `MC_MM_SWITCH=1` and `.option seed=7` (the dnl sample's own header lines), then `ngspice -b run.sp` and `python3 -m bittap.measure lock` on that folder, outside the sign-off tool | ss_cold, mismatch seed 7 | lock_cycles 77, delay_periods 1.0016, delay_error 124.0 ps, codes_settled 2, settled_error 41.0 ps, conv_error 0.562 LSB | as expected: two codes, under 150 ps |
 | DR-13, wiring +14 % | `make dr13` (its two `signoff sim` lines run side by side) | ss_cold, every extracted capacitor x 1.14 | D(0) 3.865 ns, D(40) 7.201 ns, max step 110.1 ps, step next to lock 66.8 ps | D(0) **missed** by 15 ps (3.85) |
 | DR-13, wiring -14 % | same | ff_cold, every extracted capacitor x 0.86 | D(0) 1.902 ns, D(40) 4.116 ns, max step 74 ps, step next to lock 74 ps | D(40) **missed** by 34 ps (4.15) |
 
-## What they show
+## 2. What they show
 
-- The hold latch's start moves no lock figure (DR-18), and seed 7 locks as the issue expects.
+- The hold latch's start moves no lock figure (DR-18), and seed 7 locks in two codes under 150 ps (DR-14).
 - The duty starts still lock at ff_cold on the re-centred, drawn line.
 - The phase detector and the whole loop work at all three crossings. The line's step next to lock is over its 75 ps
   at the two fast crossings (76.5 and 78.9 ps): at ff_cold it is 73.7 ps, and a fast device with high passives or at

@@ -1,10 +1,10 @@
 # Power at tt: where the 2.066 mW goes
 
-## Symptom
-`power` at tt reads 2.066 mW for the analog blocks alone (FIX-1, and again in POW-1 below), over the row's 2.0 mW
+## 1. Symptom
+`power` at tt reads 2.066 mW for the analog blocks alone (FIX-1 and CI-5, and again in POW-1 below), over the row's 2.0 mW
 before the controller's share is added; the plan leaves the analog blocks 1.8 mW (DR-9).
 
-## Breakdown (run POW-1)
+## 2. Breakdown (run POW-1)
 Run: `signoff sim signoff/bittap.toml power --corner tt` on a copy of commit 43da1b5 in which spice/bittap.sp gives
 each block's VDD pin its own net, tied to VDD through a 0 V source, and the power deck averages each source's
 current over the same window (45 to 145 ns, the register preset to the trim search's lo, 23). The copy changes no
@@ -22,19 +22,20 @@ inputs on them, the clock buffer's the CK and CKN wires and every clock pin on t
 | edgerx (IN at 10 MHz) | 0.7 | 0.001 | 0.1 % |
 | total | 1148.0 | 2.066 | |
 
-## What it says
+## 3. What it says
 - The line is the power: 892 uA is 1.98 pF switched a cycle at 1.8 V and 250 MHz, about 100 fF on each of its
   loaded nodes, plus the crowbar current of inverters that are driven by the slow (about 420 ps) node edges
   that the line exists to make.
 - Everything else together is 256 uA (0.46 mW). Cutting the 1.8 mW row's 148 uA from these blocks alone would
-  take 58 % of them: not a plan.
+  take 58 % of them, so the line must give most of the cut.
 - The line's power follows its capacitance: at a fixed delay, C down by k and the stage resistance up by 1/k
   keeps D and cuts the line's power by k. What does not scale with it is the drawn wiring (9.8 fF a node) and the
   tap loads, which are already the reason why the range margins are short (recentre_margin). A power cut is
   therefore a re-centring of the line with smaller units and a longer resistor, with its mismatch (dnl) and
-  range rows run again at every corner.
+  range rows run again at every corner. Section 4 shows that on this tile such a re-centring lengthens D(0)
+  about as much as it saves, because the fixed load stays (DR-25).
 
-## Three attempts (run POW-2)
+## 4. Three attempts (run POW-2)
 
 Each attempt is a copy of commit 3c02719 with other stage sizes in `spice/dline_gen.py`, its schematic written with
 the wiring estimates (`dline_gen.py --estimate`: 9.77 fF a node, the drawn line's), then
@@ -53,7 +54,7 @@ way, as the reference: this schematic flow is faster than the extracted line (D(
 None is taken: each that saves power lengthens D(0) at ss_cold by about as much, and the steps grow with it (every
 attempt misses the 120 ps or the 75 ps row somewhere).
 
-## Why: the line's power is bound by its start delay
+## 5. Why: the line's power is bound by its start delay
 
 At lock the line's delay is one period, D = T = 16 x 0.69 R C_lock for 16 half-stages of resistance R (inverter
 and poly resistor) and node capacitance C_lock; its power is about 16 C_lock V^2 f = T V^2 f / (0.69 R). So the
@@ -64,10 +65,11 @@ inverter's share of it). The runs bear it out: the line's share (the total less 
 ss_cold is 5.85 (reference), 5.39, 5.36 and 5.65 mW ns; the smaller inverters cut it by up to 8 % through their
 smaller gates on each node, which is the only C_fixed that these attempts moved.
 
-On the extracted line the committed sizes give 1.605 mW x 3.766 ns = 6.04 mW ns (CI-3, POW-1); the best attempt's
+On the extracted line the committed sizes give 1.605 mW x 3.766 ns = 6.04 mW ns (CI-5, POW-1); the best attempt's
 8 % less would make it about 5.5. With D(0) at its 3.85 ns bound and no margin at all, the line would then take
 about 1.44 mW and the analog blocks about 1.90 mW: under the 2.0 mW row, but over the 1.8 mW that the plan leaves
 them beside the controller, and with none of the margin that recentre_margin asks for. Reaching 1.8 mW with D(0)
 at its bound needs about 15 % less fixed capacitance on every node than the committed tile (of which the drawn
-wiring, 9.8 fF a node, does not shrink with the devices): a different tile or line. The row stays
-pending with the committed figure, 2.066 mW.
+wiring, 9.8 fF a node, does not shrink with the devices): a different tile or line. The bound holds for the
+committed tile only. The levers that cut the fixed load ("bittap architecture", section "The line at lower
+power") are not built yet, and the row stays pending with the committed figure, 2.066 mW.
