@@ -6,15 +6,12 @@
 #   make docs/dline_layout.png   a picture of the drawn line, from its GDS (KLayout's LayoutView)
 #   make design lock from reset with a 45 % and a 55 % clock duty at ff_cold (signoff/extra/design.toml): outside
 #               CI, whose time can't hold them; results recorded (the line at every code is in CI: signoff/dline.toml)
-#   make bbpd-corners  the phase detector's small-skew sweep, 20 mismatch seeds at tt, ss_hot and ff_cold
-#               (signoff/extra/bbpd.toml; CI runs ss_cold): outside CI for its budget; results in
-#               docs/notes/dr14-bbpd-race.md
 PYTHON  ?= python3
 # KLayout's Python (klayout.db) for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot design bbpd-corners crossings dr13 latch1 clean
+.PHONY: all build sim test pytest signoff plot design crossings dr13 latch1 clean
 all: build
 
 include rtl/rtl.mk
@@ -52,9 +49,6 @@ test: build pytest signoff
 
 design: build
 	signoff run signoff/extra/design.toml
-
-bbpd-corners: build
-	signoff run signoff/extra/bbpd.toml -j 2
 
 # The crossings (fast and hot at low supply; passives against transistors): line, bbpd and lock, once, recorded
 crossings: build

@@ -1,63 +1,50 @@
-bbpd_small bench: the phase detector's first decision at small skews, from both starts of the hold latch
+* ---- bbpd_small.sp: first decisions at small skews, both latch starts ----
+* Every point runs twice, the hold latch started at 0 and at 1 by .ic, and the decision read is that of the first
+* FB-REF pair after the operating point (DR-14, DR-18): a closer that shuts the latch before it has regenerated
+* shows as a decision that follows the start.
 *
-* DR-14 and DR-18. The hold latch raced the closer: with REF already high when FB's grant
-* arrived, the closer shut the latch before it had regenerated, and a latch that started at
-* 0 fell back to 0 although FB led. The race does not depend on the lead (up to about
-* 130 ps), only on the latch's start; so every point here runs twice, the hold latch
-* started at 0 and at 1 by .ic, and the first FB-REF pair after the operating point is the
-* decision that is read.
+* FB and REF each come from a source through two of the line's own half-stages (benches/dline_half.inc, written by
+* spice/dline_gen.py) at the corner's lock code on the drawn line (run CI-5: ss_cold 4, ss_hot 9, tt 24, ff_cold
+* 38), picked from the supply and temperature below. Each tap carries what a tap carries in spice/bittap.sp: the
+* next half-stage, one sampler, this block's input and 6 fF of wire outside the line (DR-24). The offset in ps is
+* an input buffer's trip-point mismatch over the tap's slope, so the edge must be the tap's at every corner; the
+* deck prints both 10-90 % rise times. The include is the schematic half-stage, whose edges come out 4 to 7 %
+* faster than the drawn line's taps (docs/notes/dr14-bbpd-race.md).
 *
-* Inputs: one source each, through a stage shaped like the line's last half-stage: the
-* line's inverter (nfet 3 / pfet 6 um), res_high_po 0.35 x 3 um and two 2.4 x 1 um nfet gates
-* (about 30 fF). The drawn line's taps rise in 10-90 % times of about 470 ps at ss_cold near
-* its lock code (3) and 670 ps at ff_cold near its (37) (the extracted line, re-centred;
-* docs/notes/dr11-recentre.md); this stage gives about the ss_cold figure (the deck prints
-* ref_rise_ps). The first cut's stage (inverter 1/2 um, res_high_po 0.35 x 12 um) made edges
-* of 1.1 to 1.5 ns, two to three times slower than the taps, which scales the input
-* buffers' trip-point mismatch into two to three times the offset the line's taps give; the
-* skew sweep of benches/bbpd.sp keeps those slower edges. Both taps start low (the
-* arbiter's grants off, the closer open); REF's first rising edge is the source's edge at
-* tref, FB's at tref + sk: these two edges are the first pair. A first run with both
-* sources together measures the two stages' own skew (their mismatch, in a mismatch
-* sample) and takes it off every point's source skew; each point still measures its skew
-* at the detector's pins (vdd/2), and that is the skew that judges the decision.
+* A first run with both sources together aligns CK with REF and measures the stages' own skew (their mismatch),
+* which is taken off every point's source skew. Each point measures its skew again at the detector's pins (vdd/2),
+* and that skew judges the decision.
 *
-* Points: sk = +-10, 20, 50, 100, 130, 200 ps; each from h = 0 and h = 1: 24 runs of 3.8 ns.
-* UP is read after the falling CK edge of the first pair: the decision from the forced
-* start. UP = 1 is right for FB first (pin skew tf - tr < 0). Each read of the wrong sign
-* is a wrong decision, whatever the skew's size (the 10 ps points included: a wrong one
-* there may be the offset, whose budget is 15 ps, and is reported, not dropped); a failed
-* measurement counts as a wrong decision. A point whose decision differs between the two
-* starts is also counted as start-dependent. The second decision, after a re-arm and the
-* grant passing to the loser at T/2, is read at every point of benches/bbpd.sp, at every
-* corner; it is left out here to keep the 20 seeds within CI's budget.
-* Prints: wrong_decisions = N (of 24 reads), start_dependent = N (of 12 points).
-*
-* CK rises with REF at vdd/2 (aligned in the same first run, 2.5 ns), as the retime
-* clock follows PHI0 within +-0.3 ns (DR-5); UP is read by the detector's flop on the
-* falling CK edge, T/2 after REF.
+* Points: sk = +-10, 20, 50, 100, 130, 200 ps, each from h = 0 and h = 1 (24 runs of 3.8 ns). UP is read 0.5 ns
+* after the first falling CK edge; UP = 1 is right for FB first (pin skew tf - tr < 0). Every read of the wrong
+* sign counts, the 10 ps points included, and so does a failed measurement. A point whose two starts disagree is
+* start-dependent. The second decision, after a re-arm and the grant passing to the loser at T/2, is read in
+* benches/bbpd.sp.
+* Prints: tap_code, ref_rise_ps, fb_rise_ps, wrong_decisions = N (of 24 reads), start_dependent = N (of 12 points).
 
 .include ../spice/bbpd.sp
+.include dline_half.inc
 
-.param per=4n tref=0.6n skw=0 tck=1.1n hinit=0
+.param per=4n tref=0.6n skw=0 tck=1.1n hinit=0 code=4
 
 vdd vdd 0 {vdd}
 
-* ---- REF: source, line-stage-like shaping, tap node ----
-vrs rs 0 pulse({vdd} 0 {tref} 100p 100p {per/2-100p} {per})
-xrn ro rs 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrp ro rs vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrr ro ref 0 sky130_fd_pr__res_high_po w=0.35 l=3
-xrc1 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrc2 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* ---- REF: source, the line's two half-stages at the lock code, the tap's own loads ----
+vrs rs 0 pulse(0 {vdd} {tref} 100p 100p {per/2-100p} {per})
+xra rs  rn  vdd 0 dline_half code={code}
+xrb rn  ref vdd 0 dline_half code={code}
+* the tap's other loads: the next half-stage, one sampler (D and CK held low), the wire outside the line
+xrc ref rx  vdd 0 dline_half code={code}
+xrs 0 ref 0 rq vdd 0 sampler
+cwr ref 0 6f
 
 * ---- FB: the same, its first edge sk after REF's ----
-vfs fs 0 pulse({vdd} 0 {tref+skw} 100p 100p {per/2-100p} {per})
-xfn fo fs 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfp fo fs vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfr fo fb 0 sky130_fd_pr__res_high_po w=0.35 l=3
-xfc1 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xfc2 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+vfs fs 0 pulse(0 {vdd} {tref+skw} 100p 100p {per/2-100p} {per})
+xfa fs  fn  vdd 0 dline_half code={code}
+xfb fn  fb  vdd 0 dline_half code={code}
+xfc fb  fx  vdd 0 dline_half code={code}
+xfs 0 fb 0 fq vdd 0 sampler
+cwf fb 0 6f
 
 * ---- CK: 100 ps edges through 200 ohm and 10 fF, rising with REF ----
 vck ck0 0 pulse(0 {vdd} {tck} 100p 100p {per/2-100p} {per})
@@ -75,8 +62,24 @@ chf half 0 5f
 set num_threads=1
 save v(fb) v(ref) v(ck) v(up) v(vdd)
 
-* ---- calibration, FB and REF sources together: REF's first edge aligns CK, and the two
-* ---- stages' own skew (their mismatch) is taken off every point's source skew ----
+* ---- the corner's lock code on the drawn line (run CI-5), from the supply and temperature ----
+let vsup = @vdd[dc]
+let tc = $temp
+let lcode = 24
+if vsup < 1.7
+  let lcode = 4
+  if tc > 50
+    let lcode = 9
+  end
+end
+if vsup > 1.9
+  let lcode = 38
+end
+alterparam code = $&lcode
+reset
+echo "tap_code = $&lcode"
+
+* ---- calibration, both sources together: CK aligned to REF, the stages' own skew taken off ----
 setplot const
 let vh = -1
 let vd = -1
@@ -100,6 +103,12 @@ meas tran r10 when v(ref)=$&v10 rise=1 > /dev/null
 meas tran r90 when v(ref)=$&v90 rise=1 > /dev/null
 let rrise = (r90 - r10)*1e12
 echo "ref_rise_ps = $&rrise"
+let f10 = -1
+let f90 = -1
+meas tran f10 when v(fb)=$&v10 rise=1 > /dev/null
+meas tran f90 when v(fb)=$&v90 rise=1 > /dev/null
+let frise = (f90 - f10)*1e12
+echo "fb_rise_ps = $&frise"
 let tckn = 1.1e-9 + tr1 - tc1
 if (tr1 lt 0) or (tc1 lt 0) or (tf1 lt 0)
   let tckn = 1.1e-9

@@ -1,71 +1,48 @@
-* bbpd: bang-bang phase detector of the bittap delay-locked line (one block, SKY130 1.8 V).
+* ---- bbpd.sp: bang-bang phase detector of the delay-locked line ----
+* FB = PHI8 (edge n) and REF = PHI0 (edge n+1) are slow RC-shaped tap edges. UP = 1 when FB rose first (the line
+* is short, add delay), read by a flop on the falling CK edge. HALF = 1 when FB is high at the falling edge of REF
+* (DR-2, the start-up flag): for 50 % pulses, 1 while D mod T < T/2, its boundary at D = W, the pulse width as the
+* buffers see it.
 *
-* FB = PHI8 (edge n), REF = PHI0 (edge n+1); both are slow RC-shaped tap edges.
-* UP   = 1: FB rose first, the line is short, add delay. Read by a flop on the falling CK edge.
-* HALF = 1: FB high at the falling edge of REF: 1 while D mod T < T/2 for pulses of 50 %
-*        duty (DR-2, the start-up flag). Its boundary is at D = W, the width of the tap
-*        pulses as this block's buffers see them.
+* The arbiter (cross-coupled NAND2 gab, gbb) passes a grant (ga, gb) only once its outputs differ by a pMOS
+* threshold. The hold latch (h, hb) takes the first grant while the closer (cl, op) is open, and so ignores the
+* grant that passes to the loser when the winner falls at T/2 (DR-3). The closer closes once both inputs are high
+* and the latch has regenerated on the grant that is out, (ga and not hb) or (gb and not h) (DR-14, DR-23), and
+* reopens when both inputs are low, after the arbiter has dropped its grants. An arbiter still metastable when CK
+* falls gives no grant, and the latch then keeps its previous decision. At ss_cold the NAND pair's metastable
+* point (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can
+* stay unresolved past T/2 (runs BBPD-2, BBPD-5).
 *
-* Signal path
-*   FB  -> inv -> fbb  -> inv -> fbi     one inverter is the only load on each tap; the two
-*   REF -> inv -> refb -> inv -> refi    paths are identical and carry equal loads
-*   arbiter  two cross-coupled NAND2 (gab, gbb) with a two-transistor filter per side (ga,
-*            gb): a grant leaves only once the NAND outputs differ by a pMOS threshold
-*   closer   NAND SR latch (cl, op), self-timed (DR-14). op falls once fbi and refi are
-*            both high AND the hold latch holds the grant that is out: (ga and h) or (gb
-*            and hb). So the close never ends the hold latch's set pulse before the latch
-*            has regenerated, and a late, metastable grant is never shut out. op rises
-*            again only when fbi and refi are both low (rcb, taken from fd and rc1, the
-*            same nodes as the HALF flop uses), after the arbiter has dropped both grants
-*   hold     NAND SR latch (h, hb), set by ga and reset by gb while op is high: it keeps the
-*            FIRST grant of each pair of edges, and ignores the grant that passes to the
-*            loser when the winner falls at T/2 (DR-3)
-*   UP flop  static master-slave flop on the falling CK edge, data h
-*   HALF flop static master-slave flop on the falling edge of REF, data FB (as fd = not fbi)
+* Range: FB edge n pairs with REF edge n+1 while the pulses have both a both-low (re-arm) and a both-high (close)
+* interval each period, |D - T| < T/2 - |W - T/2| less about 30 ps. UP is right for D above about max(W, T - W);
+* for pulses narrower than T/2 HALF reads 0 over a band of 2 (T/2 - W) where UP is not yet valid, and the
+* controller must climb on past it.
 *
-* DR-14 (first review): the closer used to close on (ga or gb). With REF already high when
-* FB's grant rose, it closed about three gates after the grant and ended the set pulse
-* before the hold latch had regenerated; a latch that started at 0 fell back to 0 (measured
-* at ss_cold with mismatch, FB 132 ps ahead: grant 5.83 ns, close 6.03 ns, h at 1 at
-* 6.05 ns and back to 0 at 6.13 ns, UP = 0 with the line short). The race did not depend on
-* the lead, only on the latch's start. The close now waits for the latch (four gates from h
-* to the end of the set pulse, one for hb to follow), and the grant filters' pull-downs are
-* 1 um, so that the heavier grants still fall before the latch reopens at re-arm.
+* Start-up: the hold latch and the flops have no reset. With both inputs low the arbiter and the closer are
+* defined (grants off, closer open); UP is undefined until the first falling CK edge after the first FB-REF pair,
+* HALF until the second falling REF edge. Benches start the hold latch (xNAME.h, xNAME.hb) by .ic, and no decision
+* may depend on that start (DR-18, benches/bbpd_small.sp).
 *
-* Flops: static transmission-gate master-slave flops. UP and HALF go to the controller's
-* synchroniser at any phase and must hold for a whole period at ss 125 C; a static flop has
-* no dynamic node and no race on a slow clock edge, which a TSPC flop on REF would have.
-*
-* Range: the pairing of FB edge n with REF edge n+1 holds while the two pulses have both a
-* both-low (re-arm) and a both-high (close) interval each period: |D - T| < T/2 - |W - T/2|
-* less about 30 ps. UP is right for D above about max(W, T - W); HALF turns 0 at D = W, so
-* for pulses narrower than T/2 there is a band of width 2 (T/2 - W) where HALF reads 0 and
-* UP is not yet valid (the controller must climb on past it).
-*
-* Start-up: the hold latch and the flops have no reset. With both inputs low at power-up
-* the arbiter and the closer are defined (grants off, closer open); the hold latch takes its
-* value at the first grant and each flop at its first clock edge, so UP is undefined only
-* until the first falling CK edge after the first FB-REF pair, HALF until the second falling
-* REF edge. Benches give the hold latch (xNAME.h, xNAME.hb) a defined start with .ic, and
-* the first decision must not depend on it (DR-18): benches/bbpd_small.sp runs both starts.
+* The flops are static transmission-gate master-slave flops: UP and HALF reach the controller's synchroniser at
+* any phase and must hold for a whole period at ss 125 C, and a TSPC flop on REF's slow edge would race.
 *
 * Sizes: L = 0.15 um unless stated. Junctions: ad = as = 0.29 W, pd = ps = 2 W + 0.58.
 
 .subckt bbpd FB REF CK UP HALF VDD VSS
 
 * ---- input buffers (equal on both taps) ----
-* first inverter: the tap's only load (gate area 0.41 um2, about 4 fF), the same device as
-* the samplers' clock input, so that PHI0 and PHI8 carry equal loads (DR-6). Its trip-point
-* mismatch sets part of the offset (mV over the tap's slope in mV/ps): the nMOS is long
-* (L 0.35), since at L 0.15 its mismatch dominates (trip-point sigma 13 mV for 1/2 um at
-* L 0.15, 5.9 mV at 1.5/2 um, tt, 60 samples; about 8 mV at this half size); the pMOS stays
-* short, keeping the trip point near vdd/2. Halved with the samplers' when the line was
-* re-centred on its drawn wiring (docs/notes/dr11-recentre.md)
+* first inverter: the tap's only load here (gate area 0.41 um2, about 4 fF) and the samplers' clock-input device,
+* so that PHI0 and PHI8 carry equal loads (DR-6) and the detector trips where the samplers do. Its trip-point
+* mismatch over the tap's slope is the largest share of the offset. The long nMOS sets the trip on the rising
+* edges (Vt sigma 12 mV by the kit's card); the pMOS adds nothing there at ss_cold (run BBPD-5). More area would
+* slow every tap (DR-28), and a longer pMOS or an nMOS-pMOS rebalance at equal area moved the offset little
+* (runs BBPD-6, BBPD-8; docs/notes/dr14-bbpd-race.md)
 xm1   fbb  FB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xm2   fbb  FB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3   refb REF  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xm4   refb REF  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second inverter: sharpens the edge for the arbiter (drives about 7 fF of gates)
+* second inverter: sharpens the edge for the arbiter (drives about 7 fF of gates). Its pMOS mismatch adds a share
+* of the offset, and a longer pMOS made it larger (run BBPD-7)
 xm5   fbi  fbb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6   fbi  fbb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7   refi refb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -93,34 +70,37 @@ xm18  ga   gab  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xm19  gb   gbb  gab VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm20  gb   gbb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- closer: NAND SR latch, set by both inputs high once the hold latch holds the grant,
-* ---- cleared by both low (DR-14: self-timed) ----
-* scb = not(fbi and refi and ((ga and h) or (gb and hb))): the close waits until the hold
-* latch has taken the grant that is out (h = 1 for ga, hb = 1 for gb). Closing on the grant
-* alone (ga or gb) raced the latch: with REF already high, FB's grant closed the closer
-* three gates later and ended the set pulse before the latch had regenerated, so a latch
-* started at 0 fell back to 0 though FB led. Now from h crossing its threshold to the set
-* pulse's end there are four gates (scb, cl, op, shb), against one for hb to follow h.
-* A late, metastable grant is still never shut out: the closer stays open until a grant
-* and the latch agree.
-* Pull-down fbi - refi - ((ga - h) | (gb - hb)): four high, all 2 um, so that it still
-* latches in about three gate delays within the short overlap of the two pulses near skews
-* of +-T/2, where the grant and the latch are settled long before the second input rises;
-* h and hb sit at the bottom (their late arrival only delays the close, which is safe).
-* Pull-up fbi | refi | ((ga | h) - (gb | hb)), 0.84 um: it only needs to be high again by
-* the re-arm, half a period later.
+* ---- closer: NAND SR latch, set by both inputs high once the hold latch has regenerated
+* ---- on the grant that is out, cleared by both low (DR-14, DR-23: self-timed) ----
+* scb = not(fbi and refi and ((ga and hbi) or (gb and hi))), with hbi = not hb and hi = not h:
+* the close waits until the latch's second node has followed (hb low for ga, h low for gb),
+* so it never ends the set pulse on a latch that is only part-way over. Gating on h itself
+* (DR-14) closed once h crossed an nMOS threshold, and a slowed arbiter brought back
+* start-dependent decisions (DR-23). A late, metastable grant is never shut out.
+* latch-state inverters: low trip point (nMOS 0.84 against pMOS 1), so hbi rises only once hb
+* is well below vdd/2; each is a lighter load on h and hb than the 2 um closer gates were,
+* and drives one 2 um nMOS and one 0.84 um pMOS of the closer (about 5 fF)
+xm109 hbi  hb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm110 hbi  hb   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm111 hi   h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm112 hi   h    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down fbi - refi - ((ga - hbi) | (gb - hi)), all 2 um: it must still latch in about three
+* gate delays within the short both-high overlap near skews of +-T/2, where the grant and the
+* latch settle long before the second input rises; hbi and hi at the bottom (late arrival
+* only delays the close, which is safe)
+* pull-up fbi | refi | ((ga | hbi) - (gb | hi)), 0.84 um: high again by the re-arm, T/2 later
 xm21  scb  fbi  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm22  scb  refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm23  scb  fbi  nc1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm24  nc1  refi nc5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm25  nc5  ga   nc7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm105 nc7  h    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm105 nc7  hbi  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm26  nc5  gb   nc8 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm106 nc8  hb   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm106 nc8  hi   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm27  nc6  ga   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm107 nc6  h    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm107 nc6  hbi  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm28  scb  gb   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm108 scb  hb   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm108 scb  hi   nc6 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * rcb = nand(fd, rc1): low while fbi and refi are both low (fd, rc1: their complements,
 * made below for the HALF flop); one gate after the arbiter has dropped its grants
 xm29  rcb  fd   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -2,7 +2,8 @@
 
 - spice/dline.sp is generated: it must equal what spice/dline_gen.py writes.
 - Every MOS device (an x line that instantiates a sky130_fd_pr__nfet_* or __pfet_* model) gives
-  ad, as, pd and ps: the kit's junction areas default to zero otherwise.
+  ad, as, pd and ps: the kit's junction areas default to zero otherwise. In spice/ they follow the
+  single-finger rule, 0.29 um of diffusion each side: ad = as = 0.29 W, pd = ps = 2 W + 0.58 (DR-27).
 - No instance of an own subcircuit (one defined by .subckt in spice/) carries m= : ngspice can
   drop it silently, and copies made with m share one mismatch draw. Checked in spice/ and in the
   benches.
@@ -72,6 +73,21 @@ def junction_faults(text):
     return faults
 
 
+def junction_rule_faults(text):
+    """MOS devices whose junctions break ad = as = 0.29 W, pd = ps = 2 W + 0.58, as (line number, device)."""
+    faults = []
+    for number, statement in statements(text):
+        if not statement[0] in "xX":
+            continue
+        name, plain, params = instance_parts(statement)
+        if not (plain and MOS_MODEL.match(plain[-1])) or not set(JUNCTION + ("w",)) <= set(params):
+            continue
+        w, ad, as_, pd, ps = (float(params[key]) for key in ("w",) + JUNCTION)
+        if max(abs(ad - 0.29 * w), abs(as_ - 0.29 * w), abs(pd - (2 * w + 0.58)), abs(ps - (2 * w + 0.58))) > 0.002:
+            faults.append((number, name))
+    return faults
+
+
 def multiplier_faults(text, own):
     """Instances of an own subcircuit that carry m= (or mult=), as (line number, instance)."""
     faults = []
@@ -100,6 +116,26 @@ def test_dline_equals_its_generators_output(tmp_path):
         "spice/dline.sp differs from spice/dline_gen.py's output: run `make spice/dline.sp`"
 
 
+def test_dline_half_equals_its_generators_output(tmp_path):
+    out = tmp_path / "dline_half.inc"
+    result = subprocess.run([sys.executable, str(SPICE / "dline_gen.py"), "--half", str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_bytes() == (ROOT / "benches" / "dline_half.inc").read_bytes(), \
+        "benches/dline_half.inc differs from its generator's output: run `python3 spice/dline_gen.py --half`"
+
+
+def test_dline_half_is_the_lines_half_stage():
+    """The include's devices are stage 1's second half-stage of spice/dline.sp, renamed."""
+    rename = {"n1": "IN", "PHI1": "NODE", "s1b_d": "h_d"}
+    stage = {" ".join(rename.get(word, word.replace("s1b", "h")) for word in statement.split())
+             for _, statement in statements((SPICE / "dline.sp").read_text())
+             if re.match(r"x(ms1b[pn]|rs1b|us1b_\d+)\s", statement)}
+    text = (ROOT / "benches" / "dline_half.inc").read_text()
+    assert len(stage) == 43 and len(mos_devices(text)) == 42 and junction_faults(text) == []
+    assert stage <= {statement for _, statement in statements(text)}
+
+
 def test_there_are_netlists_with_mos_devices():
     assert SPICE / "dline.sp" in NETLISTS
     assert len(mos_devices((SPICE / "dline.sp").read_text())) > 700
@@ -108,6 +144,18 @@ def test_there_are_netlists_with_mos_devices():
 @pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
 def test_every_mos_device_has_its_junctions(path):
     assert junction_faults(path.read_text()) == []
+
+
+@pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
+def test_every_mos_device_follows_the_junction_rule(path):
+    assert junction_rule_faults(path.read_text()) == []
+
+
+def test_junction_rule_catches_a_doubled_perimeter():
+    text = ("xa A B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+            "xb A B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52\n"
+            "xc A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.29 pd=2.58 ps=2.58\n")
+    assert junction_rule_faults(text) == [(2, "xb"), (3, "xc")]
 
 
 @pytest.mark.parametrize("path", NETLISTS + BENCH_FILES, ids=lambda path: path.relative_to(ROOT).as_posix())

@@ -1,186 +1,160 @@
-# DR-14: the phase detector's hold latch raced the closer
+# DR-14, DR-23, DR-24: the phase detector's hold latch and its offset
 
-## Symptom
-At the first review, in dnl sample 7 at ss_cold, FB led REF by 132 ps. FB's grant rose at 5.83 ns, and the
-closer closed at 6.03 ns, which ended the hold latch's set pulse. The hold latch reached 1 at 6.05 ns and fell
-back to 0 at 6.13 ns. This happened every cycle. UP read 0 (line long) although the line was short, and the trim
-search took codes 1 and 2, which gave a DNL of 0.36 LSB.
+## 1. Design
 
-## Cause
-The closer (a NAND SR latch, cl/op) used to close on `fbi and refi and (ga or gb)`. When REF was already high as
-FB's grant rose, the closer closed three gates after the grant. Those three gates were scb, cl and op, and op
-then drove the set NAND (shb) high again. At ss_cold the hold latch (0.84 um NAND gates, driving the UP flop too)
-needs about 200 ps from the grant to h. So the set pulse ended before hb had fallen, and h fell back.
+The phase detector (spice/bbpd.sp) passes the first of the two tap edges through an arbiter, a cross-coupled
+NAND2 pair with a grant filter, into the hold latch (h, hb). A self-timed closer (cl, op) shuts the hold latch
+once both inputs are high, so that the grant which passes to the loser when the winner falls at T/2 is ignored
+(DR-3). The closer reopens when both inputs are low.
 
-- The race does not depend on the size of the lead: the close follows the grant, not the second input.
-- A latch that already held the right value was not affected. The failure was start-dependent: h started at 0
-  with FB first (and, in principle, h at 1 with REF first).
+The closer must not shut the latch before it has regenerated. In DR-14's case (dnl sample 7 at ss_cold, FB
+132 ps ahead) the closer closed on the grant alone and ended the set pulse before h had settled, and h fell back
+to its start. The closer then waited for h to cross an nMOS threshold, which narrowed the race without removing
+it (DR-23). Its pull-down now reads the latch's second node through an inverter:
 
-Reproduced with the new bench `bbpd_small` (below) on the circuit before the fix, 20 seeds at ss_cold (run
-`build/signoff/old20b`, the same deck as the runs after the fix, on a scratch copy of commit e90c029 with the old
-spice/bbpd.sp):
+    scb = not(fbi and refi and ((ga and hbi) or (gb and hi))),   hbi = not hb,   hi = not h
 
-- 5 of 20 samples (2, 3, 6, 11, 12) read UP = 0 with FB ahead by 10 to 130 ps when started from h = 0. From
-  h = 1 they read right. That is 19 start-dependent decisions.
-- An earlier version of the deck, which read a second decision too, showed the same wrong decision again at the
-  second pair: the failure repeats every cycle, as at the review.
+The set pulse therefore lasts until hb has fallen through the inverter's trip point, and four gates more. The two
+inverters (xm109 to xm112, nMOS 0.84 um against pMOS 1 um) have a low trip point, so hbi rises only once hb is
+well below vdd/2, and they load h and hb less than the 2 um closer gates did. The pull-up stays the complement,
+fbi | refi | ((ga | hbi) - (gb | hi)). The ports and the tap's load are unchanged. The grant filters' pull-downs
+stay at 1 um, so that the grants fall before the latch reopens at re-arm.
 
-## Fix (spice/bbpd.sp, commit e90c029)
-- **Self-timed closer.** The pull-down is now `fbi - refi - ((ga - h) | (gb - hb))`: the closer closes only once
-  the hold latch holds the grant that is out.
-  - From h crossing its threshold to the end of the set pulse there are four gates (scb, cl, op, shb). hb needs
-    one gate to follow h.
-  - A late, metastable grant is still never shut out.
-  - All stack devices are 2 um (xm23 to xm26, xm105, xm106), so the four-high stack still latches within the
-    short both-high overlap near skews of +-T/2. There the grant and the latch settle long before the second
-    input rises.
-  - The pull-up is the complement `fbi | refi | ((ga | h) - (gb | hb))`, at 0.84 um (xm21, xm22, xm27, xm28,
-    xm107, xm108).
-- **Grant filter pull-downs widened from 0.42 um to 1 um** (xm18, xm20). Each grant now also drives a 2 um closer
-  nMOS and a 0.84 um pMOS, about 7 fF. It must fall before the latch reopens at re-arm: the last input's NAND and
-  the filter take two gates, against rc1, rcb and op, three gates.
-  - Measured at ss_cold without mismatch (probe, not committed): the grant is below 0.3 V 113 to 278 ps before
-    op reopens, over skews of +-10 to 200 ps.
-  - Also measured there: h rises about 200 ps after the grant when started at 0, and the close comes about 210 ps
-    after h.
-- The hold latch itself is unchanged (0.84 um). The ports are unchanged.
+## 2. The small-skew bench
 
-## Benches
-- **`benches/bbpd_small.sp`** (new, rows `bbpd_small_wrong` and `bbpd_small_start`: 20 seeds, ss_cold, in CI).
-  - A first 2.5 ns run fires both sources together. It aligns CK with REF, and measures the two input stages' own
-    skew (their mismatch, up to 12.6 ps in these samples), which is then taken off every source skew.
-  - Pin skews are +-10, 20, 50, 100, 130 and 200 ps. Each runs from h = 0 and from h = 1 by .ic: 24 runs of
-    3.8 ns a sample.
-  - The decision read is the first pair after the operating point.
-  - `wrong_decisions` counts every UP of the wrong sign, the 10 ps points included. A failed measurement counts
-    as wrong.
-  - `start_dependent` counts the points whose decision differs between the two starts (DR-18).
-- **`benches/bbpd.sp`** (row `bbpd_wrong`, every corner, meaning kept).
-  - The first rising edges of the two sources are now a real FB-REF pair. Before, a lone REF pulse came first and
-    set h = 0 at every point, so the deck's .ic had no effect.
-  - The latch starts opposite to the right decision. Decision 1 is read from that start. Decision 2 comes after a
-    re-arm and the grant passing to the loser at T/2 (DR-3), from the state decision 1 left, so each point shows
-    both starts.
-  - Skews are +-20, 30, 40, 50, 70, 100, 200, 400, 700, 1000, 1500 and 1800 ps. The old 2 ps grid inside +-40 ps
-    served the offset; a bisection now finds the offset (below). The points at |skew| >= 20 ps, which the row
-    counts, are kept at 10 ps spacing up to 40 ps.
-  - `offset_ps` is the mean, and `hysteresis_ps` the difference, of the two thresholds from the two starts. Each
-    threshold comes from a 6-step bisection of decision 1 over (-20, 20) ps at the pins.
-  - The HALF part is unchanged: D = k T/16, read after the third falling REF edge (runs of 12 ns, not 16).
-  - A 20 ps step limit (tran 20p) replaced 10 ps in both decks. The pin skews moved by 0.12 ps at most
-    (checked at ss_cold).
-- **`signoff/extra/bbpd.toml`** (`make bbpd-corners`): the small-skew sweep with 20 seeds at tt, ss_hot and
-  ff_cold, outside CI.
-- **Planted fault `bbpd_swap`** (`tests/faults/bbpd_swap.patch`, fault_circuit_1): FB and REF swapped at the
-  arbiter's request inputs. It is set on `spec:bbpd_wrong`.
+`benches/bbpd_small.sp` reads the first decision after the operating point at pin skews of +-10, 20, 50, 100,
+130 and 200 ps, with the hold latch started at 0 and at 1, for 20 fixed mismatch seeds (rows `bbpd_small_wrong`
+and `bbpd_small_start`, at all four corners in CI). FB and REF each pass through two of the line's own
+half-stages (`benches/dline_half.inc`, written by `spice/dline_gen.py --half`: inverter 3/6 um, res_high_po
+0.35 x 0.6 um, the 40 graded units with units k < code on, the drawn node's 9.77 fF). Each tap carries the next
+half-stage, one sampler, this block's input and the 6 fF outside wire of spice/bittap.sp. The deck takes the
+drawn line's lock code (run CI-5) from the supply and temperature.
 
-## Runs
+The bench's edges are compared below with the drawn line's own taps at the same code, both without mismatch.
 
-All runs are on commit e90c029, with this session's ngspice, one thread a run, and at most 2 runs at once. The
-seeds are signoff's fixed samples 1 to 20. CPU time is the `user` time of `time`.
-
-| run | command | corners, seeds | result | CPU-min |
+| corner | lock code | bench REF 10-90 % (ps) | line PHI0 / PHI8 10-90 % (ps) | bench with mismatch, REF (ps) |
 |---|---|---|---|---|
-| bbpd | `signoff sim signoff/bittap.toml bbpd --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/scratch/bbpd4` | 4 corners, no mismatch | wrong_decisions 0 at every corner (24 skew points x 2 reads, 21 HALF points); offset_ps 0.31 (bisection resolution 0.6 ps), hysteresis_ps 0 at every corner | 4.0 |
-| bbpd_small, CI row | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold --samples 20 -j 1 --out build/scratch/new20` | ss_cold, 20 seeds | start_dependent 0 in all 20 samples; wrong_decisions 0 in 15 samples, 2 in samples 2, 10, 12, 15 (the +-10 ps point), 4 in sample 14 (+10 and +20 ps), each wrong from both starts | 5.0 |
-| bbpd_small before the fix | the same, on a scratch copy with the old spice/bbpd.sp (`build/signoff/old20b`) | ss_cold, 20 seeds | 19 start-dependent decisions in samples 2, 3, 6, 11, 12 (FB ahead by 10 to 130 ps, started at h = 0, UP = 0); the offset-type wrongs of samples 10, 12, 14, 15 the same as after the fix | 4.5 |
-| bbpd_small, other corners | `make bbpd-corners` (`signoff run signoff/extra/bbpd.toml -j 2`) | tt, ss_hot, ff_cold, 20 seeds each | start_dependent 0 in all 60 samples; wrong decisions only at +-10 ps (tt: samples 2, 10, 12, 14; ss_hot: 2, 10, 12, 15, and 14 at +10 and +20 ps; ff_cold: 14), each from both starts. Verdict SIGNOFF FAIL on bbpd_small_wrong_corners (offset), bbpd_small_start_corners met | 15.7 |
-| fault bbpd_swap | `patch -p1 < tests/faults/bbpd_swap.patch` in a scratch copy (/tmp/wt-fault), then `signoff sim signoff/bittap.toml bbpd --corner tt,ss_hot,ss_cold,ff_cold -j 1` | 4 corners | caught: wrong_decisions 48 at every corner (every UP read inverted; HALF still right); row bbpd_wrong missed at all four | 4.3 |
-| ctrl_smoke | `signoff sim signoff/bittap.toml ctrl_smoke --corner ss_cold` | ss_cold | unchanged deck | 0.13 |
+| ss_cold | 4 | 445.2 | 478.4 / 474.0 | 428.3 to 465.9 |
+| ss_hot | 9 | 497.3 | 528.3 / 526.7 | 474.9 to 521.4 |
+| tt | 24 | 571.3 | 598.2 / 596.3 | 542.4 to 601.6 |
+| ff_cold | 38 | 649.8 | 680.2 / 678.7 | 614.5 to 686.0 |
 
-**CI cost of bbpd, bbpd_small and ctrl_smoke: about 9.5 CPU-minutes** (bbpd 4.0 at four corners, bbpd_small 5.0
-for 20 seeds at ss_cold, ctrl_smoke about 0.5 at four corners, from the ss_cold run). The budget is 13.
+The bench columns come from run BBPD-4 and the line's from run BBPD-3. The bench's edges are 4 to 7 % faster
+than the taps'. About half of the gap is the drawn inverter's fingers (3 x 1 um nMOS, 5 x 1.2 um pMOS): a
+half-stage drawn that way gives 462.1 ps at ss_cold (run BBPD-3). The rest is the extracted node's coupling,
+10.53 fF in all on PHI0 against the 9.77 fF in the bench. The offset in ps scales with the edge time, so the bench
+understates it by up to 7 %. The fixed stage that the bench used before gave 401 to 439 ps (run BBPD-2), about
+1.6 times too fast at ff_cold. The line's delays at these codes are 4031 ps (ss_cold), 3979 ps (ss_hot),
+4000 ps (tt) and 4022 ps (ff_cold), the nearest to T at each corner (run BBPD-3).
 
-- Before, the old bbpd deck took 2.8 CPU-minutes at ss_cold alone. At four corners, with the new circuit, it
-  took 14.8.
-- The bench's per-point runs went from 16 ns to 9.4 ns (part 1) and 12 ns (HALF). The step limit went from 10 ps
-  to 20 ps, and the 2 ps offset grid became a bisection.
-- bbpd_small's 20 seeds cost 14 to 16 s each.
-- The faults check reruns bbpd at four corners: about 4.3 CPU-minutes more, under the faults budget.
-- These figures come from this session's ngspice on a shared machine. CI's stock build was not timed here.
+## 3. Results
 
-### What the runs say
-- **The race is gone.** No decision depends on the hold latch's start at any corner: 0 start-dependent points in
-  80 samples x 12 skews. Before the fix, 5 of 20 samples at ss_cold had them.
-- **DR-3 and HALF still work** at every corner without mismatch (row bbpd_wrong, 0).
-  - DR-3: decision 2 of each point follows a re-arm and the grant passing to the loser at T/2, over +-1.8 ns.
-  - HALF: over D in (0, 1.5 T).
-- **The re-arm works.** In bbpd_small and in bbpd every decision that needs the latch to flip from the forced
-  start is right, apart from the offset cases. In bbpd every second decision after a re-arm is right.
-- **The row bbpd_small_wrong fails on the detector's offset, not on the race.** At ss_cold, 6 of 480 decisions
-  are wrong, all at +-10 ps except one sample at +20 ps, and all from both starts. The same samples fail at every
-  corner with the same sign (2, 10, 12, 14, 15), and the same decisions were wrong before the fix.
-  - So the offset is the input stage's and the arbiter's mismatch. |offset| is above 10 ps in 4 to 5 samples of
-    20 at tt, ss_hot and ss_cold, and above 20 ps in sample 14 at ss_cold and ss_hot. The budget is 15 ps
-    (mismatch included): it is not met.
-  - The row stays as the brief sets it (10 ps points counted) and stands in `signoff/pending` with this reason.
-  - Mending it needs larger or longer input devices (xm1 to xm4), or an offset-trimmed arbiter. Both load the
-    taps, against DR-11's D(0) margin. That is not done here.
+The closer that waits for the latch was run on both benches, the new bench at all four corners.
 
-## What was not run
-- `dnl` at every corner with the new detector (DR-14's test list). It is the run that would move the DNL row's
-  pending entry (dnl sample 7, 0.36 LSB).
-- `lock` from reset on dnl sample 7's seed at ss_cold (two codes, <= 150 ps), and `lock` from reset with the
-  hold latch started at 1 (DR-18). The whole-circuit decks (lock.inc, dnl, codes, step, power) still force
-  h = 0 by .ic.
-- A per-seed offset figure. bbpd_small gives only brackets (10 and 20 ps). The bbpd deck's bisection runs
-  without mismatch, since a seeded bbpd at every corner would not fit CI.
-- `signoff run signoff/bittap.toml` (whole, or `--only faults`). The fault was checked by hand as above. The
-  full CI run would also judge the new rows against signoff/pending.
-- CI's stock ngspice timing of these benches.
-- pytest: `python3 -m pytest -q tests` passed (275) on the new netlist.
-
-## Later: the small-skew bench on the line's own tap edges, and the halved input inverters
-
-- **Symptom.** The small-skew bench's input stages (inverter 1/2 um into res_high_po 0.35 x 12 um) rose in 1.1 to
-  1.5 ns (10-90 %). The drawn, re-centred line's taps rise in about 470 ps at ss_cold near its lock code (3) and
-  670 ps at ff_cold near its lock code (37): scratch runs of the line on its extracted netlist (the three-level
-  grade with resistor 0.6 um), PHI4 and PHI8 at codes 3 and 37. An input buffer's trip-point mismatch in mV
-  turns into skew in proportion to the edge's time, so the first stage read two to three times the offset that
-  the line's taps give.
-- **Fix.** `benches/bbpd_small.sp`'s stages are now the line's inverter (3/6 um) into res_high_po 0.35 x 3 um and
-  the same two gate loads; the deck prints `ref_rise_ps` (401 to 439 ps over the 20 seeds at ss_cold). The
-  skew sweep of `benches/bbpd.sp` keeps its slower edges (its rows hold there).
-- **Also changed.** With the line's re-centring (docs/notes/dr11-recentre.md) the phase detector's first
-  inverters (xm1 to xm4) were halved with the samplers' (0.75/0.35 and 1/0.15 um), so that PHI0 and PHI8 carry
-  the same 4 fF as every other tap's sampler.
-- **Run** `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold -j 3` on the working tree that became commit
-  70eed07, with these two changes (build/scratch/bs1): wrong decisions in 3 samples of 20 (2, 14, 15), 5 reads of 480, every
-  one at the +10 ps point (pin skew +9.3 to +9.4 ps), none at 20 ps or more; `start_dependent` 1 point of 240
-  (sample 2 at +9.4 ps, where its offset lies: from h = 1 it read UP = 1, from h = 0 UP = 0), a tie at the
-  threshold rather than the DR-14 race, which gave 19 such points at 10 to 130 ps. Both rows stay in
-  `signoff/pending` with these figures; the offset's cause (input buffers and arbiter mismatch) is unchanged.
-
-## Stop 10: where the offset comes from, and three attempts at the +10 ps point (run BBPD-1)
-
-The wrong decisions that stay (3 samples of 20 at +10 ps, CI-3) are the detector's offset, not the race. Each
-variant below is a copy of commit 3c02719 with one change, run as `signoff sim signoff/bittap.toml bbpd_small
---corner ss_cold --samples 20` (the row's 20 fixed seeds); the committed circuit is the first line. None was
-adopted.
-
-| variant | samples with a wrong decision | start-dependent points | REF 10-90 % (ps) |
+| run | bench, corner | samples with a wrong decision (reads of 480) | start-dependent points (of 240) |
 |---|---|---|---|
-| committed (xm1-xm4 0.75/0.35 and 1/0.15 um) | 3 (2, 14, 15) | 1 (sample 2) | 401 to 439 |
-| attempt 1: input inverters xm1-xm4 twice as wide | 2 (14 among them) | 0 | 434 to 475 |
-| attempt 2a: second inverters xm5-xm8 twice as wide | 2 (14 among them) | 0 | 403 to 441 |
-| attempt 2b: arbiter NANDs xm9-xm16 twice as wide | 2 (14 among them) | 0 | 401 to 439 |
-| attempt 2c: grant filters xm17-xm20 twice as wide | 3 | 0 | 401 to 439 |
-| attempt 3: input inverters four times as wide (diagnostic) | 1 (15) | 0 | 498 to 546 |
-| diagnostic: L 0.3 from xm5 to xm20 (slower arbiter) | 14 | 14 | 402 to 440 |
-| diagnostic: the bench's shaping resistors 1.4 x 12 um (less mismatch in the bench) | 4 | 0 | 356 to 363 |
+| BBPD-2 | fixed stage, ss_cold | 2: 14 (+10 and +20 ps), 15 (+10) (5) | 1: sample 14 at +20.1 ps |
+| BBPD-4 | line stages, ss_cold | 4: 1, 3, 14 (-10 ps), 6 (+10) (7) | 1: sample 1 at -9.9 ps |
+| BBPD-4 | line stages, ss_hot | 3: 3, 14 (-10), 6 (+10) (6) | 0 |
+| BBPD-4 | line stages, tt | 1: 3 (-10) (2) | 0 |
+| BBPD-4 | line stages, ff_cold | 0 | 0 |
 
-Sample 14, the worst (2 wrong reads), decides wrongly at +9.3 ps and rightly at +20.1 ps at the pins in the
-committed circuit. It keeps its wrong reads through every change behind the input inverters (2a to 2c) and loses
-them only when the input inverters grow; the bench's own stages are not the cause (less mismatch there made no
-sample better). So the offset is the input inverters' trip-point mismatch over the tap's slope (about 3 mV/ps at
-ss_cold), as the block's header says, with the rest of the detector adding little.
+On the line's edges no decision at 20 ps or more is wrong, and every wrong decision is the offset of section 5.
+The seeds draw differently on the two benches, because the bench's stages come before the detector in the
+netlist. The `bbpd` bench (row `bbpd_wrong`, no mismatch) reads 0 wrong decisions at all four corners with the
+new closer, an offset of +-0.31 ps (its bisection's resolution) and no hysteresis. The planted fault
+`bbpd_swap` still applies to the new netlist and is caught: 48 wrong decisions at tt (run BBPD-9).
 
-Why none is taken: the input inverter is the tap's only load and is the samplers' first inverter too, so that
-PHI0 and PHI8 carry the same load as every other tap (DR-6). Lower offset needs more gate area (Pelgrom), and four
-times the area, which still leaves one sample wrong, adds about 12 fF to PHI8 and PHI0. At about 4 ps of D(0) at
-ss_cold a fF on a tap, the whole set of taps grown alike would take most of the line's 84 ps of D(0) margin,
-which DR-13's wiring spread already exceeds (recentre_margin); grown on PHI0 and PHI8 alone it would unbalance the
-bins. The row's +10 ps point is under the architecture's 15 ps offset budget; the rows stay pending with these
-figures, as out of reach for this tap load and line. Also seen: the start-dependent point is gone in attempts 1
-to 3, each of which moves sample 2's threshold off its +9.4 ps point, which fits a tie at the threshold, as above;
-the slower arbiter (L 0.3) made 14 points start-dependent, so the detector's speed matters there.
+## 4. Start-dependent points
+
+The slowed arbiter of DR-23 (L 0.3 on xm5 to xm20, a scratch copy) still shows start-dependent points with the
+new closer: 11 points in 11 samples, every one at +-10 ps or, in samples 14 and 15, at +20 ps (run BBPD-2),
+against 14 with the closer on h (run BBPD-1). They come from the arbiter, not from the closer. In sample 10 at
+-9.8 ps the two NAND outputs part by less than 0.4 V from 1.3 ns to 2.7 ns, no grant rises before CK falls at
+2.8 ns, and UP keeps the start. With the cross-coupled pMOS (xm10, xm14)
+at 2 or 3 um the grant still comes at 3.14 to 3.28 ns (run BBPD-2). The pair regenerates slowly at ss_cold
+because its metastable point, about 0.75 V, is barely above the nMOS threshold.
+
+The committed circuit shows the same effect, narrower. Sample 14 of BBPD-2 at +20.1 ps had its grant about 1.5 ns
+after the inputs rose. Sample 1 of BBPD-4 has thresholds of -9.78 ps (start 0) and -9.13 ps (start 1), and its
+point lies at -9.9 ps (run BBPD-5). Over the 20 seeds at ss_cold the two starts' thresholds differ by at most
+0.66 ps (run BBPD-5). A point that close to its sample's offset decides by the start, because an arbiter still
+metastable when CK falls leaves the latch as it was.
+
+## 5. Offset
+
+The spread is about twice what the input inverters' mismatch predicts as the block's comments stated it (a
+trip-point sigma of about 8 mV, 3.9 ps over two inverters at ss_cold's 2.9 mV/ps). The thresholds of the 20
+seeds at ss_cold, found by a 7-step bisection over +-40 ps from each start (resolution 0.6 ps), have a mean of
+-1.9 ps and a sigma of 7.2 ps, and three lie beyond 10 ps (-13.0, -10.2 and +15.9 ps; run BBPD-5).
+
+The kit's model card gives every device a Vt mismatch, switched per device by its `mult` parameter, which enters
+only the mismatch term (AGAUSS / sqrt(l w mult)) and not the device itself. A scratch deck set mult = 1e8 on every
+device but one group and bisected the same seed's threshold. The table below gives each group's share over the
+20 seeds at ss_cold, relative to the threshold without mismatch (+0.29 ps).
+
+| devices with mismatch | sigma (ps) | largest (ps) |
+|---|---|---|
+| all | 7.2 | +15.9 |
+| input inverters xm1 to xm4 | 5.0 | -13.7 |
+| second inverters xm5 to xm8 | 2.4 | +6.5 |
+| the bench's line stages, samplers and next stages | 3.1 | +-6.2 |
+
+In samples 3 and 6 the input pMOS alone moves the threshold by 0.0 ps and the input nMOS alone by -13.7 and
++4.1 ps. In sample 14 the line stages' share (-6.2 ps) is all in the two driving half-stages. In sample 6 the
+arbiter (xm9 to xm16) gives -1.2 ps and the grant filters 0.0 (run BBPD-5). Three causes follow.
+
+- The input nMOS (0.75/0.35 um) has a Vt sigma of 12.0 mV, not about 8. The card's nfet mismatch is
+  3.356 mV um / sqrt(W L) times size factors, (0.008 x 8/L + 0.992) (0.035 x 7/W + 0.965) (0.001 x 56/(W L) + 0.999),
+  which come to 1.84 at this size and stay near 1.8 at any shape of the same area. Over two inverters that is
+  5.8 ps at ss_cold, near the 5.0 ps measured.
+- The input pMOS has no share on the rising edges that the detector compares. At ss_cold the nMOS turns on at
+  about 0.72 V while the pMOS is nearly off.
+- The second inverters (pMOS 2/0.15 um, Vt sigma 10.7 mV) and the line's own stages add shares in quadrature.
+  The stages' mismatch changes the tap's slope between the detector's trip level and vdd/2, where the skew is
+  judged. The samplers' first inverter is the detector's input inverter, so the bins see much of the same slope
+  error.
+
+The attempts below keep the tap's load (DR-28). Each is a scratch copy with one change, run at ss_cold with the
+20 seeds and bisected as in BBPD-5. None was adopted.
+
+| attempt | change | symptom and figures | run |
+|---|---|---|---|
+| 1 | input pMOS xm2, xm4 from 1/0.15 to 0.5/0.3 um (the same gate area) | no gain: samples 3, 6, 14 wrong (6 reads), none start-dependent; sigma 7.1 ps, every seed within 0.7 ps of its committed threshold | BBPD-6 |
+| 2 | attempt 1 and second-inverter pMOS xm6, xm8 from 2/0.15 to 2/0.3 um | worse: 6 samples wrong (1, 2, 3, 6, 14, 18; 13 reads), sample 6 also at +20 ps, 1 start-dependent point | BBPD-7 |
+| 3 | input inverters rebalanced at the same gate area: nMOS 0.75/0.465, pMOS 0.42/0.15 um | small gain: samples 3, 6, 14 wrong (5 reads), 1 start-dependent point (sample 3 at -10 ps); sigma 6.9 ps, sample 3 from -13.0 to -10.7 ps, sample 6 +16.4 ps | BBPD-8 |
+
+Earlier attempts on the fixed-stage bench with the closer on h (run BBPD-1) point the same way: input inverters
+twice as wide left 2 samples of 20 wrong, four times as wide 1 (about 12 fF more on PHI0 and PHI8), and wider
+second inverters, arbiter or grant filters left 2, 2 and 3.
+
+The row is out of reach at this tap load. At a sigma of 7.2 ps about one seed in six lies beyond 10 ps (three
+of 20 in BBPD-5), and 20 seeds clear with confidence only when 10 ps is about 2.8 sigma, a sigma near 3.6 ps. The input inverters' share alone needs four times their
+gate area, about 12 fF more on each of PHI0 and PHI8, against DR-28 and the line's D(0) margin
+(recentre_margin), and the line stages' share is the line's own. The offset stays within the architecture's
+15 ps budget in 19 of the 20 seeds at ss_cold (run BBPD-5).
+
+## 6. Runs
+
+Every run uses signoff's fixed seeds 1 to 20 and one ngspice thread a run. CPU time is the `user` time.
+
+| run | what | how |
+|---|---|---|
+| CI-5 | clean-clone CI run of commit 73587d9, which gives the drawn line's lock codes | `.ci/run` |
+| BBPD-1 | attempts on commit 3c02719 (fixed-stage bench, closer on h) | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold --samples 20` on scratch copies |
+| BBPD-2 | the closer on hbi and hi with the fixed-stage bench at ss_cold, and the slowed-arbiter copy (L 0.3 on xm5 to xm20) once; probe decks from their folders | the same command on the working tree of 5a0f671 and on the copy, 2.5 CPU-minutes each |
+| BBPD-3 | the drawn line's taps at lock code -1, 0 and +1, no mismatch: clock buffer, extracted line, samplers, detector, 6 fF wires; and the bench at ss_cold with the drawn inverter's fingers in its include | a scratch deck under `signoff sim` at each corner; a scratch include |
+| BBPD-4 | the new bench at four corners, 20 seeds, and with `--samples 0` | `signoff sim signoff/bittap.toml bbpd_small --corner C --samples 20 -j 2`, 37.3 CPU-minutes for the four corners |
+| BBPD-5 | thresholds by bisection, and their split by device group | scratch decks from BBPD-4's ss_cold folders, run with their `.spiceinit` |
+| BBPD-6 to BBPD-8 | attempts 1 to 3 | as BBPD-4 at ss_cold on scratch copies, then as BBPD-5 |
+| BBPD-9 | the `bbpd` bench with the new closer, and with `tests/faults/bbpd_swap.patch` applied in a scratch copy | `signoff sim signoff/bittap.toml bbpd --corner tt,ss_cold` and `ss_hot,ff_cold`; the fault at tt |
+
+## 7. Open items
+
+- bbpd_small now costs about 37 CPU-minutes in CI, against about 2.5 for one corner with the fixed stage
+  (BBPD-4, BBPD-2): four corners, and six half-stages of 40 units each. The first half-stage of each input could
+  give way to a shaped source, and the runs could be shorter, once their effect on the edges is measured.
+- The arbiter's slow regeneration at ss_cold (section 4) leaves a band of about 0.7 ps around each sample's
+  offset where the decision follows the start.
+- `dnl` at every corner and `lock` from reset with the latch at 1 (DR-14, DR-18) have not been rerun with this
+  closer.
