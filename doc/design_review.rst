@@ -278,9 +278,9 @@ named in section 2.
        were, ``make bbpd-corners`` was not listed, and some measures lacked a test.
      - minor
      - This record; every figure from the last run that made it; the notes and pending in the design's terms;
-       ``make bbpd-corners`` listed in signoff/pending; tests of power_mw's garbled values and of a net missing
-       from layout/wiring.py's netlist.
-     - tests/test_bench.py, tests/test_wiring.py in pytest.
+       ``make bbpd-corners`` retired, its corners run in CI (DR-24); tests of settled_error_ps's negative worst,
+       of power_mw's garbled values and of a net missing from layout/wiring.py's netlist.
+     - tests/test_measure.py, tests/test_bench.py, tests/test_wiring.py in pytest.
      - (final CI run)
    * - DR-27
      - CKC carries 3 fF where the controller's clock pin will be about 15 fF, and three devices in

@@ -121,7 +121,6 @@ CI-5's `spec` checks took 2119 s (bittap.toml) and 1070 s (dline.toml, side by s
     make sim     # the whole circuit at tt: lock from reset and conversion figures
     make test    # build, pytest, and `signoff run` on each configuration in signoff/ (bittap.toml, dline.toml)
     make design  # the 45 % and 55 % clock-duty starts (signoff/extra/design.toml), outside CI
-    make bbpd-corners  # the phase detector's small-skew sweep, 20 seeds at tt, ss_hot, ff_cold, outside CI
                        # (last run on an earlier detector: signoff/pending, bbpd_corners)
     make crossings     # line, bbpd and lock at the crossings (signoff/extra/crossings.toml), outside CI
     make latch1        # lock from reset with the hold latch started at 1 (signoff/extra/latch1.toml), outside CI
