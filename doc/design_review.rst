@@ -36,7 +36,7 @@ named in section 2.
        docs/notes/dr11-recentre.md).
      - ``line`` at four corners on the drawn line in CI (rows line_d0, line_d40, line_max_step,
        line_lock_step); ``make crossings``.
-     - Met (CI-5): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.6 ps (ss_hot), steps
+     - Met (CI-6): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.5 ps (ss_hot), steps
        next to lock 66.7 to 73.7 ps. Missed at the two fast crossings, 76.5 and 78.9 ps against 75 (OCI-1,
        pending crossing_lock_step).
    * - DR-2
@@ -48,7 +48,7 @@ named in section 2.
        can't reach 2T.
      - ``lock`` from reset at four corners (lock_time, no_harmonic_lock); ``bbpd`` sweeps D over (0, 1.5 T)
        (bbpd_wrong).
-     - Met (CI-5): lock in 90, 53, 77 and 145 cycles (tt, ss_hot, ss_cold, ff_cold) at 0.992 to 1.005 periods;
+     - Met (CI-6): lock in 90, 53, 77 and 145 cycles (tt, ss_hot, ss_cold, ff_cold) at 0.992 to 1.005 periods;
        0 wrong decisions at every corner, HALF included.
    * - DR-3
      - With D = T + 300 ps the grant passes to FB when REF falls at T/2, a follower latch ends at UP and the loop
@@ -57,7 +57,7 @@ named in section 2.
      - Hold latch that takes the first grant only (closes once both inputs are high, reopens at re-arm), read on
        the falling CK edge.
      - ``bbpd`` skew sweep over +-1.8 ns at four corners (bbpd_wrong); planted fault bbpd_swap.
-     - Met (CI-5): 0 wrong decisions at every corner, offset 0.31 ps without mismatch; bbpd_swap caught by
+     - Met (CI-6): 0 wrong decisions at every corner, offset 0.31 ps without mismatch; bbpd_swap caught by
        bbpd_wrong.
    * - DR-4
      - Three cycles from decision to step against a four-cycle step make a 3-code limit cycle with \|D - T\| of
@@ -66,7 +66,7 @@ named in section 2.
      - Decision to step in two cycles (hold latch read on the falling CK edge, one synchroniser flop, then the
        register), detector offset within 15 ps.
      - ``ctrl_smoke``; ``lock`` prints the codes visited over the last 32 cycles (lock_codes).
-     - Met (CI-5): two codes at every corner, settled error 36.2 to 69.7 ps; ctrl_smoke 0 failures.
+     - Met (CI-6): two codes at every corner, settled error 36.4 to 69.7 ps; ctrl_smoke 0 failures.
    * - DR-5
      - Bit 0 is retimed on the CK edge that re-clocks its own sampler, so every code carries the next cycle's
        bit 0 (about 56 of 64 edges non-thermometric).
@@ -75,8 +75,8 @@ named in section 2.
        the rising edge, then one common rising edge. CK taken from the lead-in stage's inner node PHIL
        (docs/notes/dr5-ck-skew.md).
      - ``codes`` at four corners (thermometric, ck_skew).
-     - Met (CI-5): 1, 1, 1 and 0 non-thermometric edges (tt, ss_hot, ss_cold, ff_cold), each the next edge's
-       word of DR-22; PHI0-to-CK skew 30 to 83 ps against 300.
+     - Met (CI-6): 0 non-thermometric edges at every corner (CI-5's 1 at tt, ss_hot and ss_cold was the next
+       edge's word of DR-22); PHI0-to-CK skew 30 to 83 ps against 300.
    * - DR-6
      - PHI0 and REF see the clock buffer's sharp edge while every other tap has a varactor-loaded one: bin 0 runs
        30 to 50 ps short and REF and FB cross the NAND threshold differently.
@@ -84,7 +84,7 @@ named in section 2.
      - Lead-in stage, identical to the others, makes PHI0; PHI0 and PHI8 carry equal loads; ``dnl`` drives the
        line from the clock buffer.
      - ``dnl`` at four corners, 20 seeds (dnl); ``bbpd`` offset.
-     - Met (CI-5): worst of 20 seeds 0.157, 0.177, 0.151 and 0.174 LSB (tt, ss_hot, ss_cold, ff_cold); offset
+     - Met (CI-6): worst of 20 seeds 0.157, 0.177, 0.152 and 0.175 LSB (tt, ss_hot, ss_cold, ff_cold); offset
        0.31 ps without mismatch.
    * - DR-7
      - The locked error reaches a full step plus the offset at the far code of the limit cycle, so the wrap bin
@@ -93,7 +93,7 @@ named in section 2.
      - The ``dnl`` trim search finds both codes of the limit cycle with the transistor detector and reports the
        worse; 75 ps a step next to lock; the model alternates between both codes.
      - ``dnl`` at four corners, 20 seeds (dnl, dnl_stretch); ``model``.
-     - Met on transistors (CI-5): 0.151 to 0.177 LSB; the 0.1 LSB stretch missed. ``model`` not built
+     - Met on transistors (CI-6): 0.152 to 0.177 LSB; the 0.1 LSB stretch missed. ``model`` not built
        (pending model).
    * - DR-8
      - Counting zeros decodes a 1 ns pulse 4 to 6 LSB late, and dark-count pulses are short.
@@ -102,7 +102,7 @@ named in section 2.
        transition in the same cycle flagged; the lock and codes benches use pulses of at least 2T.
      - tests/test_decode.py on tests/cases/decode_cases.json: pulses of T/4 to 3T/4 on taps and in the wrap bin,
        bubbles and garbled words.
-     - Met: 33 cases pass in pytest (CI-5).
+     - Met: 33 cases pass in pytest (CI-6).
    * - DR-9
      - 43 flops at about 40 fJ a cycle draw 0.55 mW with the clock tree against the 0.4 mW budgeted for the
        controller.
@@ -110,7 +110,7 @@ named in section 2.
      - Shift register clocked through the kit's clock gate, enabled once every four cycles (about 0.2 mW).
      - ``power`` with the controller as the kit's cell transistors.
      - Open. The enable is in rtl/dll_ctrl.sv; the controller does not run as cells yet, so ``power`` counts the
-       analog blocks alone: 2.066 mW at tt (CI-5), over the 2.0 mW row (pending bittap:spec:power,
+       analog blocks alone: 2.077 mW at tt (CI-6), over the 2.0 mW row (pending bittap:spec:power,
        power_controller).
    * - DR-10
      - The plan's runs add up to about 244 core-minutes, 40 to 45 minutes on 8 cores, against the 30-minute aim.
@@ -118,7 +118,7 @@ named in section 2.
      - Short trim searches, ``codes`` at one edge every two cycles, ``dnl`` bisecting on short runs of the
        line, faults aimed at short benches.
      - CI run time printed by ``.ci/run``.
-     - Open: 2191 s (CI-5), see DR-15.
+     - Open: 2739 s (CI-6), see DR-15.
    * - Plan case 1
      - With a 45 % duty, D just above T/2 puts PHI8's pulse wholly between two PHI0 pulses; the hold latch never
        closes, UP reads 0 and the loop runs back to code 0.
@@ -127,8 +127,8 @@ named in section 2.
        (rtl/dll_ctrl.sv, docs/notes/duty-start.md).
      - ``ctrl_smoke`` (the boost); ``lock_d45`` and ``lock_d55`` from reset at ff_cold (``make design``, outside
        CI).
-     - Met: ctrl_smoke 0 failures (CI-5); 45 % and 55 % duty lock in 145 cycles each at 0.995 and 0.997 periods,
-       135.7 and 133.8 ps (OCI-1).
+     - Met: ctrl_smoke 0 failures (CI-6); 45 % and 55 % duty lock in 145 cycles each at 0.995 and 0.997 periods,
+       135.7 and 133.8 ps (OCI-1, on the detector and lock measure before DR-20 and DR-23).
    * - Plan case 2
      - Loading a stored code whose delay is just above T leaves the start-up climb running, and HALF = 1 drives
        the register up to 2T.
@@ -138,7 +138,7 @@ named in section 2.
      - ``ctrl_smoke`` (load ends the climb); ``step`` loads the limit cycle's upper code at reset release,
        ``codes`` and ``power`` the lower one.
      - Met: ctrl_smoke 0 failures, step_slip 0 and step_recovery 3 to 23 cycles at four corners, codes
-       thermometric met (CI-5).
+       thermometric met (CI-6).
    * - DR-11
      - The drawn tile carries 10 to 16 fF more on every node than the schematic, which puts D(0) at ss_cold at
        4.0 to 4.4 ns, above T.
@@ -148,9 +148,9 @@ named in section 2.
        halved; docs/notes/dline-layout.md, docs/notes/dr11-recentre.md).
      - ``signoff extract`` of one tile, then the whole line; ``line`` at four corners on the drawn line;
        ``power`` at tt.
-     - Wiring 9.77 fF on each of the 18 loaded nodes. Line rows met (CI-5, DR-1). The re-centring targets with
-       3 sigma of mismatch and +-14 % of wiring are not met (pending recentre_margin). Power 2.066 mW at tt
-       (CI-5), of which the line takes 1.605 mW (POW-1).
+     - Wiring 9.77 fF on each of the 18 loaded nodes. Line rows met (CI-6, DR-1). The re-centring targets with
+       3 sigma of mismatch and +-14 % of wiring are not met (pending recentre_margin). Power 2.077 mW at tt
+       (CI-6); the line took 1.605 mW of POW-1's 2.066.
    * - DR-12
      - Once the line is extracted the taps' wires to the samplers and the detector are in no deck (90 to 155 ps
        of D(0) at ss_cold), and the PHI8 dummy's ideal 30 fF fails LVS.
@@ -158,7 +158,7 @@ named in section 2.
      - The taps' outside wires as estimated capacitors in spice/bittap.sp and benches/line.sp (6 fF each, equal
        on PHI0 to PHI8); the detector beside PHI8; the dummy a real half-stage with 40 units.
      - LVS; ``line`` and ``dnl`` on the extracted line with those loads.
-     - Met (CI-5): LVS match (977 devices, 53 ports); line rows and dnl at four corners as in DR-1 and DR-6.
+     - Met (CI-6): LVS match (977 devices, 53 ports); line rows and dnl at four corners as in DR-1 and DR-6.
    * - DR-13
      - One extracted netlist serves every corner while the kit moves wiring capacitance by about +-14 %: 56 to
        115 ps of D(0) at ss_cold and 30 to 77 ps of D(40) at ff_cold that no run shows.
@@ -176,8 +176,7 @@ named in section 2.
      - ``bbpd_small`` from both starts, 20 seeds (bbpd_small_wrong, bbpd_small_start); ``lock`` on sample 7's
        seed at ss_cold, outside CI; ``dnl`` at four corners.
      - The race is gone: dnl sample 7 at ss_cold 0.060 LSB (CI-2); lock on seed 7 in 77 cycles, two codes,
-       124.0 ps (OCI-1). bbpd_small at ss_cold: 3 of 20 seeds wrong at +10 ps and 1 start-dependent point, from
-       the detector's offset, pending (CI-5, BBPD-1; DR-23, DR-24).
+       124.0 ps (OCI-1, before DR-23). The offset that remains is reported under DR-24.
    * - DR-15
      - At the measured cost a process the planned runs floor at 260 to 370 CPU-minutes, 33 to 47 minutes on 8
        cores.
@@ -186,21 +185,22 @@ named in section 2.
        ``codes``, a first guess for the trim search, two cycles a code on the line, the layout fault at LVS),
        then the line's saved vectors and a guess by temperature (docs/notes/ci-time.md).
      - CI run time printed by ``.ci/run``; CPU per bench in docs/notes/ci-time.md.
-     - Open (CI-5): 2191 s on 8 cores, about 320 CPU-minutes, ``lock`` at ff_cold alone 26 CPU-minutes (pending
-       ci_time).
+     - Open (CI-6): 2739 s on 8 cores; the run folders' times add up to 426 minutes on a machine loaded 8 to 12
+       deep, ``lock`` at ff_cold 36 of them; CI-5 took 2191 s before ``bbpd_small`` moved to four corners
+       (pending ci_time).
    * - DR-16
      - A fresh clone on a machine without matplotlib stops pytest at collection and ``.ci/run`` exits 2.
      - major
      - ``.ci/run`` installs every package that the project imports into its own environment and fails plainly
        when ``$PYTHON_EXE`` does not import klayout.
      - ``.ci/run`` in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME.
-     - Met (CI-5): exit 0, pytest 283 passed. The klayout check is newer than CI-5.
+     - Met (CI-6): exit 0, pytest 350 passed, the klayout check passed.
    * - DR-17
      - The line rows run outside CI, so no gate holds the range and step of the drawn line.
      - major
      - The line rows on the drawn line in signoff/dline.toml, in CI.
      - ``signoff run signoff/dline.toml`` in CI.
-     - Met (CI-5): SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout
+     - Met (CI-6): SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout
        fault caught by LVS).
    * - DR-18
      - The hold latch and the UP and HALF flops have no reset and every deck forces the latch to 0, while the
@@ -210,8 +210,9 @@ named in section 2.
        decision, which the start can't reach.
      - ``bbpd`` from the start opposite to the right decision; ``bbpd_small`` from both starts; ``lock`` with
        the latch started at 1 (``make latch1``, outside CI).
-     - Met: bbpd_wrong 0 at four corners (CI-5); latch at 1 locks at ss_cold in 77 cycles, 119.3 ps, and at
-       ff_cold in 145 cycles, 132.2 ps, as from 0 (OCI-1). bbpd_small: 1 start-dependent point (CI-5, DR-23).
+     - Met: bbpd_wrong 0 at four corners (CI-6); latch at 1 locks at ss_cold in 77 cycles and at ff_cold in
+       145 cycles, as from 0 (OCI-1, on the detector and lock measure before DR-20 and DR-23, not run since).
+       bbpd_small: 1 start-dependent point in 960 (CI-6, DR-23).
    * - DR-19
      - The records gave 0 bubbles at every corner from an earlier commit, where the landed commit gave 1 at
        ss_cold.
@@ -219,8 +220,8 @@ named in section 2.
      - Figures from the last recorded CI run; each bubble's edge and words printed and explained
        (docs/notes/dr19-codes-bubble.md).
      - ``codes`` at four corners with each bubble's edge and words.
-     - Met (CI-5): every bubble is the next rising edge's correct word inside a wrap-bin falling edge's window,
-       no sampler or retime margin; the measure is mended under DR-22.
+     - Met: CI-5's bubbles were each the next rising edge's correct word inside a wrap-bin falling edge's window,
+       no sampler or retime margin (CODES-1, CODES-2); the measure is mended under DR-22.
    * - DR-20
      - The locked delay can't exceed 150 ps as measured, because lock is read from the first cycle after which
        \|D - T\| stays within 150 ps; at ss_hot the loop leaves the band at cycles 52 to 55 (+198 ps) and the row
@@ -230,7 +231,9 @@ named in section 2.
        tracks UP) and the error read over a fixed count of cycles after it.
      - Known-answer cases with a 151 ps excursion inside the window (tests/test_measure.py); ``lock`` at four
        corners (lock_time, locked_delay).
-     - (final CI run)
+     - Met (CI-6): locked_delay 70.0, 55.3, 36.4 and 50.1 ps (tt, ss_hot, ss_cold, ff_cold) over the 64 cycles
+       after the lock event, which came 101, 65, 89 and 157 cycles after the reset release; lock_time 90, 53, 77
+       and 145 cycles (docs/notes/dr20-lock-window.md).
    * - DR-21
      - A slip is a cycle outside 0.5 to 1.5 T, 2 ns away, while the largest excursion through the supply step is
        187 ps, and UP is not saved, so a wrong decision goes unseen.
@@ -238,7 +241,8 @@ named in section 2.
      - Slips also counted from the detector's decisions whose sign disagrees with T - D beyond the offset
        budget.
      - Known-answer cases (tests/test_measure.py); ``step`` at four corners (step_slip).
-     - (final CI run)
+     - Met (CI-6): 0 slips at every corner, none from a decision and none from D's range; 63 to 94 decisions
+       judged a run beyond 30 ps; recovery 4, 11, 23 and 3 cycles (docs/notes/step-slips.md).
    * - DR-22
      - A wrap-bin falling edge's three-cycle window holds the next rising edge's correct word, 00000001, and
        counts it: the one bubble at tt, ss_hot and ss_cold, at the row's limit.
@@ -246,14 +250,17 @@ named in section 2.
      - Each word judged against the edge whose transition it holds.
      - A case with two edges two cycles apart (tests/test_measure.py); ``codes`` at four corners
        (thermometric).
-     - (final CI run)
+     - Met (CI-6): 0 bubbles at every corner (thermometric).
    * - DR-23
      - The closer fires when h crosses an nMOS threshold, not when the latch has regenerated: with the arbiter
        slowed (L 0.3) 14 start-dependent points come back, and one remains in the circuit (sample 2, +9.4 ps).
      - major
      - Close on the latch's regenerated state (an inverter of hb in ga's branch, of h in gb's).
      - ``bbpd_small`` from both starts (bbpd_small_start); the slowed-arbiter variant once, recorded.
-     - (final CI run)
+     - Met in the circuit (CI-6): 1 start-dependent point in 960, ss_cold sample 1 at -9.9 ps, within 0.7 ps of
+       its own threshold, where the arbiter is still metastable when CK falls (pending bbpd_small_start).
+       Missed in the slowed-arbiter copy: 11 points in 11 samples, from the slowed arbiter's metastability
+       (BBPD-2, pending slowed_arbiter_start).
    * - DR-24
      - ``bbpd_small`` shapes FB and REF with a fixed stage that gives the tap's edge at ss_cold only; at ff_cold,
        where the tap is slowest (670 ps), its edge is about 2.5 times faster, so the offset there is
@@ -262,7 +269,10 @@ named in section 2.
      - FB and REF from the line's own half-stage at each corner's lock code, 20 seeds at four corners in CI,
        the mismatch split between the inputs and the rest, a longer pMOS tried.
      - ``bbpd_small`` at four corners, 20 seeds (bbpd_small_wrong, bbpd_small_start).
-     - (final CI run)
+     - Missed (CI-6): wrong decisions only at +-10 ps, 2, 6, 7 and 0 reads (tt, ss_hot, ss_cold, ff_cold) in
+       1, 3, 4 and 0 samples of 20; none at 20 ps or more. Threshold sigma 7.2 ps at ss_cold, the input
+       inverters 5.0 of it; a longer pMOS at equal area gave no gain (BBPD-5 to BBPD-8, pending
+       bbpd_small_wrong). The bench's edges rise in 567, 495, 442 and 645 ps.
    * - DR-25
      - The plan's first draft of the lower-power line put the spread down to a resistor-dominated stage, while
        the measured spread stays 1.86 to 1.94 for every resistor from 0.5 to 2.22 um; forty minimum units then
@@ -271,7 +281,7 @@ named in section 2.
      - The plan prices the line by its fixed load C_o (about 3 C_o at lock) and lists the levers cheapest first
        ("bittap architecture", section "The line at lower power"); no lever reaches the 1.0 mW stretch row.
      - ``power`` at tt with the controller as cells; ``line`` at four corners and the crossings.
-     - Not run: covered by the power work still to come. Today 2.066 mW at tt for the analog blocks (CI-5).
+     - Not run: covered by the power work still to come. Today 2.077 mW at tt for the analog blocks (CI-6).
    * - DR-26
      - The records contradict each other: the review table kept figures that later runs replaced and was not a
        design review record, files spoke in other terms than the design's, notes said runs were not made that
@@ -281,14 +291,15 @@ named in section 2.
        ``make bbpd-corners`` retired, its corners run in CI (DR-24); tests of settled_error_ps's negative worst,
        of power_mw's garbled values and of a net missing from layout/wiring.py's netlist.
      - tests/test_measure.py, tests/test_bench.py, tests/test_wiring.py in pytest.
-     - (final CI run)
+     - Met (CI-6): pytest 350 passed.
    * - DR-27
      - CKC carries 3 fF where the controller's clock pin will be about 15 fF, and three devices in
        spice/clkbuf.sp take pd = 2W + 1.16 against the file's 2W + 0.58.
      - minor
      - The 15 fF estimate on CKC until the controller runs as cells; the three perimeters corrected.
      - The whole-circuit benches at four corners (ck_skew, the lock rows).
-     - (final CI run)
+     - Met (CI-6): PHI0-to-CK skew 30 to 83 ps, the lock rows as in DR-20; the junction rule checked on every
+       netlist in pytest.
    * - DR-28
      - Every power lever that slows the tap edges turns mismatch into timing: halving the slope doubles the
        detector's offset in ps, the stage inverters' trip-point mismatch and the wrap bin (99 ps, 0.198 LSB,
@@ -319,6 +330,11 @@ The results name these runs.
    * - Run
      - What was run
      - Record
+   * - CI-6
+     - ``.ci/run`` in a clean clone of commit 5c0eb48 (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
+       stock ngspice 45 on 8 cores: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending,
+       SIGNOFF PASS on dline.toml, pytest 350 passed, 2739 s.
+     - README.md
    * - CI-5
      - ``.ci/run`` in a clean clone of commit 73587d9 (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
        stock ngspice 45 on 8 cores: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending,
@@ -334,6 +350,10 @@ The results name these runs.
    * - POW-1, POW-2
      - ``power`` at tt block by block, and three attempts at the line's stage.
      - docs/notes/power.md
-   * - BBPD-1
-     - ``bbpd_small`` at ss_cold, 20 seeds, with three attempts at the detector's offset.
+   * - BBPD-1 to BBPD-9
+     - ``bbpd_small`` and ``bbpd`` on the detector before and after DR-23, the slowed-arbiter copy, the offset's
+       split and attempts.
      - docs/notes/dr14-bbpd-race.md
+   * - LOCK-1, STEP-2, STEP-3, CODES-1, CODES-2
+     - ``lock``, ``step`` and ``codes`` at one corner each on the new decks and measures.
+     - docs/notes/dr20-lock-window.md, docs/notes/step-slips.md, docs/notes/dr19-codes-bubble.md

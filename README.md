@@ -29,78 +29,82 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 
 ## 1. Results
 
-The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only);
-the other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
-from CI-5:
+The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only).
+The other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
+from CI-6:
 
-- **CI-5**: `.ci/run` in a clean clone of commit 73587d9, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
-  HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, `signoff run` SIGNOFF OPEN on
-  bittap.toml (every failure on `signoff/pending`) and SIGNOFF PASS on dline.toml; pytest 283 passed. Printed run
-  time 2191 s. The commits after 73587d9 change the README, notes, the design review record and pending's reasons
-  only.
-- **CI-4** (commit f9966bc) and **CI-3** (commit 40fac7b), the same runs on earlier commits with the same benches and
-  circuits: every figure the same as CI-5's, printed times 2279 s and 2624 s.
-- The figures of earlier runs (CI-1, CI-2, FIX-1) are in the git history of this file. CI-5 gives the same figures
-  as CI-2 and FIX-1 wherever the decks are the same; the one change is `step_slip` at ff_cold (below).
+- **CI-6**: `.ci/run` in a clean clone of commit 5c0eb48, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+  HOME), on this machine's stock ngspice 45, 8 cores, nothing else running. It exited 0 with `signoff run` SIGNOFF
+  OPEN on bittap.toml (every failure on `signoff/pending`), SIGNOFF PASS on dline.toml and pytest 350 passed, in a
+  printed run time of 2739 s. The commits after 5c0eb48 change the README, notes, the design review record and
+  pending's reasons only.
+- The figures of earlier runs (CI-1 to CI-5, FIX-1) are in the git history of this file.
+
+The table lists each row at the four corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind |
 |---|---|---|---|---|---|---|
 | lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line |
+| lock event (lock.lock_event_cycles; DR-20) | - | 101 | 65 | 89 | 157 | extracted line |
 | no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted line |
-| locked_delay (lock.delay_error_ps) | <= 150 ps | 141.4 | 145.5 | 119.7 | 132.2 | extracted line |
-| settled limit cycle (lock.settled_error_ps, last 32 cycles; DR-7) | - | 69.7 | 55.6 | 36.2 | 50.1 | extracted line |
+| locked_delay (lock.delay_error_ps, 64 cycles after the event) | <= 150 ps | 70.0 | 55.3 | 36.4 | 50.1 | extracted line |
+| settled limit cycle (lock.settled_error_ps, the window's last 32 cycles; DR-7) | - | 69.7 | 55.3 | 36.4 | 49.6 | extracted line |
 | lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted line |
-| function_tt, function (lock.conv_error_lsb, the first 16 edges after lock) | <= 1 LSB | 0.251 | 0.625 | 0.689 | 0.254 | extracted line |
-| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.151 | 0.174 | extracted line |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after the event) | <= 1 LSB | 0.253 | 0.689 | 0.688 | 0.254 | extracted line |
+| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.152 | 0.175 | extracted line |
 | dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted line |
-| thermometric (codes.bubbles) | <= 1 | 1 | 1 | 1 | 0 | extracted line (each bubble the falling edge of docs/notes/dr19-codes-bubble.md) |
+| thermometric (codes.bubbles) | <= 1 | 0 | 0 | 0 | 0 | extracted line |
 | ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted line |
-| step_slip (step.slips) | 0 | 0 | 0 | 0 | 0 | extracted line |
+| step_slip (step.slips: wrong decisions, D out of range) | 0 | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | extracted line |
+| decisions judged beyond 30 ps (step.decisions_judged) | - | 69 | 66 | 94 | 63 | extracted line |
 | step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
-| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.066** (over) | - | - | - | extracted line (pending) |
+| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.077** (over) | - | - | - | extracted line (pending) |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic |
 | bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic |
-| bbpd_small_wrong, bbpd_small_start (20 seeds at ss_cold) | 0, 0 | - | - | 2 in sample 14; 1 start-dependent point (sample 2) | - | schematic (pending: the offset) |
+| bbpd_small_wrong (20 seeds; reads, samples) | 0 | **2** (1) | **6** (3) | **7** (4) | 0 | schematic, on the line's half-stages (pending) |
+| bbpd_small_start (20 seeds) | 0 | 0 | 0 | **1** | 0 | schematic, on the line's half-stages (pending) |
 | ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | d_cosim, no transistors |
 | line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted (signoff/dline.toml) |
 | line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted |
-| line_max_step (line.max_step_ps) | <= 120 ps | 92.8 | 117.6 | 113.5 | 73.7 | drawn line, extracted |
+| line_max_step (line.max_step_ps) | <= 120 ps | 93.0 | 117.5 | 113.5 | 73.7 | drawn line, extracted |
 | line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.7 (38) | drawn line, extracted |
 | drawn line: DRC (KLayout, Magic), LVS, extraction, layout fault | 0, 0, match, done, caught | | | | | SIGNOFF PASS of signoff/dline.toml |
 | planted circuit fault (bbpd_swap) | caught by bbpd_wrong | | | | | signoff/bittap.toml faults: PASS |
 
-The tt, ss_hot and ss_cold line rows that the table gives beyond their rows' corners (D(0) at tt and ff_cold,
-D(40) at tt and ss) are the same runs' figures as their post script printed them; `signoff` judges d0 at ss and
-d40 at ff_cold only.
+The line rows beyond their rows' corners (D(0) at tt and ff_cold, D(40) at tt and ss) are the same runs' figures as
+their post script printed them; `signoff` judges d0 at ss and d40 at ff_cold only.
 
 Notes on the figures:
 
-- **Step slip at ff_cold** now reads 0. The 5 that FIX-1 counted were the bench's first five cycles, at code 0
-  before `load` presets the register (D(0) = 1.96 ns, just under T/2 at ff_cold), 27 to 43 ns before the supply
-  step; the measure now counts slips from the step's start, as the row reads, and prints the cycles before it as
-  `out_before_step` (5 at ff_cold, 0 elsewhere; docs/notes/step-slips.md).
-- **Conversion.** The 16 edges are the first 16 after lock, while the loop is still settling, so the error is
-  larger than the first cut's 0.25 LSB (which was read 100 cycles after lock) at the ss corners.
-- **Power** at tt is 2.066 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. The
-  line takes 1.605 mW of it (78 %) and the other blocks 0.46 mW together (run POW-1, docs/notes/power.md), and
-  three attempts at the line's stage (run POW-2) show why: at lock its power times its start delay D(0) is set by
-  each node's fixed capacitance, so with D(0) at its bound the analog blocks would still take about 1.90 mW, over
-  the 1.8 mW the plan gives them. Pending `bittap:spec:power`: out of reach for the committed tile only, and the
-  levers of the plan's section "The line at lower power" ("bittap architecture") are the power work still to come.
-- **Phase detector offset** (bbpd_small_wrong): 3 of 20 seeds at ss_cold decide wrongly at +10 ps, none at 20 ps
-  or more; the race of DR-14 is gone. Three attempts (run BBPD-1, docs/notes/dr14-bbpd-race.md) show the offset set
-  by the input inverters' trip-point mismatch, which only more gate area on every tap would cut. Pending.
-- **Locked delay** reads 145.5 ps at ss_hot, but as CI-5 measured it the figure can't exceed 150 ps: lock was read
-  from the first cycle after which |D - T| stays within 150 ps, and at ss_hot the loop leaves that band at cycles
-  52 to 55 (+198 ps). Lock is now defined by the register's first reversal once it tracks UP (DR-20,
-  doc/design_review.rst).
+- **Lock** is the register's first reversal of direction among its tracking steps, after the climb and the twelve
+  boost steps (DR-20, docs/notes/dr20-lock-window.md). The deck ends 64 cycles after it, and every lock row reads
+  those cycles. The locked delay now reads 36 to 70 ps, where CI-5 read 120 to 146 ps from the first cycle inside
+  the band: the approach before the event, such as the boost's overshoot at ss_hot, is no longer in the window.
+- **Slips** count a decision whose sign disagrees with its own pair's spacing (REF - FB) beyond 30 ps, the
+  detector's 15 ps offset budget and 15 ps of margin, as well as a D outside 0.5 to 1.5 T (DR-21,
+  docs/notes/step-slips.md). No step run has mismatch, so the detector's offset is not exercised there.
+- **Codes.** Each word is judged only against the edge whose transition it holds (DR-22). The one bubble that CI-5
+  counted at tt, ss_hot and ss_cold was the next edge's correct word (docs/notes/dr19-codes-bubble.md).
+- **Phase detector.** The closer now closes on the hold latch's regenerated state (DR-23), and `bbpd_small` runs on
+  the line's own half-stages at each corner's lock code, 20 seeds at four corners (DR-24). Every wrong decision is
+  at the +-10 ps points, none at 20 ps or more. The threshold's sigma is 7.2 ps at ss_cold, 5.0 of it from the
+  input inverters, and three attempts at equal tap load gave no gain (docs/notes/dr14-bbpd-race.md). The one
+  start-dependent point lies within 0.7 ps of its sample's threshold, where the arbiter is still metastable when
+  CK falls. With the arbiter slowed (L 0.3, a scratch copy, BBPD-2) 11 such points remain. All three rows are
+  pending.
+- **Power** at tt is 2.077 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. CI-5
+  read 2.066 mW. Between the two runs CKC took its 15 fF estimate (DR-27) and the closer two inverters, and the
+  share of each was not measured. The line took
+  1.605 mW of POW-1's 2.066 (docs/notes/power.md). Pending `bittap:spec:power`: out of reach for the committed
+  tile only, and the levers of "bittap architecture", section "The line at lower power", are not built yet.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
   re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
   `recentre_margin` (docs/notes/dr11-recentre.md).
-- **Runs outside CI on this line** (run OCI-1, docs/notes/outside-ci-runs.md): the duty starts, `lock` on seed 7 and
-  with the hold latch started at 1 meet every row; the crossings meet every row but the line's step next to lock at
-  the two fast crossings (76.5 and 78.9 ps, pending `crossing_lock_step`); DR-13's wiring +-14 % misses the range by
-  15 ps (D(0)) and 34 ps (D(40)) (pending under recentre_margin).
+- **Runs outside CI** (run OCI-1, docs/notes/outside-ci-runs.md) were made on the detector and the lock measure
+  before DR-20 and DR-23, and have not been run since. Then the duty starts, `lock` on seed 7 and with the hold
+  latch started at 1 met every row, and the crossings met every row but the line's step next to lock at the two
+  fast crossings (76.5 and 78.9 ps, pending `crossing_lock_step`). DR-13's wiring +-14 % missed the range by 15 ps
+  (D(0)) and 34 ps (D(40)), pending under recentre_margin.
 
 ![the drawn line](docs/dline_layout.png)
 
@@ -108,12 +112,11 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-5 printed 2191 s (36.5 minutes) on 8 cores; CI-4 and CI-3 took 2279 s and 2624 s for the same
-benches, over the 30-minute aim (pending `ci_time`).
-CI-5's `spec` checks took 2119 s (bittap.toml) and 1070 s (dline.toml, side by side). The longest single run is
-`lock` at ff_cold, 26 CPU-minutes when measured alone (over the 20-minute limit for one run); the whole is about
-320 CPU-minutes, over the 240 of the plan (docs/notes/ci-time.md). A landing machine twice as slow would take 73 to
-88 minutes, within CI's 120.
+**CI time.** CI-6 printed 2739 s (45.6 minutes) on 8 cores, over the 30-minute aim (pending `ci_time`); CI-5 took
+2191 s before `bbpd_small` ran at four corners. The times of CI-6's run folders add up to 426 minutes on a machine
+loaded 8 to 12 deep: `lock` 103, `codes` 75, `line` 74, `dnl` 73, `step` 47, `bbpd_small` 45, the rest 8. The
+longest single run is `lock` at ff_cold, 36 minutes there, over the 20-minute limit for one run
+(docs/notes/ci-time.md). A landing machine twice as slow would take about 92 minutes, within CI's 120.
 
 ## 2. Use
 
@@ -121,7 +124,6 @@ CI-5's `spec` checks took 2119 s (bittap.toml) and 1070 s (dline.toml, side by s
     make sim     # the whole circuit at tt: lock from reset and conversion figures
     make test    # build, pytest, and `signoff run` on each configuration in signoff/ (bittap.toml, dline.toml)
     make design  # the 45 % and 55 % clock-duty starts (signoff/extra/design.toml), outside CI
-                       # (last run on an earlier detector: signoff/pending, bbpd_corners)
     make crossings     # line, bbpd and lock at the crossings (signoff/extra/crossings.toml), outside CI
     make latch1        # lock from reset with the hold latch started at 1 (signoff/extra/latch1.toml), outside CI
     make dr13          # the drawn line with its extracted capacitors x 1.14 / x 0.86 (DR-13), outside CI

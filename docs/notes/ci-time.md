@@ -240,3 +240,26 @@ spread of this machine's speed from one run to the next (not measured otherwise)
 
 CI-5, the same run on commit 73587d9 (the step measure's mask shared, pending's reasons): exit 0, every figure the
 same as CI-4's, printed time **2191 s (36.5 minutes)**; `spec` 2119 s on bittap.toml and 1070 s on dline.toml.
+
+## 10. CI-6: the clean-clone run of commit 5c0eb48
+
+The same run, nothing else on the machine: exit 0, printed time **2739 s (45.6 minutes)**; `spec` 2661 s on
+bittap.toml. Two changes lengthen it. `bbpd_small` runs its 20 seeds at four corners instead of ss_cold alone, on
+six of the line's 40-unit half-stages a run (DR-24), and `lock` runs to 64 cycles after its event (DR-20), 229
+cycles at ff_cold against 205. The run folders' times, read from their files' first and last writes, add up to 426
+minutes on a machine loaded 8 to 12 deep. They are wall times under that load, not CPU-minutes.
+
+The table lists each bench's sum over its runs.
+
+| bench | minutes, all runs |
+|---|---|
+| lock | 103.3 (ff_cold 36.2) |
+| codes | 75.4 |
+| line (dline.toml) | 74.1 |
+| dnl | 73.2 |
+| step | 47.3 |
+| bbpd_small | 44.6 |
+| power, bbpd, ctrl_smoke | 8.4 |
+
+`ci_time` stays pending with these figures. A landing machine twice as slow would take about 92 minutes, within
+CI's 120.

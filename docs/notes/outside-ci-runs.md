@@ -6,6 +6,10 @@ All runs below were made once on this machine, on the drawn, extracted line (`bu
 only) with every other block from its schematic, the stock ngspice 45, one thread a run, fixed seeds. They ran side
 by side (about 11 ngspice processes on 8 cores), so no CPU time is claimed for them.
 
+These runs predate the closer on the hold latch's regenerated state (DR-23), CKC's 15 fF estimate (DR-27) and the
+lock window after the lock event (DR-20). The line's own figures still hold for the committed line, which has not
+changed. The lock and bbpd figures are the former circuit's and measure's, and have not been run again.
+
 | run | command | corner | figures | verdict |
 |---|---|---|---|---|
 | crossings, line | `signoff run signoff/extra/crossings.toml -j 4` (`make crossings`) | ff_hot_low (ff, 1.62 V, 125 C) | max step 96.7 ps, step next to lock 76.5 ps, D(40) 5.525 ns, D(0) 2.591 ns | step next to lock **missed** (75) |
