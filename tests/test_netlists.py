@@ -59,28 +59,30 @@ def defined_subckts(paths):
             for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())}
 
 
+def mos_instances(text):
+    """The MOS devices of a netlist, as (line number, name, {parameter: value})."""
+    for number, statement in statements(text):
+        if statement[0] in "xX":
+            name, plain, params = instance_parts(statement)
+            if plain and MOS_MODEL.match(plain[-1]):
+                yield number, name, params
+
+
 def junction_faults(text):
     """Lines of MOS devices lacking one of ad, as, pd, ps, as (line number, device, missing)."""
     faults = []
-    for number, statement in statements(text):
-        if not statement[0] in "xX":
-            continue
-        name, plain, params = instance_parts(statement)
-        if plain and MOS_MODEL.match(plain[-1]):
-            missing = [key for key in JUNCTION if key not in params]
-            if missing:
-                faults.append((number, name, missing))
+    for number, name, params in mos_instances(text):
+        missing = [key for key in JUNCTION if key not in params]
+        if missing:
+            faults.append((number, name, missing))
     return faults
 
 
 def junction_rule_faults(text):
     """MOS devices whose junctions break ad = as = 0.29 W, pd = ps = 2 W + 0.58, as (line number, device)."""
     faults = []
-    for number, statement in statements(text):
-        if not statement[0] in "xX":
-            continue
-        name, plain, params = instance_parts(statement)
-        if not (plain and MOS_MODEL.match(plain[-1])) or not set(JUNCTION + ("w",)) <= set(params):
+    for number, name, params in mos_instances(text):
+        if not set(JUNCTION + ("w",)) <= set(params):
             continue
         w, ad, as_, pd, ps = (float(params[key]) for key in ("w",) + JUNCTION)
         if max(abs(ad - 0.29 * w), abs(as_ - 0.29 * w), abs(pd - (2 * w + 0.58)), abs(ps - (2 * w + 0.58))) > 0.002:
