@@ -333,7 +333,8 @@ The results name these runs.
    * - CI-6
      - ``.ci/run`` in a clean clone of commit 5c0eb48 (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
        stock ngspice 45 on 8 cores: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending,
-       SIGNOFF PASS on dline.toml, pytest 350 passed, 2739 s.
+       SIGNOFF PASS on dline.toml, pytest 350 passed, 2739 s. CI-7, the same on commit 54cce6f, gave the same
+       figures in 3096 s.
      - README.md
    * - CI-5
      - ``.ci/run`` in a clean clone of commit 73587d9 (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the

@@ -38,6 +38,8 @@ from CI-6:
   OPEN on bittap.toml (every failure on `signoff/pending`), SIGNOFF PASS on dline.toml and pytest 350 passed, in a
   printed run time of 2739 s. The commits after 5c0eb48 change the README, notes, the design review record and
   pending's reasons only.
+- **CI-7**: the same run on commit 54cce6f, whose changes after 5c0eb48 are text and a test helper: exit 0, every
+  figure the same as CI-6's, pytest 350 passed, printed run time 3096 s.
 - The figures of earlier runs (CI-1 to CI-5, FIX-1) are in the git history of this file.
 
 The table lists each row at the four corners.
@@ -112,11 +114,13 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-6 printed 2739 s (45.6 minutes) on 8 cores, over the 30-minute aim (pending `ci_time`); CI-5 took
+**CI time.** CI-6 printed 2739 s (45.6 minutes) on 8 cores and CI-7 3096 s (51.6 minutes) for the same simulations,
+over the 30-minute aim (pending `ci_time`); CI-5 took
 2191 s before `bbpd_small` ran at four corners. The times of CI-6's run folders add up to 426 minutes on a machine
 loaded 8 to 12 deep: `lock` 103, `codes` 75, `line` 74, `dnl` 73, `step` 47, `bbpd_small` 45, the rest 8. The
 longest single run is `lock` at ff_cold, 36 minutes there, over the 20-minute limit for one run
-(docs/notes/ci-time.md). A landing machine twice as slow would take about 92 minutes, within CI's 120.
+(docs/notes/ci-time.md). A landing machine twice as slow would take 92 to 104 minutes, within CI's 120 with
+little margin.
 
 ## 2. Use
 

@@ -261,5 +261,9 @@ The table lists each bench's sum over its runs.
 | bbpd_small | 44.6 |
 | power, bbpd, ctrl_smoke | 8.4 |
 
-`ci_time` stays pending with these figures. A landing machine twice as slow would take about 92 minutes, within
-CI's 120.
+CI-7, the same run on commit 54cce6f (text and a test helper changed): exit 0, every figure the same as CI-6's,
+printed time **3096 s (51.6 minutes)**. The 357 s between the two, for the same simulations, is again read as the
+machine's spread from one run to the next.
+
+`ci_time` stays pending with these figures. A landing machine twice as slow would take 92 to 104 minutes, within
+CI's 120 with little margin.
