@@ -105,8 +105,6 @@ def main(argv=None):
 
         # Trim search, then the bench in a second ngspice process: d_cosim keeps the register's state across
         # ngspice's `reset`, so one process can't run the controller twice.
-        # The trim search and the bench are two ngspice runs, because d_cosim does not restart its model on
-        # ngspice's `reset`: the register kept its state.
         run_deck(folder, "trim", deck_text("dnl", env["header"], env["netlist"]))
         lo, hi = measure.trim_codes(folder)
         code = {"lo": lo, "hi": hi}[LOADED[bench]]
