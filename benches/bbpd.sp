@@ -15,15 +15,20 @@ bbpd bench: phase detector with line-shaped FB and REF, skew sweep and HALF swee
 *         both-high interval every period, which pulses of width W give only for |skew| <
 *         T/2 - |W - T/2|; these shaped pulses are up to 200 ps wider than T/2 at the
 *         detector's buffers (ss_cold). The hold latch starts (.ic) at the state opposite
-*         to the right decision. UP is read after the falling CK edge of the first pair
-*         (decision 1: from that start, so the latch must flip) and of the second (decision
-*         2: after a re-arm and the grant passing to the loser at T/2 (DR-3), from the state
-*         decision 1 left, the right one): each point shows both starts (DR-18). UP = 1 is
+*         to the right decision, and CK is high from t = 0 to 0.2 ns, so the UP flop takes
+*         that start (read, or the point fails); then CK is low with both inputs low, as at
+*         every re-arm, and the latch's reset (to h = 0) clears the start before the pair
+*         wherever FB's first edge comes after about 0.6 ns (every skew but -1800 ps). For
+*         skew > 0 the reset itself leaves the right state; for skew < 0 the grant must
+*         set the latch. UP is read after the falling CK edge of the first pair (decision 1)
+*         and of the second (decision 2: after a re-arm and the grant passing to the loser
+*         at T/2 (DR-3), from the state decision 1 left, the right one) (DR-18). UP = 1 is
 *         right for skew < 0; each read of the wrong sign is a wrong decision.
 *         offset_ps: the skew at which decision 1 turns, found by bisection over the pin
 *         skew in (-20, 20) ps to 0.6 ps, from each start of the hold latch; the figure is
 *         the mean of the two (signed, so a row on it needs both a min and a max), and
-*         hysteresis_ps the second less the first (h = 1 start less h = 0 start).
+*         hysteresis_ps the second less the first (h = 1 start less h = 0 start): a start
+*         that leaks past the reset (the UP flop holds it) shows there.
 * Part 2: dly = k T/16, k = 1 .. 23, less k = 8 and 16 (on the thresholds; the grid keeps
 *         every other point 250 ps from them); FB's source lags REF's by dly from one
 *         period on. HALF = 1 is right while dly mod T < T/2. A wrong HALF reading is a
@@ -34,7 +39,7 @@ bbpd bench: phase detector with line-shaped FB and REF, skew sweep and HALF swee
 
 .include ../spice/bbpd.sp
 
-.param per=4n tref=2.2n tfb=2.2n tck=2.4n hinit=0
+.param per=4n tref=2.2n tfb=2.2n tck=2.4n hinit=0 tckp=0.2n
 
 vdd vdd 0 {vdd}
 
@@ -55,8 +60,10 @@ xfr fo fb 0 sky130_fd_pr__res_high_po w=0.35 l=12
 xfc1 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xfc2 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* ---- CK: 100 ps edges through 200 ohm and 10 fF, rising with REF (tck set per corner) ----
-vck ck0 0 pulse(0 {vdd} {tck} 100p 100p {per/2-100p} {per})
+* ---- CK: 100 ps edges through 200 ohm and 10 fF, rising with REF (tck set per corner); high from ----
+* ---- t = 0 to tckp before that ----
+vck ck0 ckp pulse(0 {vdd} {tck} 100p 100p {per/2-100p} {per})
+vckp ckp 0 pulse({vdd} 0 {tckp} 100p 100p 1 2)
 rck ck0 ck 200
 cck ck 0 10f
 
@@ -65,7 +72,7 @@ cup up 0 5f
 chf half 0 5f
 
 * the hold latch starts at hinit: each skew point starts it at the state opposite to the
-* right decision, so a decision that never reaches the latch shows as a wrong one
+* right decision; the UP flop takes it while CK is high, and the reset then clears the latch
 .ic v(xpd.h)={hinit} v(xpd.hb)={vdd-hinit}
 
 .control
@@ -116,23 +123,30 @@ foreach sk -1800 -1500 -1000 -700 -400 -200 -100 -70 -50 -40 -30 -20 20 30 40 50
   tran 20p 9.4n
   let tf = -100
   let tr = -100
+  let up0 = -100
   let up1 = -100
   let up2 = -100
+  let tcf0 = -100
   let tcf1 = -100
   let tcf2 = -100
   meas tran tf when v(fb)=$&vh rise=1 > /dev/null
   meas tran tr when v(ref)=$&vh rise=1 > /dev/null
-  meas tran tcf1 when v(ck)=$&vh fall=1 > /dev/null
-  meas tran tcf2 when v(ck)=$&vh fall=2 > /dev/null
-  if (tcf1 gt 0) and (tcf2 gt 0) and (tcf2 lt 8.9e-9)
+  meas tran tcf0 when v(ck)=$&vh fall=1 > /dev/null
+  meas tran tcf1 when v(ck)=$&vh fall=2 > /dev/null
+  meas tran tcf2 when v(ck)=$&vh fall=3 > /dev/null
+  if (tcf0 gt 0) and (tcf1 gt 0) and (tcf2 gt 0) and (tcf2 lt 8.9e-9)
+    let tu0 = tcf0 + 0.5e-9
     let tu1 = tcf1 + 0.5e-9
     let tu2 = tcf2 + 0.5e-9
+    meas tran up0 find v(up) at=$&tu0 > /dev/null
     meas tran up1 find v(up) at=$&tu1 > /dev/null
     meas tran up2 find v(up) at=$&tu2 > /dev/null
   end
-  if (tf lt -50) or (tr lt -50) or (up1 lt -50) or (up2 lt -50)
+  let u0 = up0 gt const.vh
+  let h0 = $sk gt 0
+  if (tf lt -50) or (tr lt -50) or (up0 lt -50) or (up1 lt -50) or (up2 lt -50) or (u0 ne h0)
     let const.nbad = const.nbad + 2
-    echo "info: skew $sk ps: a measurement failed"
+    echo "info: skew $sk ps: a measurement failed or UP did not take the start"
   else
     let s = tf - tr
     let sps = s*1e12
@@ -170,16 +184,22 @@ foreach hs 0 1
     alterparam tfb = $&tfn
     reset
     tran 20p 5.4n
+    let up0 = -100
     let up1 = -100
+    let tcf0 = -100
     let tcf1 = -100
-    meas tran tcf1 when v(ck)=$&vh fall=1 > /dev/null
-    if (tcf1 gt 0) and (tcf1 lt 4.9e-9)
+    meas tran tcf0 when v(ck)=$&vh fall=1 > /dev/null
+    meas tran tcf1 when v(ck)=$&vh fall=2 > /dev/null
+    if (tcf0 gt 0) and (tcf1 gt 0) and (tcf1 lt 4.9e-9)
+      let tu0 = tcf0 + 0.5e-9
       let tu1 = tcf1 + 0.5e-9
+      meas tran up0 find v(up) at=$&tu0 > /dev/null
       meas tran up1 find v(up) at=$&tu1 > /dev/null
     end
-    if up1 lt -50
+    let u0 = up0 gt const.vh
+    if (up0 lt -50) or (up1 lt -50) or (u0 ne $hs)
       let const.nbad = const.nbad + 1
-      echo "info: offset search, start h = $hs: a measurement failed"
+      echo "info: offset search, start h = $hs: a measurement failed or UP did not take the start"
     else
       if up1 gt const.vh
         let const.lo = const.mid

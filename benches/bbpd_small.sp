@@ -1,7 +1,11 @@
 * ---- bbpd_small.sp: first decisions at small skews, both latch starts ----
 * Every point runs twice, the hold latch started at 0 and at 1 by .ic, and the decision read is that of the first
-* FB-REF pair after the operating point (DR-14, DR-18): a closer that shuts the latch before it has regenerated
-* shows as a decision that follows the start.
+* FB-REF pair after the operating point (DR-14, DR-18). CK is high from the operating point to 0.3 ns, so the UP
+* flop takes the start as if it were the previous decision, and then low with both inputs low, the condition of
+* every re-arm: the latch's reset must clear the start before the pair, 0.9 ns later. A decision that follows the
+* start shows a reset that fails or a state that leaks past it. With the reset, a closer that shuts the latch
+* before it has regenerated, or an arbiter that never grants, leaves h = 0: it shows as a wrong decision at the
+* FB-first points, not as a start-dependent one.
 *
 * FB and REF each come from a source through two of the line's own half-stages (benches/dline_half.inc, written by
 * spice/dline_gen.py) at the corner's lock code on the drawn line (run CI-5: ss_cold 4, ss_hot 9, tt 24, ff_cold
@@ -15,17 +19,17 @@
 * which is taken off every point's source skew. Each point measures its skew again at the detector's pins (vdd/2),
 * and that skew judges the decision.
 *
-* Points: sk = +-10, 20, 50, 100, 130, 200 ps, each from h = 0 and h = 1 (24 runs of 3.8 ns). UP is read 0.5 ns
-* after the first falling CK edge; UP = 1 is right for FB first (pin skew tf - tr < 0). Every read of the wrong
-* sign counts, the 10 ps points included, and so does a failed measurement. A point whose two starts disagree is
-* start-dependent. The second decision, after a re-arm and the grant passing to the loser at T/2, is read in
-* benches/bbpd.sp.
+* Points: sk = +-10, 20, 50, 100, 130, 200 ps, each from h = 0 and h = 1 (24 runs of 4.4 ns). UP is read 0.5 ns
+* after CK's first falling edge (it must read the start) and 0.5 ns after the pair's (CK's second); UP = 1 is right
+* for FB first (pin skew tf - tr < 0). Every read of the wrong sign counts, the 10 ps points included, and so does
+* a failed measurement or a start that UP did not take. A point whose two starts disagree is start-dependent. The
+* second decision, after a re-arm and the grant passing to the loser at T/2, is read in benches/bbpd.sp.
 * Prints: tap_code, ref_rise_ps, fb_rise_ps, wrong_decisions = N (of 24 reads), start_dependent = N (of 12 points).
 
 .include ../spice/bbpd.sp
 .include dline_half.inc
 
-.param per=4n tref=0.6n skw=0 tck=1.1n hinit=0 code=4
+.param per=4n tref=1.2n skw=0 tck=1.7n hinit=0 code=4 tckp=0.3n
 
 vdd vdd 0 {vdd}
 
@@ -46,8 +50,9 @@ xfc fb  fx  vdd 0 dline_half code={code}
 xfs 0 fb 0 fq vdd 0 sampler
 cwf fb 0 6f
 
-* ---- CK: 100 ps edges through 200 ohm and 10 fF, rising with REF ----
-vck ck0 0 pulse(0 {vdd} {tck} 100p 100p {per/2-100p} {per})
+* ---- CK: 100 ps edges through 200 ohm and 10 fF, rising with REF; high from t = 0 to tckp before that ----
+vck ck0 ckp pulse(0 {vdd} {tck} 100p 100p {per/2-100p} {per})
+vckp ckp 0 pulse({vdd} 0 {tckp} 100p 100p 1 2)
 rck ck0 ck 200
 cck ck 0 10f
 
@@ -84,7 +89,7 @@ setplot const
 let vh = -1
 let vd = -1
 let s0 = 0
-tran 10p 2.5n
+tran 10p 3.1n
 let vdm = -1
 meas tran vdm find v(vdd) at=0.3n > /dev/null
 let const.vd = vdm
@@ -109,16 +114,16 @@ meas tran f10 when v(fb)=$&v10 rise=1 > /dev/null
 meas tran f90 when v(fb)=$&v90 rise=1 > /dev/null
 let frise = (f90 - f10)*1e12
 echo "fb_rise_ps = $&frise"
-let tckn = 1.1e-9 + tr1 - tc1
+let tckn = 1.7e-9 + tr1 - tc1
 if (tr1 lt 0) or (tc1 lt 0) or (tf1 lt 0)
-  let tckn = 1.1e-9
-  echo "info: calibration failed: CK left at 1.1 ns, no skew correction"
+  let tckn = 1.7e-9
+  echo "info: calibration failed: CK left at 1.7 ns, no skew correction"
 else
   let const.s0 = tf1 - tr1
 end
 alterparam tck = $&tckn
 let s0ps = const.s0*1e12
-echo "info: vdd $&vd V, CK start moved from 1.1 ns to $&tckn s, the stages' own skew $&s0ps ps"
+echo "info: vdd $&vd V, CK start moved from 1.7 ns to $&tckn s, the stages' own skew $&s0ps ps"
 destroy $curplot
 
 setplot const
@@ -139,22 +144,28 @@ foreach sk -200 -130 -100 -50 -20 -10 10 20 50 100 130 200
     let hnew = $hs*vd
     alterparam hinit = $&hnew
     reset
-    tran 20p 3.8n
+    tran 20p 4.4n
     let tf = -100
     let tr = -100
+    let up0 = -100
     let up1 = -100
+    let tcf0 = -100
     let tcf1 = -100
     meas tran tf when v(fb)=$&vh rise=1 > /dev/null
     meas tran tr when v(ref)=$&vh rise=1 > /dev/null
-    meas tran tcf1 when v(ck)=$&vh fall=1 > /dev/null
-    if (tcf1 gt 0) and (tcf1 lt 3.3e-9)
+    meas tran tcf0 when v(ck)=$&vh fall=1 > /dev/null
+    meas tran tcf1 when v(ck)=$&vh fall=2 > /dev/null
+    if (tcf0 gt 0) and (tcf1 gt 0) and (tcf1 lt 3.9e-9)
+      let tu0 = tcf0 + 0.5e-9
       let tu1 = tcf1 + 0.5e-9
+      meas tran up0 find v(up) at=$&tu0 > /dev/null
       meas tran up1 find v(up) at=$&tu1 > /dev/null
     end
     let const.nreads = const.nreads + 1
-    if (tf lt -50) or (tr lt -50) or (up1 lt -50)
+    let u0 = up0 gt const.vh
+    if (tf lt -50) or (tr lt -50) or (up0 lt -50) or (up1 lt -50) or (u0 ne $hs)
       let const.nbad = const.nbad + 1
-      echo "info: skew $sk ps, start h = $hs: a measurement failed"
+      echo "info: skew $sk ps, start h = $hs: a measurement failed or UP did not take the start"
     else
       let s = tf - tr
       let sps = s*1e12

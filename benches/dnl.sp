@@ -12,13 +12,13 @@ bittap dnl bench and trim search: whole circuit, VAR lines set by the bench, the
 * bittap.measure turns the two codes' files into dnl_lsb (the worse code), dnl_a_lsb, dnl_b_lsb and wrap_bin_lsb.
 * The controller is not in this deck: its place is taken by sources through 200 ohm, as its bridges are.
 *
-* The hold latch's start (DR-18): the latch has no reset and this deck sets it to 0 with .ic. The decision read
-* is the third FB-REF pair's (FB edge 2, REF edge 3). The start can touch only the first pair's decision: since
-* DR-14's fix the closer shuts only once a grant is out, so every pair's first grant writes the hold latch
-* (spice/bbpd.sp, Start-up), and two pairs later the latch holds what the arbiter decided, whatever it held before.
-* The bbpd bench checks that on its own: every small-skew point (10 to 200 ps, both signs, 20 mismatch seeds at
-* ss_cold) starts the latch at the state opposite to the right decision, and a wrong reading fails its row.
-* Chosen over running both starts, which would double the search's runs.
+* The hold latch's start (DR-18): this deck sets it to 0 with .ic, and the latch is reset to 0 at every re-arm
+* once CK is low (spice/bbpd.sp). The decision read is the third FB-REF pair's (FB edge 2, REF edge 3). The start
+* can touch only the first pair's decision: the first re-arm with CK low clears it, and every later pair's grant
+* writes a latch that starts from the reset, whatever it held before. The bbpd_small bench checks that on its own:
+* every small-skew point (10 to 200 ps, both signs, 20 mismatch seeds at four corners) starts the latch at 0 and
+* at 1, and a decision that follows the start fails its row. Chosen over running both starts, which would double
+* the search's runs.
 .include blocks.inc
 .param code=20
 
@@ -29,7 +29,7 @@ cclk clk 0 10f
 vin in_src 0 0
 rin in_src in 200
 cin in 0 10f
-* The phase detector's hold latch gets a defined start (it has no reset; see spice/bbpd.sp)
+* The phase detector's hold latch gets a defined start (its reset acts only at a re-arm with CK low; spice/bbpd.sp)
 .ic v(xdut.xpd.h)=0 v(xdut.xpd.hb)={vdd}
 xdut clk in q0 q1 q2 q3 q4 q5 q6 q7 ckc up half var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 bittap
 cq0 q0 0 5f

@@ -29,7 +29,7 @@ vlc2 lc2 0 0
 vlc3 lc3 0 0
 vlc4 lc4 0 0
 vlc5 lc5 0 0
-* The phase detector's hold latch gets a defined start (it has no reset; see spice/bbpd.sp)
+* The phase detector's hold latch gets a defined start (its reset acts only at a re-arm with CK low; spice/bbpd.sp)
 .ic v(xdut.xpd.h)=0 v(xdut.xpd.hb)={vdd}
 xdut clk in q0 q1 q2 q3 q4 q5 q6 q7 ckc up half var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 bittap
 cq0 q0 0 5f

@@ -8,20 +8,23 @@
 * threshold. The hold latch (h, hb) takes the first grant while the closer (cl, op) is open, and so ignores the
 * grant that passes to the loser when the winner falls at T/2 (DR-3). The closer closes once both inputs are high
 * and the latch has regenerated on the grant that is out, (ga and not hb) or (gb and not h) (DR-14, DR-23), and
-* reopens when both inputs are low, after the arbiter has dropped its grants. An arbiter still metastable when CK
-* falls gives no grant, and the latch then keeps its previous decision. At ss_cold the NAND pair's metastable
-* point (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can
-* stay unresolved past T/2 (runs BBPD-2, BBPD-5).
+* reopens when both inputs are low, after the arbiter has dropped its grants. Once both inputs are low and CK has
+* fallen (the UP flop has taken h), the hold latch is reset to h = 0 until the next pair's first input rises, so
+* every decision starts from the same state. An arbiter still metastable when the inputs fall at T/2 gives no
+* grant, and the decision is then UP = 0, never the previous one. At ss_cold the NAND pair's metastable point
+* (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can stay
+* unresolved past T/2 (runs BBPD-2, BBPD-5); before the reset such a point kept the latch's start.
 *
 * Range: FB edge n pairs with REF edge n+1 while the pulses have both a both-low (re-arm) and a both-high (close)
 * interval each period, |D - T| < T/2 - |W - T/2| less about 30 ps. UP is right for D above about max(W, T - W);
 * for pulses narrower than T/2 HALF reads 0 over a band of 2 (T/2 - W) where UP is not yet valid, and the
 * controller must climb on past it.
 *
-* Start-up: the hold latch and the flops have no reset. With both inputs low the arbiter and the closer are
-* defined (grants off, closer open); UP is undefined until the first falling CK edge after the first FB-REF pair,
-* HALF until the second falling REF edge. Benches start the hold latch (xNAME.h, xNAME.hb) by .ic, and no decision
-* may depend on that start (DR-18, benches/bbpd_small.sp).
+* Start-up: the flops have no reset. With both inputs low the arbiter and the closer are defined (grants off,
+* closer open) and, once CK is low, the hold latch is reset; UP is undefined until the first falling CK edge after
+* the first FB-REF pair, HALF until the second falling REF edge. No decision may depend on the latch's state
+* before its pair (DR-18): benches/bbpd_small.sp starts the latch at 0 and at 1 by .ic with CK high, lets the UP
+* flop take it, and then the reset must clear it before the pair.
 *
 * The flops are static transmission-gate master-slave flops: UP and HALF reach the controller's synchroniser at
 * any phase and must hold for a whole period at ss 125 C, and a TSPC flop on REF's slow edge would race.
@@ -117,16 +120,21 @@ xm38  op   cl   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xm39  op   rcb  nc4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm40  nc4  cl   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ---- hold latch: keeps the first grant ----
-* shb = nand(ga, op), rhb = nand(gb, op): the latch is open while op is high
+* ---- hold latch: keeps the first grant; reset to h = 0 between pairs ----
+* shb = nand(ga, op), rhb = not((gb and op) or rr): the latch is open while op is high
 xm41  shb  ga   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm42  shb  op   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm43  shb  ga   nh1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm44  nh1  op   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm45  rhb  gb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm46  rhb  op   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm45  rhb  gb   nrp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm46  rhb  op   nrp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm47  rhb  gb   nh2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm48  nh2  op   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* reset leg: rr high pulls rhb low, so hb = 1 and h = 0. A grant to FB that comes before rr has fallen still
+* wins, since shb low holds h = 1 whatever hb is; hb follows once rr falls, and the closer waits for it (hbi).
+* The series pMOS is 1.68 um so that rhb rises about as fast as before when gb drops; the grants' loads are unchanged
+xm121 rhb  rr   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm122 nrp  rr   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * h = nand(shb, hb) = 1: FB first; hb = nand(rhb, h)
 xm49  h    shb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm50  h    hb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -143,6 +151,21 @@ xm57  ckb  CK   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xm58  ckb  CK   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm59  cki  ckb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm60  cki  ckb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- latch reset: rr = nor(rcb, ckd), high while both inputs are low and CK is low ----
+* ckd = cki two minimum inverters later: rr rises at the earliest five gates after CK falls and h falls three
+* gates after rr, while the master TG is off two gates after CK falls: six gates of hold margin for the UP flop.
+* Both inputs fall about T/2 after the pair, at about CK's fall in lock, so the reset usually starts on rcb
+xm113 ckdb cki  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm114 ckdb cki  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm115 ckd  ckdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm116 ckd  ckdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NOR2: minimum nMOS, which end the reset one gate after the first input's rcb rises; series pMOS 0.84, a slow
+* start is safe (the reset has about T/2)
+xm117 rr   rcb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm118 rr   ckd  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm119 nr1  ckd  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm120 rr   rcb  nr1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * master TG, on while CK is high (minimum nMOS, pMOS 0.84 for a balanced pass)
 xm61  um   cki  h   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm62  um   ckb  h   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,4 +1,4 @@
-# DR-14, DR-23, DR-24: the phase detector's hold latch and its offset
+# DR-14, DR-18, DR-23, DR-24: the phase detector's hold latch, its reset and its offset
 
 ## 1. Design
 
@@ -20,11 +20,30 @@ well below vdd/2, and they load h and hb less than the 2 um closer gates did. Th
 fbi | refi | ((ga | hbi) - (gb | hi)). The ports and the tap's load are unchanged. The grant filters' pull-downs
 stay at 1 um, so that the grants fall before the latch reopens at re-arm.
 
+The hold latch is reset to h = 0 between pairs (section 4). The reset is rr = nor(rcb, ckd): rcb is low while
+both inputs are low, and ckd is CK four inverters on (the UP flop's local clock and two minimum inverters). rr
+pulls rhb low through one added nMOS (xm121), so hb = 1 and h = 0. rhb's pull-up gains a series pMOS (xm122,
+1.68 um), so rhb = not((gb and op) or rr). rr rises at the earliest five gates after CK falls, and h falls three
+gates after that. The UP flop's master is off two gates after CK falls, so the hold margin is six gates. The
+reset ends one gate after the first input of the next pair raises rcb. A grant to FB that comes while rr is still
+high wins, because shb low holds h = 1 whatever hb is. hb follows once rr falls, and the closer waits for it. The
+grants' loads are unchanged. In lock, both inputs fall at about CK's fall, so the reset mostly starts on rcb.
+
 ## 2. The small-skew bench
 
 `benches/bbpd_small.sp` reads the first decision after the operating point at pin skews of +-10, 20, 50, 100,
 130 and 200 ps, with the hold latch started at 0 and at 1, for 20 fixed mismatch seeds (rows `bbpd_small_wrong`
-and `bbpd_small_start`, at all four corners in CI). FB and REF each pass through two of the line's own
+and `bbpd_small_start`, at all four corners in CI). CK is high from the operating point to 0.3 ns, so the UP flop
+takes the start, as it would take a previous decision; the deck checks that it did. CK is then low with both
+inputs low, which is the condition of every re-arm, and the reset must clear the start before the pair arrives
+0.9 ns later. A start-dependent point now shows a reset that fails, or a state that leaks past it.
+
+A first form of the bench set the start by a real decision one period before the pair (a pair at +200 or
+-200 ps). It gave 2 start-dependent points at ss_cold, both at -10 ps, and -1.9 ps of hysteresis on the `bbpd`
+bench at tt, -0.6 ps once the thresholds were read at the pins (run BBPD-10). That was not the latch. The two starts then differ in more than the latch: in the
+previous pair's waveform on the tap and in the HALF flop's state, and each moves the next threshold by a fraction
+of a picosecond. At -1800 ps the bench also had no re-arm between the two pairs. The .ic start with CK high
+differs only in the latch and the UP flop, which is what the rows judge, so the bench uses it. FB and REF each pass through two of the line's own
 half-stages (`benches/dline_half.inc`, written by `spice/dline_gen.py --half`: inverter 3/6 um, res_high_po
 0.35 x 0.6 um, the 40 graded units with units k < code on, the drawn node's 9.77 fF). Each tap carries the next
 half-stage, one sampler, this block's input and the 6 fF outside wire of spice/bittap.sp. The deck takes the
@@ -65,21 +84,45 @@ netlist. The `bbpd` bench (row `bbpd_wrong`, no mismatch) reads 0 wrong decision
 new closer, an offset of +-0.31 ps (its bisection's resolution) and no hysteresis. The planted fault
 `bbpd_swap` still applies to the new netlist and is caught: 48 wrong decisions at tt (run BBPD-9).
 
-## 4. Start-dependent points
+## 4. Start-dependent points, and the reset
 
-The slowed arbiter of DR-23 (L 0.3 on xm5 to xm20, a scratch copy) still shows start-dependent points with the
-new closer: 11 points in 11 samples, every one at +-10 ps or, in samples 14 and 15, at +20 ps (run BBPD-2),
-against 14 with the closer on h (run BBPD-1). They come from the arbiter, not from the closer. In sample 10 at
--9.8 ps the two NAND outputs part by less than 0.4 V from 1.3 ns to 2.7 ns, no grant rises before CK falls at
-2.8 ns, and UP keeps the start. With the cross-coupled pMOS (xm10, xm14)
-at 2 or 3 um the grant still comes at 3.14 to 3.28 ns (run BBPD-2). The pair regenerates slowly at ss_cold
-because its metastable point, about 0.75 V, is barely above the nMOS threshold.
+Symptom. The slowed arbiter of DR-23 (L 0.3 on xm5 to xm20, a scratch copy) still showed start-dependent points
+after the closer was changed: 11 points in 11 samples, every one at +-10 ps or, in samples 14 and 15, at +20 ps
+(run BBPD-2). The closer on h had given 14 (run BBPD-1). The committed circuit showed 1 such point, sample 1 of
+BBPD-4 at -9.9 ps. That sample's thresholds are -9.78 ps from start 0 and -9.13 ps from start 1 (run BBPD-5).
 
-The committed circuit shows the same effect, narrower. Sample 14 of BBPD-2 at +20.1 ps had its grant about 1.5 ns
-after the inputs rose. Sample 1 of BBPD-4 has thresholds of -9.78 ps (start 0) and -9.13 ps (start 1), and its
-point lies at -9.9 ps (run BBPD-5). Over the 20 seeds at ss_cold the two starts' thresholds differ by at most
-0.66 ps (run BBPD-5). A point that close to its sample's offset decides by the start, because an arbiter still
-metastable when CK falls leaves the latch as it was.
+Cause. The points came from the arbiter, not from the closer. In sample 10 at -9.8 ps, the two NAND outputs parted
+by less than 0.4 V from 1.3 ns to 2.7 ns, no grant rose before CK fell at 2.8 ns, and UP kept the start. The pair
+regenerates slowly at ss_cold because its metastable point, about 0.75 V, is barely above the nMOS threshold.
+With the cross-coupled pMOS (xm10, xm14) at 2 or 3 um, the grant still came at 3.14 to 3.28 ns (run BBPD-2). A
+faster arbiter would narrow the band but not close it. A skew close enough to a sample's offset is unresolved at
+T/2 in any arbiter, and a latch with memory then keeps whatever it held.
+
+Fix. The latch is reset to h = 0 at every re-arm once CK has fallen (section 1). A pair that the arbiter does not
+resolve before the inputs fall at T/2 then decides UP = 0, never the previous state. Resetting on the re-arm alone
+had been set aside, because the re-arm falls at about the CK edge that the UP flop samples on. Gating the reset
+with CK four inverters late removes that race.
+
+Results.
+- `bbpd_small` at ss_cold, 20 seeds (run BBPD-10): no start-dependent point (was 1). The same 4 samples are wrong
+  as in BBPD-4, with 8 reads against 7: 1, 3 and 14 at -10 ps, and 6 at +10 ps. Sample 1's point at -9.9 ps is
+  now wrong from both starts, where before one start gave the right reading. It lies beyond that sample's
+  threshold, so the reading is the offset's.
+- `bbpd` at all four corners (run BBPD-10): 0 wrong decisions, an offset of +0.31 ps (the bisection's resolution)
+  and 0 hysteresis.
+- The slowed copy with the reset, 20 seeds at ss_cold (run BBPD-11): no start-dependent point in 240 (was 11).
+  Its wrong decisions are 24 reads in 10 samples, at -10 ps in 9 samples (also at -20 ps in sample 1) and at +10
+  and +20 ps in sample 6.
+- A probe of the slowed copy printed each point's grant times (BBPD-11). It shows where the wrong readings come
+  from:
+  - In sample 10 at -10 ps, ga rises at 3.48 ns and CK falls at 3.64 ns with h at 0.13 V, so UP reads 0 from
+    either start.
+  - In sample 1 at -20 ps, no grant rises at all.
+  - In sample 1 at -10 ps and in sample 6, the winning grant is the other input's: those are the slowed copy's
+    offset.
+
+So a slow arbiter now shows as wrong decisions at the FB-first points, which `bbpd_small_wrong` counts, and no
+longer as start-dependent ones.
 
 ## 5. Offset
 
@@ -148,13 +191,14 @@ Every run uses signoff's fixed seeds 1 to 20 and one ngspice thread a run. CPU t
 | BBPD-5 | thresholds by bisection, and their split by device group | scratch decks from BBPD-4's ss_cold folders, run with their `.spiceinit` |
 | BBPD-6 to BBPD-8 | attempts 1 to 3 | as BBPD-4 at ss_cold on scratch copies, then as BBPD-5 |
 | BBPD-9 | the `bbpd` bench with the new closer, and with `tests/faults/bbpd_swap.patch` applied in a scratch copy | `signoff sim signoff/bittap.toml bbpd --corner tt,ss_cold` and `ss_hot,ff_cold`; the fault at tt |
+| BBPD-10 | the latch's reset: `bbpd_small` at ss_cold with 20 seeds, and `bbpd` at the four corners; before them, the bench's first form (the start set by a decision one period before) at the same settings | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold` and `signoff sim signoff/bittap.toml bbpd --corner C` on the working tree of 4b7959c with the change |
+| BBPD-11 | the slowed-arbiter copy (L 0.3 on xm5 to xm20) with the reset, 20 seeds at ss_cold, once; then the same copy with its bench printing the grants' times and h at the falling CK edge | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold` on the copy; the probe's own figures fail (its `meas` of a grant that never rises), and only its printed lines are used |
 
 ## 7. Open items
 
 - bbpd_small now costs about 37 CPU-minutes in CI, against about 2.5 for one corner with the fixed stage
-  (BBPD-4, BBPD-2): four corners, and six half-stages of 40 units each. The first half-stage of each input could
-  give way to a shaped source, and the runs could be shorter, once their effect on the edges is measured.
-- The arbiter's slow regeneration at ss_cold (section 4) leaves a band of about 0.7 ps around each sample's
-  offset where the decision follows the start.
-- `dnl` at every corner and `lock` from reset with the latch at 1 (DR-14, DR-18) have not been rerun with this
-  closer.
+  (BBPD-4, BBPD-2): four corners, and six half-stages of 40 units each. Its runs are 4.4 ns, up from 3.8 ns, so
+  that the reset has time to clear the start. The first half-stage of each input could give way to a shaped
+  source, and the runs could be shorter, once their effect on the edges is measured.
+- `lock` from reset with the latch at 1 (DR-18) has not been rerun since the closer changed and the reset was
+  added.
