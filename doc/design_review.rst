@@ -36,7 +36,7 @@ named in section 2.
        docs/notes/dr11-recentre.md).
      - ``line`` at four corners on the drawn line in CI (rows line_d0, line_d40, line_max_step,
        line_lock_step); ``make crossings``.
-     - Met (CI-6): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.5 ps (ss_hot), steps
+     - Met (CI-8): D(0) 3.766 ns at ss_cold, D(40) 4.167 ns at ff_cold, largest step 117.5 ps (ss_hot), steps
        next to lock 66.7 to 73.7 ps. Missed at the two fast crossings, 76.5 and 78.9 ps against 75 (OCI-1,
        pending crossing_lock_step).
    * - DR-2
@@ -48,7 +48,7 @@ named in section 2.
        can't reach 2T.
      - ``lock`` from reset at four corners (lock_time, no_harmonic_lock); ``bbpd`` sweeps D over (0, 1.5 T)
        (bbpd_wrong).
-     - Met (CI-6): lock in 90, 53, 77 and 145 cycles (tt, ss_hot, ss_cold, ff_cold) at 0.992 to 1.005 periods;
+     - Met (CI-8): lock in 90, 53, 77 and 145 cycles (tt, ss_hot, ss_cold, ff_cold) at 0.992 to 1.005 periods;
        0 wrong decisions at every corner, HALF included.
    * - DR-3
      - With D = T + 300 ps the grant passes to FB when REF falls at T/2, a follower latch ends at UP and the loop
@@ -57,7 +57,7 @@ named in section 2.
      - Hold latch that takes the first grant only (closes once both inputs are high, reopens at re-arm), read on
        the falling CK edge.
      - ``bbpd`` skew sweep over +-1.8 ns at four corners (bbpd_wrong); planted fault bbpd_swap.
-     - Met (CI-6): 0 wrong decisions at every corner, offset 0.31 ps without mismatch; bbpd_swap caught by
+     - Met (CI-8): 0 wrong decisions at every corner, offset 0.31 ps without mismatch; bbpd_swap caught by
        bbpd_wrong.
    * - DR-4
      - Three cycles from decision to step against a four-cycle step make a 3-code limit cycle with \|D - T\| of
@@ -66,7 +66,7 @@ named in section 2.
      - Decision to step in two cycles (hold latch read on the falling CK edge, one synchroniser flop, then the
        register), detector offset within 15 ps.
      - ``ctrl_smoke``; ``lock`` prints the codes visited over the last 32 cycles (lock_codes).
-     - Met (CI-6): two codes at every corner, settled error 36.4 to 69.7 ps; ctrl_smoke 0 failures.
+     - Met (CI-8): two codes at every corner, settled error 36.1 to 70.2 ps; ctrl_smoke 0 failures.
    * - DR-5
      - Bit 0 is retimed on the CK edge that re-clocks its own sampler, so every code carries the next cycle's
        bit 0 (about 56 of 64 edges non-thermometric).
@@ -75,7 +75,7 @@ named in section 2.
        the rising edge, then one common rising edge. CK taken from the lead-in stage's inner node PHIL
        (docs/notes/dr5-ck-skew.md).
      - ``codes`` at four corners (thermometric, ck_skew).
-     - Met (CI-6): 0 non-thermometric edges at every corner (CI-5's 1 at tt, ss_hot and ss_cold was the next
+     - Met (CI-8): 0 non-thermometric edges at every corner (CI-5's 1 at tt, ss_hot and ss_cold was the next
        edge's word of DR-22); PHI0-to-CK skew 30 to 83 ps against 300.
    * - DR-6
      - PHI0 and REF see the clock buffer's sharp edge while every other tap has a varactor-loaded one: bin 0 runs
@@ -84,7 +84,7 @@ named in section 2.
      - Lead-in stage, identical to the others, makes PHI0; PHI0 and PHI8 carry equal loads; ``dnl`` drives the
        line from the clock buffer.
      - ``dnl`` at four corners, 20 seeds (dnl); ``bbpd`` offset.
-     - Met (CI-6): worst of 20 seeds 0.157, 0.177, 0.152 and 0.175 LSB (tt, ss_hot, ss_cold, ff_cold); offset
+     - Met (CI-8): worst of 20 seeds 0.158, 0.177, 0.152 and 0.174 LSB (tt, ss_hot, ss_cold, ff_cold); offset
        0.31 ps without mismatch.
    * - DR-7
      - The locked error reaches a full step plus the offset at the far code of the limit cycle, so the wrap bin
@@ -93,7 +93,7 @@ named in section 2.
      - The ``dnl`` trim search finds both codes of the limit cycle with the transistor detector and reports the
        worse; 75 ps a step next to lock; the model alternates between both codes.
      - ``dnl`` at four corners, 20 seeds (dnl, dnl_stretch); ``model``.
-     - Met on transistors (CI-6): 0.152 to 0.177 LSB; the 0.1 LSB stretch missed. ``model`` not built
+     - Met on transistors (CI-8): 0.152 to 0.177 LSB; the 0.1 LSB stretch missed. ``model`` not built
        (pending model).
    * - DR-8
      - Counting zeros decodes a 1 ns pulse 4 to 6 LSB late, and dark-count pulses are short.
@@ -102,7 +102,7 @@ named in section 2.
        transition in the same cycle flagged; the lock and codes benches use pulses of at least 2T.
      - tests/test_decode.py on tests/cases/decode_cases.json: pulses of T/4 to 3T/4 on taps and in the wrap bin,
        bubbles and garbled words.
-     - Met: 33 cases pass in pytest (CI-6).
+     - Met: 33 cases pass in pytest (CI-8).
    * - DR-9
      - 43 flops at about 40 fJ a cycle draw 0.55 mW with the clock tree against the 0.4 mW budgeted for the
        controller.
@@ -110,15 +110,15 @@ named in section 2.
      - Shift register clocked through the kit's clock gate, enabled once every four cycles (about 0.2 mW).
      - ``power`` with the controller as the kit's cell transistors.
      - Open. The enable is in rtl/dll_ctrl.sv; the controller does not run as cells yet, so ``power`` counts the
-       analog blocks alone: 2.077 mW at tt (CI-6), over the 2.0 mW row (pending bittap:spec:power,
-       power_controller).
+       analog blocks alone: 2.110 mW at tt (CI-8; 2.077 in CI-6, before the hold latch's reset), over the 2.0
+       mW row (pending bittap:spec:power, power_controller).
    * - DR-10
      - The plan's runs add up to about 244 core-minutes, 40 to 45 minutes on 8 cores, against the 30-minute aim.
      - major
      - Short trim searches, ``codes`` at one edge every two cycles, ``dnl`` bisecting on short runs of the
        line, faults aimed at short benches.
      - CI run time printed by ``.ci/run``.
-     - Open: 2739 s (CI-6), see DR-15.
+     - Open: 3081 s (CI-8), see DR-15.
    * - Plan case 1
      - With a 45 % duty, D just above T/2 puts PHI8's pulse wholly between two PHI0 pulses; the hold latch never
        closes, UP reads 0 and the loop runs back to code 0.
@@ -127,7 +127,7 @@ named in section 2.
        (rtl/dll_ctrl.sv, docs/notes/duty-start.md).
      - ``ctrl_smoke`` (the boost); ``lock_d45`` and ``lock_d55`` from reset at ff_cold (``make design``, outside
        CI).
-     - Met: ctrl_smoke 0 failures (CI-6); 45 % and 55 % duty lock in 145 cycles each at 0.995 and 0.997 periods,
+     - Met: ctrl_smoke 0 failures (CI-8); 45 % and 55 % duty lock in 145 cycles each at 0.995 and 0.997 periods,
        135.7 and 133.8 ps (OCI-1, on the detector and lock measure before DR-20 and DR-23).
    * - Plan case 2
      - Loading a stored code whose delay is just above T leaves the start-up climb running, and HALF = 1 drives
@@ -138,7 +138,7 @@ named in section 2.
      - ``ctrl_smoke`` (load ends the climb); ``step`` loads the limit cycle's upper code at reset release,
        ``codes`` and ``power`` the lower one.
      - Met: ctrl_smoke 0 failures, step_slip 0 and step_recovery 3 to 23 cycles at four corners, codes
-       thermometric met (CI-6).
+       thermometric met (CI-8).
    * - DR-11
      - The drawn tile carries 10 to 16 fF more on every node than the schematic, which puts D(0) at ss_cold at
        4.0 to 4.4 ns, above T.
@@ -148,9 +148,9 @@ named in section 2.
        halved; docs/notes/dline-layout.md, docs/notes/dr11-recentre.md).
      - ``signoff extract`` of one tile, then the whole line; ``line`` at four corners on the drawn line;
        ``power`` at tt.
-     - Wiring 9.77 fF on each of the 18 loaded nodes. Line rows met (CI-6, DR-1). The re-centring targets with
-       3 sigma of mismatch and +-14 % of wiring are not met (pending recentre_margin). Power 2.077 mW at tt
-       (CI-6); the line took 1.605 mW of POW-1's 2.066.
+     - Wiring 9.77 fF on each of the 18 loaded nodes. Line rows met (CI-8, DR-1). The re-centring targets with
+       3 sigma of mismatch and +-14 % of wiring are not met (pending recentre_margin). Power 2.110 mW at tt
+       (CI-8); the line took 1.605 mW of POW-1's 2.066.
    * - DR-12
      - Once the line is extracted the taps' wires to the samplers and the detector are in no deck (90 to 155 ps
        of D(0) at ss_cold), and the PHI8 dummy's ideal 30 fF fails LVS.
@@ -158,7 +158,7 @@ named in section 2.
      - The taps' outside wires as estimated capacitors in spice/bittap.sp and benches/line.sp (6 fF each, equal
        on PHI0 to PHI8); the detector beside PHI8; the dummy a real half-stage with 40 units.
      - LVS; ``line`` and ``dnl`` on the extracted line with those loads.
-     - Met (CI-6): LVS match (977 devices, 53 ports); line rows and dnl at four corners as in DR-1 and DR-6.
+     - Met (CI-8): LVS match (977 devices, 53 ports); line rows and dnl at four corners as in DR-1 and DR-6.
    * - DR-13
      - One extracted netlist serves every corner while the kit moves wiring capacitance by about +-14 %: 56 to
        115 ps of D(0) at ss_cold and 30 to 77 ps of D(40) at ff_cold that no run shows.
@@ -185,8 +185,8 @@ named in section 2.
        ``codes``, a first guess for the trim search, two cycles a code on the line, the layout fault at LVS),
        then the line's saved vectors and a guess by temperature (docs/notes/ci-time.md).
      - CI run time printed by ``.ci/run``; CPU per bench in docs/notes/ci-time.md.
-     - Open (CI-6): 2739 s on 8 cores; the run folders' times add up to 426 minutes on a machine loaded 8 to 12
-       deep, ``lock`` at ff_cold 36 of them; CI-5 took 2191 s before ``bbpd_small`` moved to four corners
+     - Open (CI-8): 3081 s on 8 cores; the run folders' times add up to 490 minutes on a machine loaded 8 to 12
+       deep, ``lock`` at ff_cold 42 of them; CI-5 took 2191 s before ``bbpd_small`` moved to four corners
        (pending ci_time).
    * - DR-16
      - A fresh clone on a machine without matplotlib stops pytest at collection and ``.ci/run`` exits 2.
@@ -194,25 +194,28 @@ named in section 2.
      - ``.ci/run`` installs every package that the project imports into its own environment and fails plainly
        when ``$PYTHON_EXE`` does not import klayout.
      - ``.ci/run`` in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME.
-     - Met (CI-6): exit 0, pytest 350 passed, the klayout check passed.
+     - Met in CI-6 (exit 0). CI-8: pytest 350 passed and the klayout check passed, exit 2 on one stale pending row
+       (bbpd_small_start, met since the reset), which the next commit removes.
    * - DR-17
      - The line rows run outside CI, so no gate holds the range and step of the drawn line.
      - major
      - The line rows on the drawn line in signoff/dline.toml, in CI.
      - ``signoff run signoff/dline.toml`` in CI.
-     - Met (CI-6): SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout
+     - Met (CI-8): SIGNOFF PASS (DRC 0 in KLayout and Magic, LVS match, line rows at four corners, the layout
        fault caught by LVS).
    * - DR-18
      - The hold latch and the UP and HALF flops have no reset and every deck forces the latch to 0, while the
        trim search's first decisions read that start.
      - major
      - Benches show both starts and no figure depends on the forced one; the trim search reads the third
-       decision, which the start can't reach.
-     - ``bbpd`` from the start opposite to the right decision; ``bbpd_small`` from both starts; ``lock`` with
-       the latch started at 1 (``make latch1``, outside CI).
-     - Met: bbpd_wrong 0 at four corners (CI-6); latch at 1 locks at ss_cold in 77 cycles and at ff_cold in
-       145 cycles, as from 0 (OCI-1, on the detector and lock measure before DR-20 and DR-23, not run since).
-       bbpd_small: 1 start-dependent point in 960 (CI-6, DR-23).
+       decision, which the start can't reach. Since DR-23 the hold latch is reset at every re-arm once CK is
+       low, so only the first pair after power-up can see its start.
+     - ``bbpd_small`` from both starts, each taken by the UP flop with CK high and then to be cleared by the
+       reset; ``bbpd`` from the start opposite to the right decision; ``lock`` with the latch started at 1
+       (``make latch1``, outside CI).
+     - Met: bbpd_small_start 0 points at four corners and bbpd_wrong 0 (CI-8). The latch at 1 locks at ss_cold
+       in 77 cycles and at ff_cold in 145 cycles, as from 0 (OCI-1, before DR-20, DR-23 and the reset, not run
+       since).
    * - DR-19
      - The records gave 0 bubbles at every corner from an earlier commit, where the landed commit gave 1 at
        ss_cold.
@@ -231,7 +234,7 @@ named in section 2.
        tracks UP) and the error read over a fixed count of cycles after it.
      - Known-answer cases with a 151 ps excursion inside the window (tests/test_measure.py); ``lock`` at four
        corners (lock_time, locked_delay).
-     - Met (CI-6): locked_delay 70.0, 55.3, 36.4 and 50.1 ps (tt, ss_hot, ss_cold, ff_cold) over the 64 cycles
+     - Met (CI-8): locked_delay 70.3, 56.0, 36.2 and 50.3 ps (tt, ss_hot, ss_cold, ff_cold) over the 64 cycles
        after the lock event, which came 101, 65, 89 and 157 cycles after the reset release; lock_time 90, 53, 77
        and 145 cycles (docs/notes/dr20-lock-window.md).
    * - DR-21
@@ -241,7 +244,7 @@ named in section 2.
      - Slips also counted from the detector's decisions whose sign disagrees with T - D beyond the offset
        budget.
      - Known-answer cases (tests/test_measure.py); ``step`` at four corners (step_slip).
-     - Met (CI-6): 0 slips at every corner, none from a decision and none from D's range; 63 to 94 decisions
+     - Met (CI-8): 0 slips at every corner, none from a decision and none from D's range; 63 to 94 decisions
        judged a run beyond 30 ps; recovery 4, 11, 23 and 3 cycles (docs/notes/step-slips.md).
    * - DR-22
      - A wrap-bin falling edge's three-cycle window holds the next rising edge's correct word, 00000001, and
@@ -250,17 +253,20 @@ named in section 2.
      - Each word judged against the edge whose transition it holds.
      - A case with two edges two cycles apart (tests/test_measure.py); ``codes`` at four corners
        (thermometric).
-     - Met (CI-6): 0 bubbles at every corner (thermometric).
+     - Met (CI-8): 0 bubbles at every corner (thermometric).
    * - DR-23
      - The closer fires when h crosses an nMOS threshold, not when the latch has regenerated: with the arbiter
        slowed (L 0.3) 14 start-dependent points come back, and one remains in the circuit (sample 2, +9.4 ps).
      - major
-     - Close on the latch's regenerated state (an inverter of hb in ga's branch, of h in gb's).
-     - ``bbpd_small`` from both starts (bbpd_small_start); the slowed-arbiter variant once, recorded.
-     - Met in the circuit (CI-6): 1 start-dependent point in 960, ss_cold sample 1 at -9.9 ps, within 0.7 ps of
-       its own threshold, where the arbiter is still metastable when CK falls (pending bbpd_small_start).
-       Missed in the slowed-arbiter copy: 11 points in 11 samples, from the slowed arbiter's metastability
-       (BBPD-2, pending slowed_arbiter_start).
+     - Close on the latch's regenerated state (an inverter of hb in ga's branch, of h in gb's). The slowed
+       arbiter then still left 11 points, from metastability past T/2 (BBPD-2), so the hold latch is also reset
+       to h = 0 at every re-arm once CK has fallen: an unresolved pair reads UP = 0, never an earlier state
+       (docs/notes/dr14-bbpd-race.md, section 4).
+     - ``bbpd_small`` from both starts (bbpd_small_start); the slowed-arbiter variant once, recorded, with and
+       without the reset.
+     - Met: 0 start-dependent points in 960 at four corners (CI-8, was 1 in CI-6). The slowed-arbiter copy gives
+       0 in 240 at ss_cold with the reset (BBPD-11, was 11) and 12 without it (BBPD-12). Its arbiter's late or
+       missing grants now show as wrong decisions at the FB-first points.
    * - DR-24
      - ``bbpd_small`` shapes FB and REF with a fixed stage that gives the tap's edge at ss_cold only; at ff_cold,
        where the tap is slowest (670 ps), its edge is about 2.5 times faster, so the offset there is
@@ -269,7 +275,7 @@ named in section 2.
      - FB and REF from the line's own half-stage at each corner's lock code, 20 seeds at four corners in CI,
        the mismatch split between the inputs and the rest, a longer pMOS tried.
      - ``bbpd_small`` at four corners, 20 seeds (bbpd_small_wrong, bbpd_small_start).
-     - Missed (CI-6): wrong decisions only at +-10 ps, 2, 6, 7 and 0 reads (tt, ss_hot, ss_cold, ff_cold) in
+     - Missed (CI-8): wrong decisions only at +-10 ps, 2, 6, 8 and 0 reads (tt, ss_hot, ss_cold, ff_cold) in
        1, 3, 4 and 0 samples of 20; none at 20 ps or more. Threshold sigma 7.2 ps at ss_cold, the input
        inverters 5.0 of it; a longer pMOS at equal area gave no gain (BBPD-5 to BBPD-8, pending
        bbpd_small_wrong). The bench's edges rise in 567, 495, 442 and 645 ps.
@@ -281,7 +287,7 @@ named in section 2.
      - The plan prices the line by its fixed load C_o (about 3 C_o at lock) and lists the levers cheapest first
        ("bittap architecture", section "The line at lower power"); no lever reaches the 1.0 mW stretch row.
      - ``power`` at tt with the controller as cells; ``line`` at four corners and the crossings.
-     - Not run: covered by the power work still to come. Today 2.077 mW at tt for the analog blocks (CI-6).
+     - Not run: covered by the power work still to come. Today 2.110 mW at tt for the analog blocks (CI-8).
    * - DR-26
      - The records contradict each other: the review table kept figures that later runs replaced and was not a
        design review record, files spoke in other terms than the design's, notes said runs were not made that
@@ -291,14 +297,14 @@ named in section 2.
        ``make bbpd-corners`` retired, its corners run in CI (DR-24); tests of settled_error_ps's negative worst,
        of power_mw's garbled values and of a net missing from layout/wiring.py's netlist.
      - tests/test_measure.py, tests/test_bench.py, tests/test_wiring.py in pytest.
-     - Met (CI-6): pytest 350 passed.
+     - Met (CI-8): pytest 350 passed.
    * - DR-27
      - CKC carries 3 fF where the controller's clock pin will be about 15 fF, and three devices in
        spice/clkbuf.sp take pd = 2W + 1.16 against the file's 2W + 0.58.
      - minor
      - The 15 fF estimate on CKC until the controller runs as cells; the three perimeters corrected.
      - The whole-circuit benches at four corners (ck_skew, the lock rows).
-     - Met (CI-6): PHI0-to-CK skew 30 to 83 ps, the lock rows as in DR-20; the junction rule checked on every
+     - Met (CI-8): PHI0-to-CK skew 30 to 83 ps, the lock rows as in DR-20; the junction rule checked on every
        netlist in pytest.
    * - DR-28
      - Every power lever that slows the tap edges turns mismatch into timing: halving the slope doubles the
@@ -330,6 +336,12 @@ The results name these runs.
    * - Run
      - What was run
      - Record
+   * - CI-8
+     - ``.ci/run`` in a clean clone of commit 324b4fe (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
+       stock ngspice 45 on 8 cores, nothing else running: every figure measured, SIGNOFF PASS on dline.toml,
+       pytest 350 passed; SIGNOFF FAIL on bittap.toml on one item only, the pending row of bbpd_small_start,
+       which is met; exit 2, 3081 s.
+     - README.md, docs/notes/ci-time.md
    * - CI-6
      - ``.ci/run`` in a clean clone of commit 5c0eb48 (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
        stock ngspice 45 on 8 cores: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending,
@@ -351,9 +363,9 @@ The results name these runs.
    * - POW-1, POW-2
      - ``power`` at tt block by block, and three attempts at the line's stage.
      - docs/notes/power.md
-   * - BBPD-1 to BBPD-9
-     - ``bbpd_small`` and ``bbpd`` on the detector before and after DR-23, the slowed-arbiter copy, the offset's
-       split and attempts.
+   * - BBPD-1 to BBPD-12
+     - ``bbpd_small`` and ``bbpd`` on the detector before and after DR-23 and the hold latch's reset, the
+       slowed-arbiter copy with and without the reset, the offset's split and attempts.
      - docs/notes/dr14-bbpd-race.md
    * - LOCK-1, STEP-2, STEP-3, CODES-1, CODES-2
      - ``lock``, ``step`` and ``codes`` at one corner each on the new decks and measures.

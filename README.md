@@ -31,16 +31,15 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only).
 The other blocks are schematic, with the taps' outside wires as estimates (DR-12). Every figure in the table is
-from CI-6:
+from CI-8:
 
-- **CI-6**: `.ci/run` in a clean clone of commit 5c0eb48, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
-  HOME), on this machine's stock ngspice 45, 8 cores, nothing else running. It exited 0 with `signoff run` SIGNOFF
-  OPEN on bittap.toml (every failure on `signoff/pending`), SIGNOFF PASS on dline.toml and pytest 350 passed, in a
-  printed run time of 2739 s. The commits after 5c0eb48 change the README, notes, the design review record and
-  pending's reasons only.
-- **CI-7**: the same run on commit 54cce6f, whose changes after 5c0eb48 are text and a test helper: exit 0, every
-  figure the same as CI-6's, pytest 350 passed, printed run time 3096 s.
-- The figures of earlier runs (CI-1 to CI-5, FIX-1) are in the git history of this file.
+- **CI-8**: `.ci/run` in a clean clone of commit 324b4fe, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an empty
+  HOME), on this machine's stock ngspice 45, 8 cores, nothing else running. Commit 324b4fe gives the phase
+  detector's hold latch its reset (DR-23). `signoff run` gave SIGNOFF PASS on dline.toml and pytest 350 passed, and
+  every figure below was measured. bittap.toml gave SIGNOFF FAIL for one reason only: `bbpd_small_start` is now met
+  at every corner, so its pending row had to go. The run exited 2 after a printed run time of 3081 s. The next
+  commit removes the row and changes text only.
+- The figures of earlier runs (CI-1 to CI-7, FIX-1) are in the git history of this file.
 
 The table lists each row at the four corners.
 
@@ -49,22 +48,22 @@ The table lists each row at the four corners.
 | lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line |
 | lock event (lock.lock_event_cycles; DR-20) | - | 101 | 65 | 89 | 157 | extracted line |
 | no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted line |
-| locked_delay (lock.delay_error_ps, 64 cycles after the event) | <= 150 ps | 70.0 | 55.3 | 36.4 | 50.1 | extracted line |
-| settled limit cycle (lock.settled_error_ps, the window's last 32 cycles; DR-7) | - | 69.7 | 55.3 | 36.4 | 49.6 | extracted line |
+| locked_delay (lock.delay_error_ps, 64 cycles after the event) | <= 150 ps | 70.3 | 56.0 | 36.2 | 50.3 | extracted line |
+| settled limit cycle (lock.settled_error_ps, the window's last 32 cycles; DR-7) | - | 70.2 | 56.0 | 36.1 | 50.2 | extracted line |
 | lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted line |
-| function_tt, function (lock.conv_error_lsb, the first 16 edges after the event) | <= 1 LSB | 0.253 | 0.689 | 0.688 | 0.254 | extracted line |
-| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.157 | 0.177 | 0.152 | 0.175 | extracted line |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after the event) | <= 1 LSB | 0.253 | 0.687 | 0.688 | 0.255 | extracted line |
+| dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.158 | 0.177 | 0.152 | 0.174 | extracted line |
 | dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted line |
 | thermometric (codes.bubbles) | <= 1 | 0 | 0 | 0 | 0 | extracted line |
 | ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted line |
 | step_slip (step.slips: wrong decisions, D out of range) | 0 | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | extracted line |
 | decisions judged beyond 30 ps (step.decisions_judged) | - | 69 | 66 | 94 | 63 | extracted line |
 | step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
-| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.077** (over) | - | - | - | extracted line (pending) |
+| power (power.power_mw, analog blocks) | <= 2.0 mW (stretch 1.0) | **2.110** (over) | - | - | - | extracted line (pending) |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic |
-| bbpd offset (bbpd.offset_ps, no mismatch) | - | 0.31 | 0.31 | 0.31 | -0.31 | schematic |
-| bbpd_small_wrong (20 seeds; reads, samples) | 0 | **2** (1) | **6** (3) | **7** (4) | 0 | schematic, on the line's half-stages (pending) |
-| bbpd_small_start (20 seeds) | 0 | 0 | 0 | **1** | 0 | schematic, on the line's half-stages (pending) |
+| bbpd offset (bbpd.offset_ps, no mismatch; hysteresis 0 at every corner) | - | 0.31 | 0.31 | 0.31 | 0.31 | schematic |
+| bbpd_small_wrong (20 seeds; reads, samples) | 0 | **2** (1) | **6** (3) | **8** (4) | 0 | schematic, on the line's half-stages (pending) |
+| bbpd_small_start (20 seeds) | 0 | 0 | 0 | 0 | 0 | schematic, on the line's half-stages |
 | ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | d_cosim, no transistors |
 | line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted (signoff/dline.toml) |
 | line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted |
@@ -87,23 +86,26 @@ Notes on the figures:
   docs/notes/step-slips.md). No step run has mismatch, so the detector's offset is not exercised there.
 - **Codes.** Each word is judged only against the edge whose transition it holds (DR-22). The one bubble that CI-5
   counted at tt, ss_hot and ss_cold was the next edge's correct word (docs/notes/dr19-codes-bubble.md).
-- **Phase detector.** The closer now closes on the hold latch's regenerated state (DR-23), and `bbpd_small` runs on
-  the line's own half-stages at each corner's lock code, 20 seeds at four corners (DR-24). Every wrong decision is
-  at the +-10 ps points, none at 20 ps or more. The threshold's sigma is 7.2 ps at ss_cold, 5.0 of it from the
-  input inverters, and three attempts at equal tap load gave no gain (docs/notes/dr14-bbpd-race.md). The one
-  start-dependent point lies within 0.7 ps of its sample's threshold, where the arbiter is still metastable when
-  CK falls. With the arbiter slowed (L 0.3, a scratch copy, BBPD-2) 11 such points remain. All three rows are
-  pending.
-- **Power** at tt is 2.077 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. CI-5
-  read 2.066 mW. Between the two runs CKC took its 15 fF estimate (DR-27) and the closer two inverters, and the
-  share of each was not measured. The line took
-  1.605 mW of POW-1's 2.066 (docs/notes/power.md). Pending `bittap:spec:power`: out of reach for the committed
-  tile only, and the levers of "bittap architecture", section "The line at lower power", are not built yet.
+- **Phase detector.** The closer closes on the hold latch's regenerated state (DR-23), and the latch is reset to
+  h = 0 at every re-arm once CK has fallen, so no decision can keep an earlier state. An arbiter that does not
+  resolve by T/2 now reads UP = 0 (docs/notes/dr14-bbpd-race.md, section 4). `bbpd_small` runs on the line's own
+  half-stages at each corner's lock code, 20 seeds at four corners (DR-24). Its start is set by .ic with CK high,
+  so the UP flop takes it, and the reset must then clear it before the pair. No point depends on the start at any
+  corner. Every wrong decision is at the +-10 ps points, none at 20 ps or more. The threshold's sigma is 7.2 ps at
+  ss_cold, 5.0 of it from the input inverters, and three attempts at equal tap load gave no gain. ss_cold sample 1
+  at -9.9 ps, which read by the start in CI-6, now reads wrong from both starts, so that corner has 8 wrong reads
+  against 7. `bbpd_small_wrong` stays pending. With the arbiter slowed (L 0.3, a scratch copy), no point depends on
+  the start (BBPD-11, against 11 points before the reset). Without the reset the same copy gives 12 (BBPD-12).
+- **Power** at tt is 2.110 mW for the analog blocks alone, over the 2.0 mW row before the controller's share. CI-6
+  read 2.077 mW. The hold latch's reset adds the 0.033 mW between the two runs, the only change to the circuit: the
+  latch and the reset chain now switch every cycle. The line took 1.605 mW of POW-1's 2.066 (docs/notes/power.md).
+  Pending `bittap:spec:power`: out of reach for the committed tile only, and the levers of "bittap architecture",
+  section "The line at lower power", are not built yet.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
   re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
   `recentre_margin` (docs/notes/dr11-recentre.md).
 - **Runs outside CI** (run OCI-1, docs/notes/outside-ci-runs.md) were made on the detector and the lock measure
-  before DR-20 and DR-23, and have not been run since. Then the duty starts, `lock` on seed 7 and with the hold
+  before DR-20, DR-23 and the hold latch's reset, and have not been run since. Then the duty starts, `lock` on seed 7 and with the hold
   latch started at 1 met every row, and the crossings met every row but the line's step next to lock at the two
   fast crossings (76.5 and 78.9 ps, pending `crossing_lock_step`). DR-13's wiring +-14 % missed the range by 15 ps
   (D(0)) and 34 ps (D(40)), pending under recentre_margin.
@@ -114,13 +116,12 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-6 printed 2739 s (45.6 minutes) on 8 cores and CI-7 3096 s (51.6 minutes) for the same simulations,
-over the 30-minute aim (pending `ci_time`); CI-5 took
-2191 s before `bbpd_small` ran at four corners. The times of CI-6's run folders add up to 426 minutes on a machine
-loaded 8 to 12 deep: `lock` 103, `codes` 75, `line` 74, `dnl` 73, `step` 47, `bbpd_small` 45, the rest 8. The
-longest single run is `lock` at ff_cold, 36 minutes there, over the 20-minute limit for one run
-(docs/notes/ci-time.md). A landing machine twice as slow would take 92 to 104 minutes, within CI's 120 with
-little margin.
+**CI time.** CI-8 printed 3081 s (51.4 minutes) on 8 cores, CI-6 2739 s and CI-7 3096 s (the same simulations as
+CI-6), over the 30-minute aim (pending `ci_time`); CI-5 took 2191 s before `bbpd_small` ran at four corners. The
+times of CI-8's run folders add up to 490 minutes on a machine loaded 8 to 12 deep: `lock` 121, `line` 94, `codes`
+87, `dnl` 76, `step` 54, `bbpd_small` 50, the rest 9. The longest single run is `lock` at ff_cold, 42 minutes
+there, over the 20-minute limit for one run (docs/notes/ci-time.md). A landing machine twice as slow would take
+about 103 minutes, within CI's 120 with little margin.
 
 ## 2. Use
 

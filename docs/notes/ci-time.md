@@ -267,3 +267,26 @@ machine's spread from one run to the next.
 
 `ci_time` stays pending with these figures. A landing machine twice as slow would take 92 to 104 minutes, within
 CI's 120 with little margin.
+
+## 11. CI-8: the clean-clone run of commit 324b4fe
+
+The same run, nothing else on the machine. Commit 324b4fe gives the phase detector's hold latch its reset and
+lengthens `bbpd_small`'s runs from 3.8 to 4.4 ns. Printed time **3081 s (51.4 minutes)**; `spec` took 2993 s on
+bittap.toml. The run exited 2, because the pending row of `bbpd_small_start` no longer had a failure under it;
+every figure was measured. The run folders' times, read as in section 10, add up to 490 minutes.
+
+The table lists each bench's sum over its runs.
+
+| bench | minutes, all runs |
+|---|---|
+| lock | 120.5 (ff_cold 41.7) |
+| line (dline.toml) | 93.5 |
+| codes | 87.1 |
+| dnl | 76.2 |
+| step | 53.6 |
+| bbpd_small | 50.1 |
+| power, bbpd, ctrl_smoke | 8.6 |
+
+`bbpd_small` took 5.5 minutes more than in CI-6, about what its longer runs predict (16 %). The other benches ran
+the same simulations as in CI-6, apart from the detector's added devices, and took 10 to 26 % longer. Their wall
+times under this load spread that much from one run to the next (section 10, CI-6 against CI-7).

@@ -31,23 +31,24 @@ grants' loads are unchanged. In lock, both inputs fall at about CK's fall, so th
 
 ## 2. The small-skew bench
 
-`benches/bbpd_small.sp` reads the first decision after the operating point at pin skews of +-10, 20, 50, 100,
-130 and 200 ps, with the hold latch started at 0 and at 1, for 20 fixed mismatch seeds (rows `bbpd_small_wrong`
-and `bbpd_small_start`, at all four corners in CI). CK is high from the operating point to 0.3 ns, so the UP flop
-takes the start, as it would take a previous decision; the deck checks that it did. CK is then low with both
-inputs low, which is the condition of every re-arm, and the reset must clear the start before the pair arrives
-0.9 ns later. A start-dependent point now shows a reset that fails, or a state that leaks past it.
+`benches/bbpd_small.sp` reads the first decision after the operating point at pin skews of +-10, 20, 50, 100, 130
+and 200 ps, with the hold latch started at 0 and at 1, for 20 fixed mismatch seeds (rows `bbpd_small_wrong` and
+`bbpd_small_start`, at all four corners in CI). CK is high from the operating point to 0.3 ns, so the UP flop takes
+the start, as it would take a previous decision; the deck checks that it did. CK is then low with both inputs low,
+which is the condition of every re-arm, and the reset must clear the start before the pair arrives 0.9 ns later. A
+start-dependent point now shows a reset that fails, or a state that leaks past it. FB and REF each pass through two
+of the line's own half-stages (`benches/dline_half.inc`, written by `spice/dline_gen.py --half`: inverter 3/6 um,
+res_high_po 0.35 x 0.6 um, the 40 graded units with units k < code on, the drawn node's 9.77 fF). Each tap carries
+the next half-stage, one sampler, this block's input and the 6 fF outside wire of spice/bittap.sp. The deck takes
+the drawn line's lock code (run CI-5) from the supply and temperature.
 
-A first form of the bench set the start by a real decision one period before the pair (a pair at +200 or
--200 ps). It gave 2 start-dependent points at ss_cold, both at -10 ps, and -1.9 ps of hysteresis on the `bbpd`
-bench at tt, -0.6 ps once the thresholds were read at the pins (run BBPD-10). That was not the latch. The two starts then differ in more than the latch: in the
-previous pair's waveform on the tap and in the HALF flop's state, and each moves the next threshold by a fraction
-of a picosecond. At -1800 ps the bench also had no re-arm between the two pairs. The .ic start with CK high
-differs only in the latch and the UP flop, which is what the rows judge, so the bench uses it. FB and REF each pass through two of the line's own
-half-stages (`benches/dline_half.inc`, written by `spice/dline_gen.py --half`: inverter 3/6 um, res_high_po
-0.35 x 0.6 um, the 40 graded units with units k < code on, the drawn node's 9.77 fF). Each tap carries the next
-half-stage, one sampler, this block's input and the 6 fF outside wire of spice/bittap.sp. The deck takes the
-drawn line's lock code (run CI-5) from the supply and temperature.
+A first form of the bench set the start by a real decision one period before the pair (a pair at +200 or -200 ps).
+It gave 2 start-dependent points at ss_cold, both at -10 ps, and -1.9 ps of hysteresis on the `bbpd` bench at tt,
+-0.6 ps once the thresholds were read at the pins (run BBPD-10). That was not the latch. The two starts then differ
+in more than the latch: in the previous pair's waveform on the tap and in the HALF flop's state, and each moves the
+next threshold by a fraction of a picosecond. At -1800 ps the bench also had no re-arm between the two pairs. The
+.ic start with CK high differs only in the latch and the UP flop, which is what the rows judge, so the bench uses
+it.
 
 The bench's edges are compared below with the drawn line's own taps at the same code, both without mismatch.
 
@@ -108,6 +109,8 @@ Results.
   as in BBPD-4, with 8 reads against 7: 1, 3 and 14 at -10 ps, and 6 at +10 ps. Sample 1's point at -9.9 ps is
   now wrong from both starts, where before one start gave the right reading. It lies beyond that sample's
   threshold, so the reading is the offset's.
+- `bbpd_small` at the four corners in CI (run CI-8, a clean clone of 324b4fe): no start-dependent point in 960.
+  Wrong reads number 2, 6, 8 and 0 (tt, ss_hot, ss_cold, ff_cold), in the same samples as in CI-6.
 - `bbpd` at all four corners (run BBPD-10): 0 wrong decisions, an offset of +0.31 ps (the bisection's resolution)
   and 0 hysteresis.
 - The slowed copy with the reset, 20 seeds at ss_cold (run BBPD-11): no start-dependent point in 240 (was 11).
@@ -123,6 +126,15 @@ Results.
 
 So a slow arbiter now shows as wrong decisions at the FB-first points, which `bbpd_small_wrong` counts, and no
 longer as start-dependent ones.
+
+Can the row still fail? Two scratch copies with the reset's two gates tied off (xm121 and xm122 on VSS) were run
+on the committed bench at ss_cold with 20 seeds (run BBPD-12).
+- The slowed copy without the reset gives 12 start-dependent points in 12 samples, against 0 with it. The row
+  therefore catches a missing reset wherever the arbiter is slow.
+- The committed circuit without the reset gives 0. Its only start-dependent point of CI-6 (sample 1 at -9.9 ps)
+  lay within about 0.1 ps of that sample's threshold, and the bench's CK-high start moves the threshold by more
+  than that. For the committed arbiter, then, the row sees a missing reset only at points that lie that close to
+  their sample's threshold.
 
 ## 5. Offset
 
@@ -184,6 +196,7 @@ Every run uses signoff's fixed seeds 1 to 20 and one ngspice thread a run. CPU t
 | run | what | how |
 |---|---|---|
 | CI-5 | clean-clone CI run of commit 73587d9, which gives the drawn line's lock codes | `.ci/run` |
+| CI-8 | clean-clone CI run of commit 324b4fe, the first with the hold latch's reset | `.ci/run` |
 | BBPD-1 | attempts on commit 3c02719 (fixed-stage bench, closer on h) | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold --samples 20` on scratch copies |
 | BBPD-2 | the closer on hbi and hi with the fixed-stage bench at ss_cold, and the slowed-arbiter copy (L 0.3 on xm5 to xm20) once; probe decks from their folders | the same command on the working tree of 5a0f671 and on the copy, 2.5 CPU-minutes each |
 | BBPD-3 | the drawn line's taps at lock code -1, 0 and +1, no mismatch: clock buffer, extracted line, samplers, detector, 6 fF wires; and the bench at ss_cold with the drawn inverter's fingers in its include | a scratch deck under `signoff sim` at each corner; a scratch include |
@@ -193,6 +206,7 @@ Every run uses signoff's fixed seeds 1 to 20 and one ngspice thread a run. CPU t
 | BBPD-9 | the `bbpd` bench with the new closer, and with `tests/faults/bbpd_swap.patch` applied in a scratch copy | `signoff sim signoff/bittap.toml bbpd --corner tt,ss_cold` and `ss_hot,ff_cold`; the fault at tt |
 | BBPD-10 | the latch's reset: `bbpd_small` at ss_cold with 20 seeds, and `bbpd` at the four corners; before them, the bench's first form (the start set by a decision one period before) at the same settings | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold` and `signoff sim signoff/bittap.toml bbpd --corner C` on the working tree of 4b7959c with the change |
 | BBPD-11 | the slowed-arbiter copy (L 0.3 on xm5 to xm20) with the reset, 20 seeds at ss_cold, once; then the same copy with its bench printing the grants' times and h at the falling CK edge | `signoff sim signoff/bittap.toml bbpd_small --corner ss_cold` on the copy; the probe's own figures fail (its `meas` of a grant that never rises), and only its printed lines are used |
+| BBPD-12 | the reset's two gates tied to VSS, in the committed circuit and in the slowed copy, 20 seeds at ss_cold | as BBPD-11, on scratch copies of the circuit and bench of 324b4fe |
 
 ## 7. Open items
 

@@ -59,7 +59,8 @@ and then a rise read by tap 7. It gives no bubble, where the earlier measure gav
 fall's own word still counts. Two tests now count a bad word once instead of twice. In
 `test_codes_falling_word_of_rising_form_is_a_bubble` the word belongs to the fall alone, and in
 `test_codes_falling_bubble_in_the_wrap_bin` it belongs to the rise alone. The circuit is unchanged by this fix.
-CI-6, on the committed circuit with the new measure, gives 0 bubbles at all four corners.
+CI-6, on the committed circuit with the new measure, gives 0 bubbles at all four corners, and so does CI-8, after the
+phase detector's hold latch took its reset.
 
 ## Runs
 - **CODES-1**: `signoff sim signoff/bittap.toml codes --corner tt --out build/signoff/h2.codes_tt -j 1`, on the
