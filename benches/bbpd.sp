@@ -17,10 +17,10 @@ bbpd bench: phase detector with line-shaped FB and REF, skew sweep and HALF swee
 *         detector's buffers (ss_cold). The hold latch starts (.ic) at the state opposite
 *         to the right decision, and CK is high from t = 0 to 0.2 ns, so the UP flop takes
 *         that start (read, or the point fails); then CK is low with both inputs low, as at
-*         every re-arm, and the latch's reset (to h = 0) clears the start before the pair
-*         wherever FB's first edge comes after about 0.6 ns (every skew but -1800 ps). For
-*         skew > 0 the reset itself leaves the right state; for skew < 0 the grant must
-*         set the latch. UP is read after the falling CK edge of the first pair (decision 1)
+*         every re-arm, and the latch's reset (to h = 0) acts. For skew > 0 the start is 1,
+*         and the reset has about 2 ns to clear it before the pair, which leaves the right
+*         state; for skew < 0 the start is 0, the reset's own state, and the grant must set
+*         the latch. UP is read after the falling CK edge of the first pair (decision 1)
 *         and of the second (decision 2: after a re-arm and the grant passing to the loser
 *         at T/2 (DR-3), from the state decision 1 left, the right one) (DR-18). UP = 1 is
 *         right for skew < 0; each read of the wrong sign is a wrong decision.

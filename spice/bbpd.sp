@@ -132,7 +132,8 @@ xm47  rhb  gb   nh2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xm48  nh2  op   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * reset leg: rr high pulls rhb low, so hb = 1 and h = 0. A grant to FB that comes before rr has fallen still
 * wins, since shb low holds h = 1 whatever hb is; hb follows once rr falls, and the closer waits for it (hbi).
-* The series pMOS is 1.68 um so that rhb rises about as fast as before when gb drops; the grants' loads are unchanged
+* The series pMOS is 1.68 um, twice the pair's, so that the stack pulls rhb up about as hard as one 0.84 um pMOS
+* would when gb drops; the grants' loads are unchanged
 xm121 rhb  rr   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm122 nrp  rr   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * h = nand(shb, hb) = 1: FB first; hb = nand(rhb, h)
