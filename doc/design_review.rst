@@ -118,7 +118,7 @@ named in section 2.
      - Short trim searches, ``codes`` at one edge every two cycles, ``dnl`` bisecting on short runs of the
        line, faults aimed at short benches.
      - CI run time printed by ``.ci/run``.
-     - Open: 3081 s (CI-8), see DR-15.
+     - Open: 2883 s (CI-9), see DR-15.
    * - Plan case 1
      - With a 45 % duty, D just above T/2 puts PHI8's pulse wholly between two PHI0 pulses; the hold latch never
        closes, UP reads 0 and the loop runs back to code 0.
@@ -185,7 +185,7 @@ named in section 2.
        ``codes``, a first guess for the trim search, two cycles a code on the line, the layout fault at LVS),
        then the line's saved vectors and a guess by temperature (docs/notes/ci-time.md).
      - CI run time printed by ``.ci/run``; CPU per bench in docs/notes/ci-time.md.
-     - Open (CI-8): 3081 s on 8 cores; the run folders' times add up to 490 minutes on a machine loaded 8 to 12
+     - Open (CI-9): 2883 s on 8 cores (CI-8 3081 s); CI-8's run folders' times add up to 490 minutes on a machine loaded 8 to 12
        deep, ``lock`` at ff_cold 42 of them; CI-5 took 2191 s before ``bbpd_small`` moved to four corners
        (pending ci_time).
    * - DR-16
@@ -194,8 +194,8 @@ named in section 2.
      - ``.ci/run`` installs every package that the project imports into its own environment and fails plainly
        when ``$PYTHON_EXE`` does not import klayout.
      - ``.ci/run`` in a clean clone with only PATH, PDK_ROOT, PDK, CI and an empty HOME.
-     - Met in CI-6 (exit 0). CI-8: pytest 350 passed and the klayout check passed, exit 2 on one stale pending row
-       (bbpd_small_start, met since the reset), which the next commit removes.
+     - Met (CI-9): exit 0, pytest 350 passed, the klayout check passed. CI-8 exited 2 on one stale pending
+       row (bbpd_small_start, met since the reset), which CI-9's commit removes.
    * - DR-17
      - The line rows run outside CI, so no gate holds the range and step of the drawn line.
      - major
@@ -336,6 +336,11 @@ The results name these runs.
    * - Run
      - What was run
      - Record
+   * - CI-9
+     - The same run on commit 56ef400, which removes that pending row and changes text and comments only: exit
+       0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending, SIGNOFF PASS on dline.toml, pytest
+       350 passed, every figure the same as CI-8's, 2883 s.
+     - README.md, docs/notes/ci-time.md
    * - CI-8
      - ``.ci/run`` in a clean clone of commit 324b4fe (``env -i PATH PDK_ROOT PDK CI=true``, an empty HOME), the
        stock ngspice 45 on 8 cores, nothing else running: every figure measured, SIGNOFF PASS on dline.toml,

@@ -39,6 +39,10 @@ from CI-8:
   every figure below was measured. bittap.toml gave SIGNOFF FAIL for one reason only: `bbpd_small_start` is now met
   at every corner, so its pending row had to go. The run exited 2 after a printed run time of 3081 s. The next
   commit removes the row and changes text only.
+- **CI-9**: the same run on commit 56ef400, which removes that row and changes text and comments only: exit 0,
+  SIGNOFF OPEN on bittap.toml (every failure on `signoff/pending`), SIGNOFF PASS on dline.toml, pytest 350 passed,
+  every figure the same as CI-8's, printed run time 2883 s. The commits after 56ef400 change the README, notes, the
+  design review record and pending's reasons only.
 - The figures of earlier runs (CI-1 to CI-7, FIX-1) are in the git history of this file.
 
 The table lists each row at the four corners.
@@ -116,12 +120,12 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-8 printed 3081 s (51.4 minutes) on 8 cores, CI-6 2739 s and CI-7 3096 s (the same simulations as
-CI-6), over the 30-minute aim (pending `ci_time`); CI-5 took 2191 s before `bbpd_small` ran at four corners. The
+**CI time.** CI-9 printed 2883 s (48.1 minutes) on 8 cores and CI-8 3081 s for the same simulations, CI-6 2739 s
+and CI-7 3096 s (the same simulations as CI-6), over the 30-minute aim (pending `ci_time`); CI-5 took 2191 s before `bbpd_small` ran at four corners. The
 times of CI-8's run folders add up to 490 minutes on a machine loaded 8 to 12 deep: `lock` 121, `line` 94, `codes`
 87, `dnl` 76, `step` 54, `bbpd_small` 50, the rest 9. The longest single run is `lock` at ff_cold, 42 minutes
 there, over the 20-minute limit for one run (docs/notes/ci-time.md). A landing machine twice as slow would take
-about 103 minutes, within CI's 120 with little margin.
+about 96 to 103 minutes, within CI's 120 with little margin.
 
 ## 2. Use
 

@@ -290,3 +290,8 @@ The table lists each bench's sum over its runs.
 `bbpd_small` took 5.5 minutes more than in CI-6, about what its longer runs predict (16 %). The other benches ran
 the same simulations as in CI-6, apart from the detector's added devices, and took 10 to 26 % longer. Their wall
 times under this load spread that much from one run to the next (section 10, CI-6 against CI-7).
+
+CI-9, the same run on commit 56ef400 (the stale pending row removed, text and comments changed): exit 0, every
+figure the same as CI-8's, printed time **2883 s (48.1 minutes)**; its run folders add up to 462 minutes, `lock` at
+ff_cold 40.3 of them. `ci_time` stays pending with these figures. A landing machine twice as slow would take
+about 96 to 103 minutes, within CI's 120 with little margin.
