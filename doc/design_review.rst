@@ -185,9 +185,9 @@ named in section 2.
        ``codes``, a first guess for the trim search, two cycles a code on the line, the layout fault at LVS),
        then the line's saved vectors and a guess by temperature (docs/notes/ci-time.md).
      - CI run time printed by ``.ci/run``; CPU per bench in docs/notes/ci-time.md.
-     - Open (CI-9): 2883 s on 8 cores (CI-8 3081 s); CI-8's run folders' times add up to 490 minutes on a machine loaded 8 to 12
-       deep, ``lock`` at ff_cold 42 of them; CI-5 took 2191 s before ``bbpd_small`` moved to four corners
-       (pending ci_time).
+     - Open (CI-9): 2883 s on 8 cores (CI-8 3081 s); CI-8's run folders' times add up to 490 minutes on a
+       machine loaded 8 to 12 deep, ``lock`` at ff_cold 42 of them; CI-5 took 2191 s before ``bbpd_small``
+       moved to four corners (pending ci_time).
    * - DR-16
      - A fresh clone on a machine without matplotlib stops pytest at collection and ``.ci/run`` exits 2.
      - major
