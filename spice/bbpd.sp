@@ -9,8 +9,8 @@
 * grant that passes to the loser when the winner falls at T/2 (DR-3). The closer closes once both inputs are high
 * and the latch has regenerated on the grant that is out, (ga and not hb) or (gb and not h) (DR-14, DR-23), and
 * reopens when both inputs are low, after the arbiter has dropped its grants. Once both inputs are low and CK has
-* fallen (the UP flop has taken h), the hold latch is reset to h = 0 until the next pair's first input rises, so
-* every decision starts from the same state. An arbiter still metastable when the inputs fall at T/2 gives no
+* fallen (the UP flop has taken h), the hold latch is reset to h = 0 until CK rises again or the next pair's first
+* input rises, so every decision starts from the same state. An arbiter still metastable when the inputs fall at T/2 gives no
 * grant, and the decision is then UP = 0, never the previous one. At ss_cold the NAND pair's metastable point
 * (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can stay
 * unresolved past T/2 (runs BBPD-2, BBPD-5); before the reset such a point kept the latch's start.
@@ -161,8 +161,8 @@ xm113 ckdb cki  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xm114 ckdb cki  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm115 ckd  ckdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm116 ckd  ckdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NOR2: minimum nMOS, which end the reset one gate after the first input's rcb rises; series pMOS 0.84, a slow
-* start is safe (the reset has about T/2)
+* NOR2: minimum nMOS, which end the reset one gate after ckd or rcb rises (CK rising, or the first input of the
+* next pair); series pMOS 0.84, a slow start is safe (the reset has about T/2)
 xm117 rr   rcb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm118 rr   ckd  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm119 nr1  ckd  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
