@@ -10,10 +10,10 @@
 * and the latch has regenerated on the grant that is out, (ga and not hb) or (gb and not h) (DR-14, DR-23), and
 * reopens when both inputs are low, after the arbiter has dropped its grants. Once both inputs are low and CK has
 * fallen (the UP flop has taken h), the hold latch is reset to h = 0 until CK rises again or the next pair's first
-* input rises, so every decision starts from the same state. An arbiter still metastable when the inputs fall at T/2 gives no
-* grant, and the decision is then UP = 0, never the previous one. At ss_cold the NAND pair's metastable point
-* (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can stay
-* unresolved past T/2 (runs BBPD-2, BBPD-5); before the reset such a point kept the latch's start.
+* input rises, so every decision starts from the same state. An arbiter still metastable when the inputs fall at T/2
+* gives no grant, and the decision is then UP = 0, never the previous one. At ss_cold the NAND pair's metastable
+* point (about 0.75 V) sits just above the nMOS threshold, so a skew within about 0.7 ps of a sample's offset can
+* stay unresolved past T/2 (runs BBPD-2, BBPD-5); before the reset such a point kept the latch's start.
 *
 * Range: FB edge n pairs with REF edge n+1 while the pulses have both a both-low (re-arm) and a both-high (close)
 * interval each period, |D - T| < T/2 - |W - T/2| less about 30 ps. UP is right for D above about max(W, T - W);
