@@ -8,6 +8,8 @@
 #   make model-records   the model's code density and double-shot records at four corners, docs/model_records.png
 #   make line-plot       docs/line_delay.png from a `signoff run signoff/dline.toml`'s line runs
 #   make docs/dline_layout.png   a picture of the drawn line, from its GDS (KLayout's LayoutView)
+#   make ctrl-power      the controller's supply at tt by activity and by cell class (signoff/extra/ctrl_power.toml),
+#               outside CI, recorded in docs/notes/power.md
 #   make design lock from reset with a 45 % and a 55 % clock duty at ff_cold (signoff/extra/design.toml): outside
 #               CI, whose time can't hold them; results recorded (the line at every code is in CI: signoff/dline.toml)
 PYTHON  ?= python3
@@ -15,7 +17,8 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff plot model-records line-plot design crossings dr13 latch1 ctrl clean
+.PHONY: all build sim test pytest signoff plot model-records line-plot design crossings dr13 latch1 ctrl ctrl-power \
+        clean
 all: build
 
 include rtl/rtl.mk
@@ -24,11 +27,16 @@ build: rtl spice/dline.sp build/gds/dline.gds build/ctrl/dll_ctrl.sp
 
 # The controller as the kit's cells, for the power bench: the stock flow to the routed block (about 2 CPU-minutes on
 # two cores), then its netlist and routed wiring as one SPICE subcircuit. Port order as benches/ctrl_cells.inc's.
-CTRL_PORTS := clk rst_n up half load load_code[5:0] var_line[39:0]
+CTRL_PORTS := clk rst_n up half load load_code[5:0] var_line[39:0] locked code[5:0]
 CTRL_ROUTED := build/ctrl/flow/results/sky130hd/dll_ctrl/base
 build/ctrl/dll_ctrl.sp: rtl/dll_ctrl.sv $(wildcard flow/*) bittap/flow.py bittap/cell_netlist.py
 	$(PYTHON) -m bittap.flow route build/ctrl/flow
 	$(PYTHON) -m bittap.cell_netlist $(CTRL_ROUTED)/6_final.v $(CTRL_ROUTED)/6_final.spef "$(CTRL_PORTS)" $@
+
+# The same routed block with its clock tree and gates, its flops and the rest each on its own supply (vclock,
+# vflop, vlogic inside the subcircuit), for the power split
+build/ctrl/dll_ctrl_split.sp: build/ctrl/dll_ctrl.sp
+	$(PYTHON) -m bittap.cell_netlist --split clk $(CTRL_ROUTED)/6_final.v $(CTRL_ROUTED)/6_final.spef "$(CTRL_PORTS)" $@
 
 # The line's netlist is generated; the committed file must equal the generator's output (tests/test_netlists.py).
 spice/dline.sp: spice/dline_gen.py
@@ -68,6 +76,10 @@ design: build
 # The crossings (fast and hot at low supply; passives against transistors): line, bbpd and lock, once, recorded
 crossings: build
 	signoff run signoff/extra/crossings.toml
+
+# The controller's supply at tt by activity and by cell class (benches/ctrl_power.sp), once, recorded
+ctrl-power: build/ctrl/dll_ctrl.sp build/ctrl/dll_ctrl_split.sp
+	signoff sim signoff/extra/ctrl_power.toml ctrl_power --corner tt
 
 # DR-18: lock from reset with the phase detector's hold latch started at 1, at ss_cold and ff_cold, once, recorded
 latch1: build

@@ -7,7 +7,17 @@ vctrl vctrl 0 {vdd}
 xctrl ckc rst_n up half load lc5 lc4 lc3 lc2 lc1 lc0
 + var39 var38 var37 var36 var35 var34 var33 var32 var31 var30 var29 var28 var27 var26 var25 var24 var23 var22 var21 var20
 + var19 var18 var17 var16 var15 var14 var13 var12 var11 var10 var9 var8 var7 var6 var5 var4 var3 var2 var1 var0
++ locked code5 code4 code3 code2 code1 code0
 + vctrl 0 dll_ctrl
+
+* locked and code: a pin's load each, until the host's wiring is known
+clocked locked 0 5f
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+ccode5 code5 0 5f
 
 * The VAR lines' wires to the line's bank drivers: about 40 um each at 0.15 fF/um, until the core is drawn
 cwvar0 var0 0 6f

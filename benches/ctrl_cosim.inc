@@ -1,10 +1,4 @@
-* ctrl_cosim.inc: the controller (rtl/dll_ctrl.sv) in d_cosim, with its bridges.
-*
-* Included by the whole-circuit decks. Expects in the deck: .param vdd; analog nets
-* ckc, up, half (transistor blocks) and rst_n, load, lc0..lc5 (bench sources).
-* Drives analog nets var0..var39 (the delay line's bank-driver inputs; 1 = unit off).
-* Build the library first: make rtl (rtl/rtl.mk).
-*
+* ---- ctrl_cosim.inc: the controller in d_cosim, with its bridges ----
 * Clock-to-Q of the controller's flops, as a function of the corner's supply (the
 * deck knows the corner only through vdd: ss 1.62 V, tt 1.80 V, ff 1.98 V). Points:
 * the kit's Liberty for sky130_fd_sc_hd__dfrtp_1, CLK to Q, slower of rise and fall,
@@ -23,11 +17,13 @@ actrl_in [ckc rst_n up half load lc5 lc4 lc3 lc2 lc1 lc0]
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * The controller. Inputs: in_vec[10:0] = {clk, rst_n, up, half, load, load_code[5:0]},
-* listed MSB first. Outputs: out_hi[19:0] = var[39:20], then out_lo[19:0] = var[19:0],
-* each MSB first (see rtl/dll_ctrl_cosim.sv). delay = the flops' clock-to-Q.
+* listed MSB first. Outputs: status[6:0] = {locked, code[5:0]}, out_hi[19:0] = var[39:20],
+* then out_lo[19:0] = var[19:0], each MSB first (see rtl/dll_ctrl_cosim.sv). delay = the
+* flops' clock-to-Q.
 actrl [ctrl_d_ck ctrl_d_rstn ctrl_d_up ctrl_d_half ctrl_d_load
 +  ctrl_d_lc5 ctrl_d_lc4 ctrl_d_lc3 ctrl_d_lc2 ctrl_d_lc1 ctrl_d_lc0]
 + [
++  ctrl_d_locked ctrl_d_code5 ctrl_d_code4 ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0
 +  ctrl_d_var39 ctrl_d_var38 ctrl_d_var37 ctrl_d_var36 ctrl_d_var35 ctrl_d_var34 ctrl_d_var33 ctrl_d_var32 ctrl_d_var31 ctrl_d_var30
 +  ctrl_d_var29 ctrl_d_var28 ctrl_d_var27 ctrl_d_var26 ctrl_d_var25 ctrl_d_var24 ctrl_d_var23 ctrl_d_var22 ctrl_d_var21 ctrl_d_var20
 +  ctrl_d_var19 ctrl_d_var18 ctrl_d_var17 ctrl_d_var16 ctrl_d_var15 ctrl_d_var14 ctrl_d_var13 ctrl_d_var12 ctrl_d_var11 ctrl_d_var10
@@ -89,3 +85,7 @@ rctrl_v36 ctrl_va36 var36 200
 rctrl_v37 ctrl_va37 var37 200
 rctrl_v38 ctrl_va38 var38 200
 rctrl_v39 ctrl_va39 var39 200
+
+* locked: the same bridge's edges, into a pin's 5 fF
+actrl_locked [ctrl_d_locked] [locked] ctrl_dac
+clocked locked 0 5f

@@ -1,13 +1,4 @@
 * ---- lock.inc: whole circuit from reset, lock and conversion ----
-* IN pulses from the start: 8.5 ns high (2.1 T) every 13.25 ns (3 T + 5 T/16). Pulse m rises (k + 1/2) T/16 after a
-* clock edge, with k = 5 m mod 16, so any 16 in a row fall at the 16 known phases, and the 4.75 ns low keeps each
-* pulse's fall in another cycle than the next rise.
-*
-* Lock is an event the rows don't judge (DR-20): the first reversal of the register's direction among the tracking
-* steps, the climb and the twelve boost steps left out. The boost starts at the first step taken while HALF read low
-* at the PHI0 edge before it, which is when the controller's synchronised HALF reads 0. The run ends a fixed count
-* of cycles after that event (`window`), never on a figure; bittap.measure reads every lock row over that window.
-*
 * bypass: D within 0.6 ps of the run without it on 60 ns windows at tt and ff_cold (docs/notes/ci-time.md).
 .options bypass=1
 .include blocks.inc
@@ -18,6 +9,9 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p {duty*4n-100p} 4n)
 rclk clks clk 200
 cclk clk 0 10f
+* IN from the start: 8.5 ns high (2.1 T) every 13.25 ns (3 T + 5 T/16). Pulse m rises (k + 1/2) T/16 after a clock
+* edge, with k = 5 m mod 16, so any 16 in a row fall at the 16 known phases, and the 4.75 ns low keeps each pulse's
+* fall in another cycle than the next rise.
 vin in_src 0 pulse(0 {vdd} 1.125n 100p 100p 8.5n 13.25n)
 rin in_src in 200
 cin in 0 10f
@@ -41,7 +35,7 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-.save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(rst_n) v(in_src) v(half) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
+.save v(vdd) v(xdut.ck) v(xdut.phi0) v(xdut.phi8) v(rst_n) v(in_src) v(half) v(locked) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(var0) v(var1) v(var2) v(var3) v(var4) v(var5) v(var6) v(var7) v(var8) v(var9) v(var10) v(var11) v(var12) v(var13) v(var14) v(var15) v(var16) v(var17) v(var18) v(var19) v(var20) v(var21) v(var22) v(var23) v(var24) v(var25) v(var26) v(var27) v(var28) v(var29) v(var30) v(var31) v(var32) v(var33) v(var34) v(var35) v(var36) v(var37) v(var38) v(var39)
 .control
 set num_threads=1
 * trtol 1 (ngspice's own for a deck with XSPICE devices) and a 40 ps step limit: xtrtol = 7 moves D by 3 ps and
@@ -62,6 +56,10 @@ let tnext = trel + 40*tper
 let boost = 12
 
 * ---- event search state ----
+* Lock is an event the rows don't judge (DR-20): the first reversal of the register's direction among the tracking
+* steps, the climb and the twelve boost steps left out. The boost starts at the first step taken while HALF read low
+* at the PHI0 edge before it, which is when the controller's synchronised HALF reads 0. The run ends a fixed count
+* of cycles after that event (`window`), never on a figure. The controller's own locked output must rise with it.
 * kread: the next PHI0 edge whose mid-cycle code is read; nsteps counts steps from the boost's first
 let kread = 1
 let tprev = -1
@@ -134,6 +132,6 @@ let code = code + (v(var30) lt vth) + (v(var31) lt vth) + (v(var32) lt vth) + (v
 let ck = v(xdut.ck)
 let phi0 = v(xdut.phi0)
 let phi8 = v(xdut.phi8)
-wrdata lock.txt ck phi0 phi8 v(rst_n) v(in_src) v(half) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) code
+wrdata lock.txt ck phi0 phi8 v(rst_n) v(in_src) v(half) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) code v(locked)
 quit
 .endc

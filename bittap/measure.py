@@ -196,6 +196,15 @@ def conversion_errors(waves, period, ck_rises, phi0_rises, words, edges):
     return (errors - offset) / (period / BITS)
 
 
+def locked_cycle(waves, starts, period):
+    """The first cycle whose mid-cycle reading (PHI0 edge + T/2, where the code is read) of `locked` is high, or
+    None. Each reading must be at a clear logic level."""
+    times = starts + period / 2
+    times = times[times <= waves.time[-1]]
+    high = np.nonzero(waves.logic_at("locked", times))[0]
+    return int(high[0]) if len(high) else None
+
+
 def register_steps(codes):
     """(cycle, direction) of each change of the register code from one cycle to the next, direction +1 or -1.
 
@@ -238,6 +247,9 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
     event, or no event, is an error.
 
     lock_event_cycles cycles from the reset release (rst_n rising) to the lock event.
+    locked_cycles     cycles from the reset release to the first cycle whose mid-cycle reading of the
+                      controller's locked output is high (the run's length if it never is).
+    locked_error_cycles  |locked_cycles - lock_event_cycles|: the pin must rise with the event.
     lock_cycles       cycles from the reset release to the first cycle from which
                       |D - T| <= 150 ps to the window's end; an error if its last
                       cycle is outside that band.
@@ -254,7 +266,7 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
     edges_decoded     how many edges that was (must be `edges`).
     """
     waves = Waves(Path(folder) / "lock.txt",
-                  ["ck", "phi0", "phi8", "rst_n", "in_src", "half", *Q_COLUMNS, "code"], vdd)
+                  ["ck", "phi0", "phi8", "rst_n", "in_src", "half", *Q_COLUMNS, "code", "locked"], vdd)
     ck_rises = waves.rising_edges("ck")
     period = clock_period(ck_rises)
     phi0_rises = waves.rising_edges("phi0")
@@ -270,6 +282,12 @@ def measure_lock(folder, vdd=None, latency=2, edges=16):
         yield "delay_periods", float(np.mean(delays[-LAST_CYCLES:]) / period)
         raise MeasureError(f"{waves.name}: no lock event (the register never reverses while it tracks UP)")
     yield "lock_event_cycles", event - released
+    flag = locked_cycle(waves, starts, period)
+    if flag is None:
+        note(f"{waves.name}: locked never reads high by the run's end")
+        flag = len(codes)
+    yield "locked_cycles", flag - released
+    yield "locked_error_cycles", abs(flag - event)
     end = event + 1 + LOCK_WINDOW
     if end > min(len(delays), len(codes)):
         raise MeasureError(f"{waves.name}: {min(len(delays), len(codes)) - event - 1} cycles after the lock"

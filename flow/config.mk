@@ -38,3 +38,12 @@ export BITTAP_SDC            = $(SDC_FILE)
 
 # Port buffers: the stock choice is the delay cell clkdlybuf4s15
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# No buffer above drive 8 in repair: the register groups' direction selects turn with UP, and a turn through a
+# buf_12 charges the buffer's own gates and inner nodes on top of the load.
+export DONT_USE_CELLS = sky130_fd_sc_hd__buf_12 sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__bufbuf_16 \
+                        sky130_fd_sc_hd__clkbuf_16
+
+# Pins on the top and bottom edges only, on met2: a met3 pin on a side edge, beside its port buffer, left a met3
+# stub under the layer's minimum area (m3.6) in some routes
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

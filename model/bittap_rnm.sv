@@ -13,13 +13,15 @@ module bittap_rnm (
     input  logic       in,
     input  logic       load,
     input  logic [5:0] load_code,
-    output logic [7:0] q
+    output logic [7:0] q,
+    output logic       locked,
+    output logic [5:0] code
 );
 
   logic [39:0] var_line;
   logic [8:0]  phi;
   logic        ck, up, half;
-  int          code, dark;
+  int          line_code, dark;
 
   dll_ctrl u_ctrl (
       .clk      (clk),
@@ -28,7 +30,9 @@ module bittap_rnm (
       .half     (half),
       .load     (load),
       .load_code(load_code),
-      .var_line (var_line)
+      .var_line (var_line),
+      .locked   (locked),
+      .code     (code)
   );
 
   line_rnm u_line (
@@ -36,7 +40,7 @@ module bittap_rnm (
       .var_line(var_line),
       .phi     (phi),
       .ck      (ck),
-      .code    (code),
+      .code    (line_code),
       .dark    (dark)
   );
 

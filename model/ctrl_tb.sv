@@ -1,8 +1,4 @@
 // ==== ctrl_tb.sv: self-checking controller bench around the model ====
-//
-// The bench keeps a reference register from the RTL's own inputs and compares the VAR lines with it at every
-// falling clock edge. After a mismatch the reference takes the actual code, so that one slip counts once. Forced
-// inputs change on falling clock edges, as the phase detector's flops change them.
 
 `timescale 1ps / 1fs
 
@@ -15,7 +11,8 @@ module ctrl_tb;
   localparam int  LOCK_RUN      = 400;     // cycles from release to the lock window's end
   localparam int  LOCK_WINDOW   = 64;
   localparam real LOCK_ERROR_PS = 150.0;
-  localparam int  MAX_EDGES     = 4096;    // record size and watchdog
+  localparam int  RULE_RUN      = 240;     // cycles after a load at the load rule's edges
+  localparam int  MAX_EDGES     = 8192;    // record size and watchdog
 
   // ---- check categories ----
   localparam int KIND_RESET      = 0;
@@ -26,7 +23,9 @@ module ctrl_tb;
   localparam int KIND_LOAD       = 5;
   localparam int KIND_LOCK       = 6;
   localparam int KIND_OFF_EDGE   = 7;
-  localparam int KINDS           = 8;
+  localparam int KIND_LOCKED     = 8;
+  localparam int KIND_CODE       = 9;
+  localparam int KINDS           = 10;
 
   localparam int MODE_CLIMB = 0;
   localparam int MODE_BOOST = 1;
@@ -41,7 +40,9 @@ module ctrl_tb;
       KIND_SATURATION: return "saturation";
       KIND_LOAD:       return "load";
       KIND_LOCK:       return "lock";
-      default:         return "off_edge";
+      KIND_OFF_EDGE:   return "off_edge";
+      KIND_LOCKED:     return "locked";
+      default:         return "code";
     endcase
   endfunction
 
@@ -59,6 +60,8 @@ module ctrl_tb;
   logic       rst_n = 1'b1;
   logic       load = 1'b0;
   logic [5:0] load_code = 6'd0;
+  logic       locked;
+  logic [5:0] code;
 
   bittap_rnm dut (
       .clk      (clk),
@@ -66,7 +69,9 @@ module ctrl_tb;
       .in       (1'b0),
       .load     (load),
       .load_code(load_code),
-      .q        ()
+      .q        (),
+      .locked   (locked),
+      .code     (code)
   );
 
   always #(PERIOD_PS / 2.0) clk = !clk;
@@ -96,6 +101,24 @@ module ctrl_tb;
     return code < 0 ? 0 : (code > NUNITS ? NUNITS : code);
   endfunction
 
+  // the host's decode of the code pins; -1 for an unknown bit
+  function automatic int from_gray(input logic [5:0] g);
+    int n;
+    if ($isunknown(g)) return -1;
+    n = 0;
+    for (int b = 5; b >= 0; b--) n = 2 * n + (g[b] ^ (n % 2));
+    return n;
+  endfunction
+
+  // the code whose D is nearest a target delay
+  function automatic int code_nearest(input real target_ps);
+    int best;
+    best = 0;
+    for (int c = 1; c <= NUNITS; c++)
+      if ((8.0 * stage_ps(c) - target_ps) ** 2 < (8.0 * stage_ps(best) - target_ps) ** 2) best = c;
+    return best;
+  endfunction
+
   int nearest;  // the code whose D is nearest T
 
   initial begin
@@ -121,14 +144,14 @@ module ctrl_tb;
     end
 
   // PHI0 edge k arrives within T of clock edge k and before the falling edge launches at the next code, so
-  // dut.code there is edge k's code. PHI8 edges are not counted: after a jump of many codes (reset, load) a
+  // dut.line_code there is edge k's code. PHI8 edges are not counted: after a jump of many codes (reset, load) a
   // falling edge at the short delay can overtake a rising one at the long delay and swallow a pulse. Each PHI8
   // edge is given to the launch that expects it within T/4.
   always @(posedge dut.phi[0])
     if (edges > 0 && edges <= MAX_EDGES) begin
       t_phi0[edges] = $realtime;
-      launch_code[edges] = dut.code;
-      due_phi8[edges] = $realtime + 8.0 * stage_ps(dut.code);
+      launch_code[edges] = dut.line_code;
+      due_phi8[edges] = $realtime + 8.0 * stage_ps(dut.line_code);
     end
 
   always @(posedge dut.phi[8])
@@ -149,10 +172,14 @@ module ctrl_tb;
   bit  up_forced = 1'b0;
   bit  decide = 1'b0;       // the last edge took a tracking step that the bench judges from the taps
 
+  bit  expect_locked = 1'b0;
+  bit  have_dir = 1'b0;     // a tracking step since reset or load
   int  lock_cycle = -1;     // first reversal of the tracking steps in the run from reset
   int  last_track_dir = 0;
   int  release_at = 0;
   bit  in_lock_run = 1'b0;
+
+  bit last_up = 1'b0;
 
   task automatic take_step(input bit use_up, input bit use_half);
     bit dir;
@@ -182,6 +209,11 @@ module ctrl_tb;
     if ((dir && expect_code == NUNITS) || (!dir && expect_code == 0)) kind = KIND_SATURATION;
     expect_code = clamp(expect_code + (dir ? 1 : -1));
     decide = (from_mode == MODE_TRACK) && !up_forced;
+    if (from_mode == MODE_TRACK) begin
+      if (have_dir && dir != last_up) expect_locked = 1'b1;
+      have_dir = 1'b1;
+      last_up = dir;
+    end
     if (from_mode == MODE_TRACK && in_lock_run) begin
       if (last_track_dir != 0 && last_track_dir != (dir ? 1 : -1) && lock_cycle < 0)
         lock_cycle = edges - release_at;
@@ -205,6 +237,8 @@ module ctrl_tb;
       kind = KIND_RESET;
     end else if (load) begin
       expect_code = load_code > NUNITS ? NUNITS : load_code;
+      expect_locked = 1'b0;
+      have_dir = 1'b0;
       mode = MODE_TRACK;
       phase = 0;
       kind = KIND_LOAD;
@@ -227,6 +261,8 @@ module ctrl_tb;
   always @(negedge rst_n) begin
     last_assert = $realtime;
     expect_code = 0;
+    expect_locked = 1'b0;
+    have_dir = 1'b0;
     mode = MODE_CLIMB;
     boosted = 0;
     phase = 0;
@@ -236,9 +272,10 @@ module ctrl_tb;
     kind = KIND_RESET;
     #1;
     checks[KIND_RESET]++;
-    if (dut.var_line !== thermometer(0)) begin
+    if (dut.var_line !== thermometer(0) || locked !== 1'b0 || code !== 6'd0) begin
       fails[KIND_RESET]++;
-      $display("mismatch: reset asserted at %0t ps, VAR %b one ps later", last_assert, dut.var_line);
+      $display("mismatch: reset asserted at %0t ps, VAR %b locked %b code %b one ps later", last_assert,
+               dut.var_line, locked, code);
     end
   end
 
@@ -254,7 +291,24 @@ module ctrl_tb;
       end
     end
 
+  // ---- code read at random phases ----
+  // One read a cycle, anywhere between two falling edges: it must give the position before the rising edge between
+  // them or the one after it.
+  int phase_seed = 3;
+  int phase_read = -2;
+
+  initial forever begin
+    @(negedge clk);
+    #($dist_uniform(phase_seed, 1, int'(PERIOD_PS) - 2) * 1.0);
+    phase_read = from_gray(code);
+  end
+
   // ---- every cycle against the reference ----
+  // After a mismatch the reference takes the actual code or flag, so that one slip counts once.
+  int held_before = 0;
+  int locked_edge = -1;     // the last rise of locked
+  bit locked_before = 1'b0;
+
   always @(negedge clk) begin : compare
     int now, want;
     bit want_up;
@@ -262,12 +316,41 @@ module ctrl_tb;
     now = code_of(dut.var_line);
     if (edges > 0 && edges <= MAX_EDGES) begin
       actual[edges] = now;
+      if (locked === 1'b1 && !locked_before) locked_edge = edges;
+      locked_before = locked === 1'b1;
+
+      if (phase_read != -2) begin
+        checks[KIND_CODE]++;
+        if (phase_read != held_before && phase_read != now) begin
+          fails[KIND_CODE]++;
+          $display("mismatch: code, cycle before edge %0d: a read between falling edges gave %0d, not %0d or %0d",
+                   edges, phase_read, held_before, now);
+        end
+      end
+      held_before = now;
       checks[kind]++;
       if (dut.var_line !== thermometer(expect_code)) begin
         fails[kind]++;
         $display("mismatch: %s, edge %0d (release + %0d): code %0d, expected %0d", kind_name(kind), edges,
                  edges - release_at, now, expect_code);
         if (now >= 0) expect_code = now;
+      end
+
+      // locked against the reference's own reversal, in every mode
+      checks[KIND_LOCKED]++;
+      if (locked !== expect_locked) begin
+        fails[KIND_LOCKED]++;
+        $display("mismatch: locked, edge %0d (release + %0d, %s): reads %b, expected %b", edges, edges - release_at,
+                 kind_name(kind), locked, expect_locked);
+        expect_locked = locked;
+      end
+
+      // the code pins decode to the thermometer count
+      checks[KIND_CODE]++;
+      if (from_gray(code) != now || now < 0) begin
+        fails[KIND_CODE]++;
+        $display("mismatch: code, edge %0d: pins %b decode to %0d, the VAR lines hold %0d", edges, code,
+                 from_gray(code), now);
       end
 
       // the step must follow the arbiter's decision on FB edge m+1 and REF edge m+2, the first pair launched
@@ -311,7 +394,8 @@ module ctrl_tb;
     release_at = edges;
   endtask
 
-  // A force follows its right-hand side, so one force on each input serves every held value.
+  // Forced inputs change on falling clock edges, as the phase detector's flops change them. A force follows its
+  // right-hand side, so one force on each input serves every held value.
   logic up_value = 1'b0, half_value = 1'b1;
   bit   held = 1'b0;
 
@@ -379,6 +463,51 @@ module ctrl_tb;
       fails[KIND_LOCK]++;
       $display("mismatch: lock, code %0d (D nearest T) is not in the window", nearest);
     end
+  endtask
+
+  // ---- stored codes and the load rule ----
+  int reload_codes[6] = '{23, 24, 31, 32, 39, 40};
+
+  task automatic store_and_reload(input int stored);
+    hold_inputs(1'b1, 1'b1);
+    restart(2);
+    mid(4);
+    load = 1'b1;
+    load_code = 6'(stored < 0 ? 0 : stored);
+    mid(5);
+    load = 1'b0;
+    mid(6);
+    checks[KIND_CODE]++;
+    if (stored < 0 || code_of(dut.var_line) != stored || from_gray(code) != stored) begin
+      fails[KIND_CODE]++;
+      $display("mismatch: code, reload: stored %0d, the register holds %0d and the pins read %0d", stored,
+               code_of(dut.var_line), from_gray(code));
+    end
+  endtask
+
+  task automatic rule_run(input string side, input real target_ps);
+    int start, end_code;
+    bit met;
+    start = code_nearest(target_ps);
+    hold_inputs(1'b1, 1'b1);
+    restart(2);
+    mid(4);
+    load = 1'b1;
+    load_code = 6'(start);
+    free_inputs();
+    mid(5);
+    load = 1'b0;
+    mid(8);
+    up_forced = 1'b0;
+    mid(5 + RULE_RUN);
+    end_code = code_of(dut.var_line);
+    met = locked === 1'b1 && locked_edge > release_at + 5 && end_code >= nearest - 1 && end_code <= nearest + 1;
+    $display("rule_%s_target_ps = %.1f", side, target_ps);
+    $display("rule_%s_code = %0d", side, start);
+    $display("rule_%s_delay_ps = %.1f", side, 8.0 * stage_ps(start));
+    $display("rule_%s_locked_cycle = %0d", side, locked === 1'b1 ? locked_edge - release_at - 5 : -1);
+    $display("rule_%s_end_code = %0d", side, end_code);
+    $display("rule_%s_met = %0d", side, met);
   endtask
 
   // ---- plan ----
@@ -475,6 +604,23 @@ module ctrl_tb;
     rst_n = 1'b1;
     release_at = edges;
     mid(250);
+
+    // the locked loop's position read from the pins, stored, then loaded back after a reset; then the positions
+    // either side of the binary code's widest changes
+    store_and_reload(from_gray(code));
+    foreach (reload_codes[i]) begin
+      mid(7);
+      load = 1'b1;
+      load_code = 6'(reload_codes[i]);
+      mid(8);
+      load = 1'b0;
+      mid(10);
+      store_and_reload(from_gray(code));
+    end
+
+    // lock from loaded codes at the load rule's edges: reported, met or not
+    rule_run("low", 0.6 * PERIOD_PS);
+    rule_run("high", 1.4 * PERIOD_PS);
 
     total_checks = 0;
     total_fails = 0;

@@ -66,7 +66,7 @@ module dshot_tb #(
 
   always @(posedge dut.phi[0]) begin
     phi0_at = $realtime;
-    phi0_code = dut.code;
+    phi0_code = dut.line_code;
     tap_count[phi0_code][0]++;
   end
   for (genvar i = 1; i < 8; i++) begin : g_tap

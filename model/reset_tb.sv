@@ -1,12 +1,4 @@
 // ==== reset_tb.sv: Icarus reset test of the controller ====
-//
-// Inputs are unknown where silicon leaves them unknown: rst_n before power-on reset, up and half until the phase
-// detector's flops (no reset) take their first falling clock edge, and load_code, which floats whenever load is
-// 0. up and half then take seeded random levels at every falling edge, as the phase detector's flops change them.
-// Every VAR line is read SETTLE_PS after each clock edge and after the first reset assertion, and in the RTL
-// (GATES = 0) after each of its own changes too, through reset, release, steps, loads and a second reset. A
-// gate-level netlist with unit delays needs its cells' levels to settle, and passes through unknowns between
-// levels, so there the reads wait and skip the changes.
 
 `timescale 1ps / 1fs
 
@@ -19,6 +11,8 @@ module reset_tb #(
   localparam int  RUN_CYCLES = 300;      // after the first release
   localparam int  SEED       = 11;
 
+  // Inputs are unknown where silicon leaves them so: rst_n before the power-on reset, up and half until the phase
+  // detector's flops (no reset) see their first falling edge, and load_code whenever load is 0.
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic        up = 1'bx;
@@ -26,6 +20,8 @@ module reset_tb #(
   logic        load = 1'b0;
   logic [5:0]  load_code = 6'bz;
   logic [39:0] var_line;
+  logic        locked;
+  logic [5:0]  code;
   integer      seed = SEED;
 
   dll_ctrl dut (
@@ -35,7 +31,9 @@ module reset_tb #(
       .half     (half),
       .load     (load),
       .load_code(load_code),
-      .var_line (var_line)
+      .var_line (var_line),
+      .locked   (locked),
+      .code     (code)
   );
 
   // first rising edge at 1 T, after the reset assertion at T/8
@@ -55,23 +53,35 @@ module reset_tb #(
   end
 
   // ---- unknown outputs ----
+  // Read SETTLE_PS after each clock edge, and in the RTL after each change too. Cells with unit delays pass through
+  // unknowns between two levels, so at gate level the reads wait 500 ps and skip the changes.
+  localparam int OUTPUTS = 47;
+
   bit armed = 1'b0;
-  bit unknown[40];
+  bit unknown[OUTPUTS];
   int reads = 0;
 
-  initial for (int k = 0; k < 40; k++) unknown[k] = 1'b0;
+  initial for (int k = 0; k < OUTPUTS; k++) unknown[k] = 1'b0;
+
+  function automatic string output_name(input int k);
+    if (k < 40) return $sformatf("VAR %0d", k);
+    if (k == 40) return "locked";
+    return $sformatf("code[%0d]", k - 41);
+  endfunction
 
   task automatic read_outputs();
+    logic [OUTPUTS-1:0] levels;
+    levels = {code, locked, var_line};
     reads++;
-    for (int k = 0; k < 40; k++)
-      if ((var_line[k] === 1'bx || var_line[k] === 1'bz) && !unknown[k]) begin
+    for (int k = 0; k < OUTPUTS; k++)
+      if ((levels[k] === 1'bx || levels[k] === 1'bz) && !unknown[k]) begin
         unknown[k] = 1'b1;
-        $display("unknown: VAR %0d reads %b at %0t ps", k, var_line[k], $realtime);
+        $display("unknown: %s reads %b at %0t ps", output_name(k), levels[k], $realtime);
       end
   endtask
 
   always @(clk) if (armed) #(SETTLE_PS) read_outputs();
-  always @(var_line) if (armed && !GATES) read_outputs();
+  always @(var_line or locked or code) if (armed && !GATES) #(SETTLE_PS) read_outputs();
 
   // one-cycle load with a known code, mid-cycle
   task automatic load_once(input logic [5:0] code);
@@ -107,7 +117,7 @@ module reset_tb #(
     #(PERIOD_PS / 2.0);
 
     count = 0;
-    for (int k = 0; k < 40; k++) count += unknown[k];
+    for (int k = 0; k < OUTPUTS; k++) count += unknown[k];
     $display("reset_reads = %0d", reads);
     $display("reset_unknowns = %0d", count);
     $finish;

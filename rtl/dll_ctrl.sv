@@ -1,178 +1,194 @@
 // ==== dll_ctrl.sv: bang-bang controller of the bittap delay line ====
-//
-// A 40-position thermometric bidirectional shift register sets the delay-line
-// control lines. var_line[k] is the level of line VAR k: 1 = varactor unit k off,
-// 0 = unit k on. Code n (0..40) means units 0..n-1 on, so var_line[k] = (k >= n).
-// ("var" itself is a SystemVerilog keyword, hence the port name var_line.)
-//
-// The register holds the units that are on, on_q = ~var_line (on_q[k] = (k < n)):
-//   step up   (add delay):    on_q <= {on_q[38:0], 1'b1}  (a 1 enters at unit 0)
-//   step down (remove delay): on_q <= {1'b0, on_q[39:1]}  (a 0 enters at unit 39)
-// Both shifts saturate by themselves: all ones (code 40) stays all ones on a step
-// up, all zeros (code 0) stays all zeros on a step down. The reset code 0 is then
-// all flops at 0 (reset flops, no set flops), which is also the state a two-state
-// simulator starts from before the first clock edge.
-//
-// Inputs up and half come from the phase detector's flops (falling CK edge) and are
-// asynchronous to clk (CKC): one synchroniser flop each. rst_n is asserted
-// asynchronously and released through a two-flop reset synchroniser. load and
-// load_code are synchronous to clk.
-//
-// Integration rule for load: a stored code must give a line delay within 0.6 T to
-// 1.4 T at the present corner, supply and temperature (inside the phase detector's
-// +-T/2 capture range around T, with margin); otherwise release reset without load
-// and let the start-up climb find the lock.
 
 module dll_ctrl (
     input  logic        clk,        // CKC, 250 MHz
     input  logic        rst_n,      // asynchronous assert, synchronous release
-    input  logic        up,         // phase detector: 1 = line short, add delay
-    input  logic        half,       // phase detector: 1 while D mod T < T/2
-    input  logic        load,       // synchronous preset (clk's domain, no synchroniser)
-    input  logic [5:0]  load_code,  // preset code, clamped to 40
-    output logic [39:0] var_line    // VAR 39..0 levels (1 = unit off)
+    input  logic        up,         // 1 = line short, add delay
+    input  logic        half,       // 1 while D mod T < T/2
+    input  logic        load,       // clk's own domain
+    input  logic [5:0]  load_code,  // clamped to 40
+    output logic [39:0] var_line,   // 1 = unit off
+    output logic        locked,
+    output logic [5:0]  code        // Gray code of the position
 );
 
-  localparam int unsigned NUNITS      = 40;
+  localparam int unsigned UNITS       = 40;
+  localparam int unsigned GROUPS      = 4;
+  localparam int unsigned GROUP_SIZE  = UNITS / GROUPS;
   localparam int unsigned BOOST_STEPS = 12;
 
-  // ---------------------------------------------------------------------------
-  // Reset synchroniser: asynchronous assert, release on the second rising edge.
-  logic [1:0] rst_sync;
-  logic       rst_int_n;
+  // ---- reset synchroniser ----
+  logic [1:0] reset_sync;
+  logic       reset_n;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rst_sync <= 2'b00;
-    else        rst_sync <= {rst_sync[0], 1'b1};
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
   end
-  assign rst_int_n = rst_sync[1];
+  assign reset_n = reset_sync[1];
 
-  // ---------------------------------------------------------------------------
-  // One synchroniser flop on each phase-detector output. half_s resets to 1 so that
-  // nothing can end the climb before the first real sample.
-  logic up_s, half_s;
+  // ---- input synchronisers ----
+  // half_sync resets to 1, so nothing can end the climb before the first real sample.
+  logic up_sync, half_sync;
 
-  always_ff @(posedge clk or negedge rst_int_n) begin
-    if (!rst_int_n) begin
-      up_s   <= 1'b0;
-      half_s <= 1'b1;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      up_sync   <= 1'b0;
+      half_sync <= 1'b1;
     end else begin
-      up_s   <= up;
-      half_s <= half;
+      up_sync   <= up;
+      half_sync <= half;
     end
   end
 
-  // ---------------------------------------------------------------------------
-  // Step enable: a 2-bit counter, one step every 4 clk cycles.
-  //
-  // Counter phase (DR-4). The register acts on up_s/half_s directly, with no further
-  // stage, and the counter restarts at 0 on reset release and on load, so enabled
-  // edges fall at m, m+4, m+8, ... counted from the last step or load at edge m.
-  // A step at edge m moves the VAR lines about 1 ns later (flop clock-to-Q and bank
-  // driver), so PHI0 edge m is already in the line; PHI0 edge m+1 is the first clean
-  // edge and arrives at PHI8 as FB edge m+1. The arbiter compares it with REF edge
-  // m+2, the phase detector's flop reads that decision on the falling CK edge after
-  // REF edge m+2, up_s captures it on rising edge m+3, and the register uses it on
-  // the next enabled edge, m+4: decision (REF edge m+2) to step (edge m+4) is 2
-  // cycles. HALF follows the same path: its flop samples PHI8 on the falling edge of
-  // PHI0 after edge m+2, which for D < 1.5 T shows edges launched after PHI0 edge m+1.
-  // The value up_s holds after edge m+2 comes from REF edge m+1 with FB edge m,
-  // launched before the VAR lines had settled, and is never used.
-  logic [1:0] cnt;
+  // ---- step counter ----
+  // Restarts at reset release and at a load, so a step at edge m is followed by steps at m + 4, m + 8 and so on.
+  // The pair launched after the VAR lines settle is decided at REF edge m + 2, taken by up_sync at m + 3 and
+  // used at m + 4: two cycles from decision to step (DR-4).
+  logic [1:0] count;
   logic       step_en;
 
-  always_ff @(posedge clk or negedge rst_int_n) begin
-    if (!rst_int_n)  cnt <= 2'd0;
-    else if (load)   cnt <= 2'd0;          // a load counts as a step at edge m
-    else             cnt <= cnt + 2'd1;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)  count <= 2'd0;
+    else if (load) count <= 2'd0;
+    else           count <= count + 2'd1;
   end
-  assign step_en = (cnt == 2'd3);
+  assign step_en = (count == 2'd3);
 
-  // ---------------------------------------------------------------------------
-  // Clock gating (DR-9). Everything below this point (register, mode, boost count)
-  // is clocked by gated_clk, which passes only the rising clk edges where gate_en is
-  // 1 (one cycle in 4, or a load cycle), so the register is clocked once every 4
-  // cycles and its D inputs need no enable multiplexer. clock_gate is the kit's
-  // sky130_fd_sc_hd__dlclkp in the flow (flow/clock_gate.v) and a behavioural latch
-  // gate in simulation (rtl/clock_gate.sv). load feeds gate_en directly, so it must
-  // come from clk's own domain (the gate's setup).
-  logic gate_en, gated_clk;
-  assign gate_en = step_en | load;
-
-  clock_gate u_gate (
-      .clk      (clk),
-      .enable   (gate_en),
-      .gated_clk(gated_clk)
-  );
-
-  // Start-up sequence (DR-2):
-  //   CLIMB: after reset, step up on every enabled edge while half_s reads 1.
-  //   BOOST: the enabled edge where half_s first reads 0 takes the first of
-  //          BOOST_STEPS up-steps; the others follow on the next enabled edges,
-  //          whatever half_s and up_s read.
-  //   TRACK: then step up when up_s = 1 and down when up_s = 0, every enabled edge.
-  // Why the boost: with a clock duty of 45 %, a line delay D just above the HALF
-  // threshold (T/2) lies where PHI0 and PHI8 are never high together, so the phase
-  // detector's hold latch never closes and UP reads 0; handing over to UP there would
-  // run the loop back to code 0. Twelve steps of at least 25 ps each (300 ps) carry D
-  // past that zone before UP takes over.
-  // load presets the register and goes straight to TRACK.
+  // ---- mode ----
+  // After reset the line climbs while HALF reads 1. The first HALF = 0 starts twelve up-steps (the boost), which
+  // carry D past the zone above T/2 where a 45 % clock duty keeps the hold latch open and UP at 0; then the
+  // register tracks UP (DR-2). A load goes straight to tracking.
   typedef enum logic [1:0] {
     CLIMB = 2'd0,
     BOOST = 2'd1,
     TRACK = 2'd2
   } mode_t;
 
-  mode_t       mode, mode_nx;
-  logic [3:0]  boost_left, boost_left_nx;  // up-steps still to take in BOOST
-  logic        dir_up;                     // direction of this enabled step
-  logic [5:0]  code_ld;                    // load_code clamped to NUNITS
-  logic [39:0] on_q, on_ld, on_nx;         // units on (1 = on)
+  mode_t      mode, mode_next;
+  logic [3:0] boost_left, boost_left_next;
+  logic       dir_up;
 
   always_comb begin
-    mode_nx       = mode;
-    boost_left_nx = boost_left;
-    dir_up        = 1'b1;
+    mode_next       = mode;
+    boost_left_next = boost_left;
+    dir_up          = 1'b1;
     case (mode)
-      CLIMB: begin
-        if (!half_s) begin                 // first HALF = 0: this step is boost 1
-          mode_nx       = BOOST;
-          boost_left_nx = 4'(BOOST_STEPS - 1);
+      CLIMB:
+        if (!half_sync) begin
+          mode_next       = BOOST;
+          boost_left_next = 4'(BOOST_STEPS - 1);
         end
-      end
       BOOST: begin
-        boost_left_nx = boost_left - 4'd1;
-        if (boost_left == 4'd1) mode_nx = TRACK;
+        boost_left_next = boost_left - 4'd1;
+        if (boost_left == 4'd1) mode_next = TRACK;
       end
-      TRACK:   dir_up = up_s;
-      default: mode_nx = TRACK;            // unused encoding: recover into tracking
+      TRACK:   dir_up = up_sync;
+      default: mode_next = TRACK;
     endcase
   end
 
-  always_comb begin
-    code_ld = (load_code > 6'(NUNITS)) ? 6'(NUNITS) : load_code;
-    for (int k = 0; k < NUNITS; k++) on_ld[k] = (6'(k) < code_ld);
-  end
-  assign on_nx = dir_up ? {on_q[38:0], 1'b1} : {1'b0, on_q[39:1]};
+  // ---- register groups ----
+  // on_q[k] = 1 while unit k is on: code n has units 0 .. n-1 on. A step up sets flop n, a step down clears flop
+  // n - 1, so only the group holding that flop is clocked. At a group's edge the code alone can't tell which
+  // group steps, hence the direction in each group's enable. At 40 up, or at 0 down, no group is enabled and the
+  // register saturates.
+  logic [UNITS-1:0]  on_q, on_load, shift_up, shift_down;
+  logic [GROUPS-1:0] group_en, group_clk, select_up;
+  logic [5:0]        load_code_clamped;
 
-  always_ff @(posedge gated_clk or negedge rst_int_n) begin
-    if (!rst_int_n) begin
-      on_q       <= '0;                    // code 0: all units off, minimum delay
+  assign load_code_clamped = (load_code > 6'(UNITS)) ? 6'(UNITS) : load_code;
+  always_comb
+    for (int k = 0; k < UNITS; k++) on_load[k] = (6'(k) < load_code_clamped);
+
+  // on_q with an on unit below unit 0 and an off one above unit 39
+  logic [UNITS+1:0] on_bounded;
+  assign on_bounded = {1'b0, on_q, 1'b1};
+
+  assign shift_up   = {on_q[UNITS-2:0], 1'b1};
+  assign shift_down = {1'b0, on_q[UNITS-1:1]};
+
+  for (genvar g = 0; g < GROUPS; g++) begin : group
+    localparam int unsigned LOW  = g * GROUP_SIZE;
+    localparam int unsigned HIGH = LOW + GROUP_SIZE - 1;
+
+    logic [GROUP_SIZE-1:0] units_q;
+    logic                  next_set, last_set;
+
+    assign next_set = on_bounded[LOW] && !on_bounded[HIGH+1];
+    assign last_set = on_bounded[LOW+1] && !on_bounded[HIGH+2];
+
+    assign group_en[g] = load || (step_en && (dir_up ? next_set : last_set));
+
+    // The direction select is held low in a group that can't step, so a turn of UP reaches only the group about
+    // to step, and it leaves out step_en, which would move it twice a step.
+    assign select_up[g] = dir_up && (next_set || last_set);
+
+    clock_gate u_gate (
+        .clk      (clk),
+        .enable   (group_en[g]),
+        .gated_clk(group_clk[g])
+    );
+
+    always_ff @(posedge group_clk[g] or negedge reset_n) begin
+      if (!reset_n)        units_q <= '0;
+      else if (load)       units_q <= on_load[HIGH:LOW];
+      else if (select_up[g]) units_q <= shift_up[HIGH:LOW];
+      else                 units_q <= shift_down[HIGH:LOW];
+    end
+    assign on_q[HIGH:LOW] = units_q;
+  end
+
+  assign var_line = ~on_q;
+
+  // ---- mode, boost and lock flags ----
+  // Clocked on steps until lock, then gated off. locked rises at the first reversal among the tracking steps, the
+  // lock bench's own event; reset and load clear it.
+  logic state_clk, have_dir, last_up;
+
+  clock_gate u_state_gate (
+      .clk      (clk),
+      .enable   (load || (step_en && !locked)),
+      .gated_clk(state_clk)
+  );
+
+  always_ff @(posedge state_clk or negedge reset_n) begin
+    if (!reset_n) begin
       mode       <= CLIMB;
       boost_left <= 4'd0;
+      have_dir   <= 1'b0;
+      last_up    <= 1'b0;
+      locked     <= 1'b0;
+    end else if (load) begin
+      mode       <= TRACK;
+      boost_left <= 4'd0;
+      have_dir   <= 1'b0;
+      last_up    <= 1'b0;
+      locked     <= 1'b0;
     end else begin
-      if (load) begin
-        on_q       <= on_ld;
-        mode       <= TRACK;
-        boost_left <= 4'd0;
-      end else begin
-        on_q       <= on_nx;
-        mode       <= mode_nx;
-        boost_left <= boost_left_nx;
+      mode       <= mode_next;
+      boost_left <= boost_left_next;
+      if (mode == TRACK) begin
+        have_dir <= 1'b1;
+        last_up  <= dir_up;
+        locked   <= have_dir && (dir_up != last_up);
       end
     end
   end
 
-  assign var_line = ~on_q;
+  // ---- position in Gray code ----
+  // Bit b is high while n mod 2^(b+2) lies in (2^b - 1, 3 x 2^b - 1]: on a thermometer, one AND a span and an OR
+  // of the spans. No flop feeds two spans of a bit, so a step turns one term and one bit, with no glitch, and a
+  // read at any moment gives the old or the new position.
+  function automatic logic [5:0] gray(input logic [UNITS-1:0] on);
+    logic [127:0] padded;
+    padded = 128'(on);
+    gray = '0;
+    for (int b = 0; b < 6; b++)
+      for (int m = 0; m < UNITS; m++)
+        if (m % (4 << b) == (1 << b) - 1) gray[b] = gray[b] | (padded[m] & !padded[m+(2<<b)]);
+  endfunction
+
+  assign code = gray(on_q);
 
 endmodule

@@ -7,7 +7,7 @@
 # ending in ".v"; with .sv sources it writes "_obj_dir" and ".so" in the current
 # directory, so the build runs in build/rtl/ and renames the library.
 # The port tables it generates are checked against the wrapper's order
-# (in_vec; out_hi then out_lo): a reordered port would scramble the VAR lines.
+# (in_vec; status, out_hi, out_lo): a reordered port would scramble the VAR lines.
 # No -march=native: gcc 12.2 miscompiles under it on some hosts.
 
 # A fragment: it leaves the including Makefile's default goal as it was.
@@ -28,7 +28,7 @@ $(RTL_COSIM): $(RTL_SRC) $(RTL_DIR)/rtl.mk
 	mkdir -p $(RTL_BUILD)
 	cd $(RTL_BUILD) && ngspice -b -- vlnggen $(RTL_VLFLAGS) $(abspath $(RTL_SRC)) > vlnggen.log 2>&1
 	test -s $(RTL_BUILD)/.so || { echo "rtl: vlnggen failed, see $(RTL_BUILD)/vlnggen.log"; exit 1; }
-	printf 'VL_DATA(16,in_vec,10,0)\n' > $(RTL_BUILD)/ports.want
+	printf 'VL_DATA(16,in_vec,10,0)\nVL_DATA(8,status,6,0)\n' > $(RTL_BUILD)/ports.want
 	printf 'VL_DATA(,out_hi,19,0)\nVL_DATA(,out_lo,19,0)\n' >> $(RTL_BUILD)/ports.want
 	grep -h VL_DATA $(RTL_OBJ)/inputs.h $(RTL_OBJ)/outputs.h | tr -d ' ' > $(RTL_BUILD)/ports.got
 	cmp -s $(RTL_BUILD)/ports.want $(RTL_BUILD)/ports.got || \

@@ -164,8 +164,9 @@ def lock_pulses(count=16, width=2 * T + 0.3e-9):
 
 
 def write_lock(folder, delays=None, codes=None, pulses=None, taps=IDEAL_TAPS, latency=2,
-               phi8_early=False, drop=(), extra=None, half_low=HALF_LOW_CYCLE, seed=2):
-    """A synthetic lock.txt; returns its path."""
+               phi8_early=False, drop=(), extra=None, half_low=HALF_LOW_CYCLE, seed=2, locked_at=EVENT_CYCLE):
+    """A synthetic lock.txt; returns its path. The controller's locked output rises with the code's change of cycle
+    locked_at (None: never)."""
     delays = lock_delays() if delays is None else delays
     codes = lock_codes() if codes is None else codes
     pulses = lock_pulses() if pulses is None else pulses
@@ -187,6 +188,7 @@ def write_lock(folder, delays=None, codes=None, pulses=None, taps=IDEAL_TAPS, la
         "half": half_signal(t, ck, half_low),
         **q_columns(t, words, ck, latency),
         "code": steps_signal(t, ck[1:len(codes)] + 1e-9, codes),
+        "locked": logic(t, [] if locked_at is None else [ck[locked_at] + 1e-9], []),
     }
     columns.update(extra(t, columns) if extra else {})
     for name in drop:

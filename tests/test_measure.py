@@ -149,6 +149,8 @@ def test_lock_figures_known_answer(tmp_path):
     got = figures(measure_lock(tmp_path))
     delays = lock_delays()
     assert got["lock_event_cycles"] == EVENT_CYCLE - (RELEASE_CYCLE + 1)
+    assert got["locked_cycles"] == EVENT_CYCLE - (RELEASE_CYCLE + 1)
+    assert got["locked_error_cycles"] == 0
     assert got["lock_cycles"] == LOCK_CYCLE - (RELEASE_CYCLE + 1)
     assert got["delay_periods"] == pytest.approx(np.mean(delays[WINDOW_END - 32:WINDOW_END]) / T, abs=1e-6)
     assert got["delay_error_ps"] == pytest.approx(123, abs=0.01)
@@ -404,7 +406,23 @@ def test_lock_reads_only_the_words_it_decodes(tmp_path):
     assert figures(measure_lock(tmp_path))["edges_decoded"] == 16
 
 
-@pytest.mark.parametrize("column", ["v(phi8)", "rst_n", "in_src", "half", "q5", "code"])
+@pytest.mark.parametrize("locked_at, error", [(EVENT_CYCLE + 3, 3), (EVENT_CYCLE - 2, 2), (EVENT_CYCLE - 40, 40)])
+def test_lock_locked_output_late_or_early_counts_its_cycles(tmp_path, locked_at, error):
+    write_lock(tmp_path, locked_at=locked_at)
+    got = figures(measure_lock(tmp_path))
+    assert got["locked_cycles"] == locked_at - (RELEASE_CYCLE + 1)
+    assert got["locked_error_cycles"] == error
+    assert got["lock_event_cycles"] == EVENT_CYCLE - (RELEASE_CYCLE + 1)
+
+
+def test_lock_locked_output_never_high_fails_the_row(tmp_path, capsys):
+    write_lock(tmp_path, locked_at=None)
+    got = figures(measure_lock(tmp_path))
+    assert got["locked_error_cycles"] > 64
+    assert "locked never reads high" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("column", ["v(phi8)", "rst_n", "in_src", "half", "q5", "code", "locked"])
 def test_lock_fails_on_a_missing_column(tmp_path, column):
     write_lock(tmp_path, drop=[column])
     with pytest.raises(MeasureError, match="missing"):

@@ -112,3 +112,70 @@ cells (`benches/ctrl_cells.inc` sets `ckc_load`).
   both ends, with the 5 % derate but no RC corners.
 - The controller's 0.26 mW needs a change of the RTL, such as a direction select that moves only on an enabled
   edge (UP's flop clocked on the cycle before one); it was not made here.
+
+## 6. The flow bench on the routed block (FLOW-6)
+The flow bench no longer routes. `python3 -m bittap.flow check build/ctrl/flow OUTDIR` times the block that `make
+build` routed, the one that `build/ctrl/dll_ctrl.sp` is made from, and fails plainly when that route is missing,
+unfinished, or started before the last change of `rtl/dll_ctrl.sv` or of a file in `flow/` (the route writes
+`route.started` and `route.finished` in its WORK_HOME). The timing logs and the DRC report go to OUTDIR, the bench's
+own folder. `flow/timing.tcl` reads the routed SPEF before the SDC, so that the mean clock arrival counts the routed
+wires, and again after it, because OpenSTA times a load or driver set after the parasitics wrongly until they are
+read again. It prints the worst paths with the clock expanded, and the derate as the timed delay of the slowest
+single-arc cell on the worst path over the delay calculator's value. The bench fails on any finding of `check_setup`
+(every check, input and output delays included), on any max slew, capacitance or fanout violator of
+`report_check_types`, on a setup or hold slack over the 4.0 ns period, on a derate other than 1.05 late and 0.95
+early, and on a report section that is missing or holds a line it can't read.
+
+The SDC gained the following constraints for the new outputs and the asynchronous inputs.
+
+| port | constraint | reason |
+|---|---|---|
+| up, half, rst_n | input 0 ns on clk, beside the 1.0 ns max delay | gives each port a clock, so that the synchroniser flops are timed endpoints; the max delay still sets the bound |
+| locked, code | output 1.0 ns max, 0 min, from the mean clock arrival; 4 fF load | the host's own clk flops, a quarter period for their setup and the wire |
+
+The flow keeps buf_12, buf_16, bufbuf_16 and clkbuf_16 out of repair (`DONT_USE_CELLS`), so that the register
+groups' direction selects, which turn with UP, are not driven through large buffers.
+
+Run FLOW-6 is `make build/ctrl/dll_ctrl.sp` and then `signoff sim signoff/bittap.toml flow --corner tt`, on the RTL
+with `locked`, `code` and four clock-gated register groups (`rtl/dll_ctrl.sv` of md5 541bbb78, uncommitted).
+
+| figure | FLOW-6 |
+|---|---|
+| cells (routed netlist, without fill and taps) | 494 |
+| setup slack, slow | -0.8789 ns (code[0]) |
+| hold slack, slow | 0.4838 ns |
+| setup slack, fast | 0.8761 ns |
+| hold slack, fast | 0.1028 ns |
+| check_setup findings, slow and fast | 0, 0 |
+| slew, capacitance and fanout violators, slow and fast | 0, 0 |
+| derate shown, late and early | 1.0500, 0.9500 at both corners |
+| router violations, DRC markers | 0, 1 (m3.6) |
+| CPU time of the bench | 12 s (11.3 s of wall time) |
+| CPU time of `make build/ctrl/dll_ctrl.sp` | 4.8 minutes (219 s of wall time); the detailed router alone 119 s |
+
+Two rows miss. At the slow corner the Gray code's bit 0, the parity of 20 register flops, arrives 0.88 ns late
+through four levels of XNOR (one of them an xnor3_1 of 1.09 ns). Bit 1 misses by 0.15 ns, the clock gate enables of
+group 1 by 0.18 ns and one register input by 0.15 ns. The DRC marker is a met3 stub of 0.13 um2 at the `code[0]`
+pin. The stream-out writes a port's shape only as met3.pin, so a route that reaches the pin from an output buffer
+placed beside it leaves less than the 0.24 um2 minimum area of drawn metal. The router counts the pin's shape as
+metal and reports nothing.
+
+Scratch routes (not kept) with the same SDC, less the input delay on rst_n (which left FLOW-6's route as it was),
+separate these causes. Routes A and B take an earlier draft of the RTL (its Gray function's return written as an
+assignment, which the flow's Yosys reader needs). Route C takes the final RTL with the Gray bits written as an OR of
+adjacent unit pairs (on[m] and not on[m + 2^(b+1)]), which is equal for every thermometer code (an Icarus check over
+codes 0 to 40).
+
+| route | RTL | large buffers | setup slack, slow | worst endpoint | met3 stub at a pin |
+|---|---|---|---|---|---|
+| A | earlier, Gray as parity | kept out | -0.60 ns | code[0] | 1 |
+| B | earlier, Gray as parity | allowed | -0.78 ns | code[0] | 0 |
+| C | final, Gray as OR of pairs | kept out | -0.43 ns | code[0], or4_1 of 1.30 ns | 0 |
+| D | final, Gray as parity | allowed | -0.81 ns | code[0] | 1 |
+| FLOW-6 | final, Gray as parity | kept out | -0.88 ns | code[0] | 1 |
+
+Keeping the large buffers out moved the worst slack by 0.18 ns up (A against B) and 0.07 ns down (FLOW-6 against D),
+within the spread between routes, and the clock gate enables missed by 0.01 to 0.18 ns with or without them in four
+of the five routes. The code output misses in every route, so `code` needs a shallower decode or a register in the
+RTL, and the met3 stub needs drawn metal under each port (for example a POST_DETAIL_ROUTE_TCL step), before the flow
+rows can pass.

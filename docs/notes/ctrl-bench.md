@@ -32,6 +32,8 @@ The kinds of check are listed in the table below, with the runs that exercise th
 | load | the code loaded on the edge where load is 1, load_code above 40 clamped to 40, no step until 4 edges after the load, then tracking (a down step with UP held 0, from the climb and from the boost) | each of the 64 load codes alone, load held for 6 edges, and load held through a reset and its release |
 | lock | D within 150 ps of T and the code within one of the code whose D is nearest T, at each of the last 64 edges of a 400-cycle run from reset, D below 1.5 T at every edge of that run, the code nearest T visited, and the reference tracking after a whole boost | the run from reset |
 | off_edge | every VAR change falls on a rising clock edge or a reset assertion | the whole plan |
+| locked | `locked` at every falling edge against the reference's own flag: low through the climb and the boost, high from the enabled edge of the first reversal among the tracking steps, cleared by reset (1 ps after rst_n falls) and by a load, and after a load high again at the first reversal that follows | the whole plan |
+| code | the `code` pins decoded from Gray code equal the thermometer count of the VAR lines at every falling edge; one read a cycle at a seeded random instant between two falling edges gives the position before or after the rising edge between them; a position read from the pins, stored, and loaded after a reset gives the same VAR lines and pins | the whole plan; the stored reads from the locked loop and from codes 23, 24, 31, 32, 39 and 40 |
 
 D is read from the model's taps, PHI8 edge k less PHI0 edge k. PHI0 edge k is the first PHI0 edge after clock
 edge k, and the line's code there is the code that edge k entered with. PHI8 edges are not counted in order,
@@ -43,7 +45,7 @@ so a tie at that code is not a failure. At tt, D(24) lies 0.8 ps below T, so the
 now and then on the model's jitter, and the window holds codes 23, 24 and 25. A stale decision (DR-4) is then
 caught by the track check, which judges each tracking step by the pair of edges that decided it, and not by counting codes.
 
-The bench ends by the count of its plan. A watchdog fails the run if the plan has not ended within 4096 cycles,
+The bench ends by the count of its plan. A watchdog fails the run if the plan has not ended within 8192 cycles,
 and the plan fails at once if it is asked for an edge that has already passed.
 
 ## 2. The reset test
@@ -125,6 +127,68 @@ reads 1 there, so those runs can't tell the short boost from the whole one.
   gate-level test reads 500 ps after each edge and skips the reads on output changes, where unit delays pass
   through unknowns between levels.
 
+## 8. The grouped register and the new outputs
+
+The register's 40 flops are clocked in four groups of ten, each through its own `sky130_fd_sc_hd__dlclkp_1`
+(`rtl/dll_ctrl.sv`). A step up from code n sets flop n and a step down clears flop n - 1, so each group's enable
+is the step enable, the direction and the group's own boundary test. Each group's direction select is the same
+product, so a turn of UP reaches only the group about to step. A load enables every group. A fifth gate clocks the
+mode, boost and lock flags on the enabled edges until `locked` rises, and is shut after it. The synchronisers, the
+reset synchroniser and the step counter stay on the free clock.
+
+`locked` rises at the first reversal of direction among the tracking steps, which is the lock bench's event, and
+reset and `load` clear it. `code[5:0]` is the position in Gray code, combinational from the register, so one bit
+turns a step.
+
+### 8.1 The register test
+
+`model/register_tb.sv` drives `dll_ctrl` and a plain register written in the testbench (one 40-bit shift
+register on the free clock, the same climb, boost and tracking, the same flag and code) with one seeded random
+sequence. UP turns with odds of 1 in 2, 20 or 200 chosen for each episode, each episode climbs with HALF at 1 for
+0 to 220 cycles first, loads come about once in 400 cycles with random codes of 0 to 63, and resets about once in
+1500 cycles, asserted and released between clock edges. Every falling edge compares the VAR lines, `locked` and
+`code`. `bittap/ctrl.py` runs it on the RTL and on the routed netlist with the kit's functional cell models (one
+ps a cell), and fails if any kind of activity (steps, turns, locks, saturated cycles, loads) never happened.
+
+### 8.2 Figures (run CTRL-4)
+
+CTRL-4 is `python3 -m bittap.ctrl /tmp/ctrlrun` on the working tree with the grouped register and the routed
+netlist that `make build` wrote from it.
+
+| test | RTL | routed cells |
+|---|---|---|
+| register test: mismatching cycles of 20000 | 0 | 0 |
+| its activity: steps, turns, locks, saturated cycles, loads | 3732, 684, 55, 5753, 63 | the same |
+| reset test: reads, unknown outputs of 47 | 796, 0 | 710, 0 |
+
+The controller bench gives 0 failures at every corner, with the same lock cycles as CTRL-1 (106, 66, 90 and
+158), 2199 `locked` checks and 4404 `code` checks a corner at tt.
+
+Each test was shown able to fail on scratch copies. A step down whose group select takes the step-up boundary
+gave 12623 mismatching cycles of the register test on the RTL. A `locked` that compares the first tracking step with
+the flag's reset value gave 5 `locked` failures at tt, and a Gray code built with OR in place of XOR 3688 `code` failures. With mode's reset
+left out, the RTL reset test read 0 unknown outputs and the routed cells 47, the planted fault `ctrl_reset_drop`.
+With boost_left's reset left out instead, the routed cells also read 0: the climb's last step writes boost_left
+before BOOST reads it, and no output depends on it before then, so that slip is not one the outputs can show.
+
+### 8.3 Lock from loaded codes at the load rule's edges
+
+The bench loads the code whose D is nearest 0.6 T and the one nearest 1.4 T, frees UP and HALF, and runs 240
+cycles with each corner's parameters. It reports what happens, met or not. "Met" means `locked` rose and the
+register ended within one code of the code nearest T. The figures are CTRL-4's.
+
+| corner | code nearest 0.6 T (D) | cycles to `locked` | end code | code nearest 1.4 T (D) | cycles to `locked` | end code |
+|---|---|---|---|---|---|---|
+| tt | 0 (2532 ps) | 104 | 24 | 40 (5313 ps) | 68 | 24 |
+| ss_hot | 0 (3338 ps) | 44 | 10 | 28 (5609 ps) | 80 | 10 |
+| ss_cold | 0 (3766 ps) | 20 | 4 | 25 (5626 ps) | 92 | 3 |
+| ff_cold | 10 (2389 ps) | 116 | 38 | 40 (4167 ps) | 16 | 38 |
+
+Every run locked. At tt, ss_hot and ss_cold the line can't reach 0.6 T (D(0) is above it), and at tt and ff_cold
+it can't reach 1.4 T, so those runs start from the line's end. The model's detector has no duty error and no
+hold-latch window near T/2 (DR-2's boost covers that zone from reset), so a load near 0.6 T with a 45 % clock duty
+is not covered by this run.
+
 ## Runs
 
 - **CTRL-1**: `python3 -m bittap.ctrl /tmp/ctrlwork/run3` and `signoff sim build/ctrlb.toml ctrl --corner tt`
@@ -136,3 +200,6 @@ reads 1 there, so those runs can't tell the short boost from the whole one.
   the flow (`build/a_flow/...` and `build/ctrl/flow/...`, results/sky130hd/dll_ctrl/base/6_final.v), with the
   kit's `primitives.v` and `sky130_fd_sc_hd.v`, `-DFUNCTIONAL`: no unknown output. Copies with one flop's
   RESET_B tied high gave 24 (`boost_left[0]`), 15 (`on_q[25]`) and 0 (`up_s`, read only after it has sampled).
+- **CTRL-4**: `python3 -m bittap.ctrl /tmp/ctrlrun` on the grouped register (section 8), its routed netlist from
+  `make build`, and scratch copies with the slips of section 8.2, the last two routed again by
+  `python3 -m bittap.flow route`.
