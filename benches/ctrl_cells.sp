@@ -1,10 +1,13 @@
 ctrl_cells: the controller as the kit's cells, driven by sources
 * ---- ctrl_cells.sp: reset, climb and load on the routed controller's cells ----
-* Clock: ckc rising edge k crosses vdd/2 at E(k) = 1.025 ns + k x 4 ns. rst_n rises between E2 and E3, the reset
-* synchroniser releases after E4, and the climb steps on E8 and E12 while half = 1. load covers E15 alone and
-* presets 25; the counter restarts there, so E19 is a tracking step, down with up = 0.
+* Clock: the source's rising edge k crosses vdd/2 at E(k) = 1.05 ns + k x 4 ns, and ckc a few ps later. rst_n rises
+* between E2 and E3, the reset synchroniser releases after E4, and the climb steps on E8 and E12 while half = 1.
+* load covers E15 alone and presets 25; the counter restarts there, so E19 is a tracking step, down with up = 0.
 
-vck   ckc   0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
+vck   cksrc 0 PULSE(0 {vdd} 1n 100p 100p 1.9n 4n)
+rck   cksrc ckc 200
+cck   ckc   0 10f
+cwckc ckc   0 {ckc_load} $ CKC's wire outside the block
 vrst  rst_n 0 PWL(0 0 10.5n 0 10.55n {vdd})
 vhalf half  0 {vdd}
 vup   up    0 0

@@ -11,6 +11,7 @@ SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 MOS = re.compile(r"(?i)^sky130_fd_pr__(special_)?[np]fet_\w+$")
 DIODE = re.compile(r"(?i)^sky130_fd_pr__diode_\w+$")
 RESISTOR = re.compile(r"(?i)^sky130_fd_pr__res_\w+$")
+CLASSES = ("clock", "flop", "logic")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 CAP_UNIT = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "F": 1.0}
 
@@ -152,12 +153,44 @@ def port_bits(spec):
     return out
 
 
+# ---- cell classes ----------------------------------------------------------------------
+
+def cell_classes(instances, cells, clock, node):
+    """{instance: class}: clock for the buffers, inverters and clock gates that carry the clock port's net to the
+    flops, flop for the cells with a clock pin (CLK, CLK_N, or GATE without GCLK), logic for the rest."""
+    clock_nets, classes, grown = {node(clock)}, {}, True
+    for cell, instance, _ in instances:
+        cell_pins = set(cells[cell][0])
+        if "GCLK" not in cell_pins and cell_pins & {"CLK", "CLK_N", "GATE", "GATE_N"}:
+            classes[instance] = "flop"
+    while grown:
+        grown = False
+        for cell, instance, pins in instances:
+            if instance in classes:
+                continue
+            cell_pins = set(cells[cell][0]) - set(SUPPLY)
+            if "GCLK" in cell_pins:
+                source, sink = "CLK", "GCLK"
+            elif len(cell_pins) == 2 and "A" in cell_pins:
+                source, sink = "A", next(iter(cell_pins - {"A"}))
+            else:
+                continue
+            if pins.get(source) and node(pins[source]) in clock_nets:
+                classes[instance] = "clock"
+                if pins.get(sink):
+                    clock_nets.add(node(pins[sink]))
+                grown = True
+    return {instance: classes.get(instance, "logic") for _, instance, _ in instances}
+
+
 # ---- the subcircuit ------------------------------------------------------------------------
 
-def subcircuit(gates, library, ports, caps=None):
+def subcircuit(gates, library, ports, caps=None, clock=None):
     """The lines of one SPICE file: the kit's cells that the netlist uses, then the module as a subckt on ports, VDD
     and VSS.
-    Cells without devices (fill, tap) are left out; caps adds each net's routed capacitance to VSS."""
+    Cells without devices (fill, tap) are left out; caps adds each net's routed capacitance to VSS. With clock (a
+    port), each cell class of cell_classes takes its supply from VDD through its own 0 V source (vclock, vflop,
+    vlogic), whose current is the class's."""
     name, declared, instances, assigns = read_gates(gates)
     bits = {f"{port}[{bit}]" if bit is not None else port for port, (_, indices) in declared.items()
             for bit in indices}
@@ -184,10 +217,15 @@ def subcircuit(gates, library, ports, caps=None):
             name = alias[name]
         return name
 
-    used, lines, dropped, loose, labels = {}, [], {}, [], {}
-    for cell, instance, pins in instances:
+    for cell, instance, _ in instances:
         if cell not in cells:
             raise MeasureError(f"cell {cell} of {instance} is not in the kit's SPICE")
+    if clock is not None and clock not in ports:
+        raise MeasureError(f"the clock {clock} is not a port")
+    classes = cell_classes(instances, cells, clock, node) if clock is not None else {}
+
+    used, lines, dropped, loose, labels, counts = {}, [], {}, [], {}, dict.fromkeys(CLASSES, 0)
+    for cell, instance, pins in instances:
         cell_ports, body = cells[cell]
         if not body:
             dropped[cell] = dropped.get(cell, 0) + 1
@@ -197,7 +235,9 @@ def subcircuit(gates, library, ports, caps=None):
             raise MeasureError(f"{instance}: pins {sorted(unknown)} are not on {cell}")
         nodes = []
         for pin in cell_ports:
-            if pin in SUPPLY:
+            if pin in SUPPLY and SUPPLY[pin] == "VDD" and classes:
+                nodes.append(f"VDD_{classes[instance]}")
+            elif pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
             elif pins.get(pin):
                 nodes.append(node(pins[pin]))
@@ -208,6 +248,8 @@ def subcircuit(gates, library, ports, caps=None):
         if label in labels:
             raise MeasureError(f"instances {labels[label]} and {instance} get one SPICE name")
         labels[label] = instance
+        if classes:
+            counts[classes[instance]] += 1
         used[cell] = cells[cell]
         lines.append(f"{label} {' '.join(nodes)} {cell}")
 
@@ -217,9 +259,15 @@ def subcircuit(gates, library, ports, caps=None):
     out.append("* Junctions: ad = as = 0.29 W, pd = ps = 2 W + 0.58 on every MOS device of the kit's cells")
     if loose:
         out.append(f"* Pins left open in the netlist: {' '.join(loose)}")
+    if classes:
+        out.append(f"* Supplies by class, the clock traced from {node(clock)}: "
+                   + ", ".join(f"{counts[kind]} {kind} cells on VDD_{kind}" for kind in CLASSES))
     for cell, (cell_ports, body) in sorted(used.items()):
         out += ["", f".subckt {cell} {' '.join(cell_ports)}", *[with_junctions(line) for line in body], ".ends"]
-    out += ["", f".subckt {name} {' '.join(port_nodes)} VDD VSS", *lines]
+    out += ["", f".subckt {name} {' '.join(port_nodes)} VDD VSS"]
+    if classes:
+        out += [f"v{kind} VDD VDD_{kind} 0" for kind in CLASSES]
+    out += lines
     if caps is not None:
         nodes = {node(net) for net in caps}
         total = 0.0
@@ -234,15 +282,19 @@ def subcircuit(gates, library, ports, caps=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    clock = None
+    if len(argv) == 6 and argv[0] == "--split":
+        clock, argv = argv[1], argv[2:]
     if len(argv) != 4:
-        print("usage: python3 -m bittap.cell_netlist GATES.v ROUTED.spef 'PORTS' OUT.sp", file=sys.stderr)
+        print("usage: python3 -m bittap.cell_netlist [--split CLOCK] GATES.v ROUTED.spef 'PORTS' OUT.sp",
+              file=sys.stderr)
         return 2
     gates, spef, ports, out = argv
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     library = kit / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     try:
         lines = subcircuit(Path(gates).read_text(), library.read_text(), port_bits(ports),
-                           read_caps(Path(spef).read_text()))
+                           read_caps(Path(spef).read_text()), clock)
     except (MeasureError, OSError) as error:
         print(f"bittap.cell_netlist: {error}", file=sys.stderr)
         return 1

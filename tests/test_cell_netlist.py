@@ -185,3 +185,77 @@ def test_the_kits_library_reads_with_its_clock_gate():
     assert ports == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
     assert len(body) > 10 and all(cell_netlist.with_junctions(line) for line in body)
     assert cells["sky130_fd_sc_hd__fill_1"][1] == []
+
+
+# ---- supplies split by cell class ----
+
+KIT_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                           "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+GATED = """
+module top (clk, en, d, q);
+ input clk;
+ input en;
+ input d;
+ output q;
+
+ sky130_fd_sc_hd__clkbuf_2 root (.A(clk), .X(clk_0));
+ sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk_0), .GATE(en), .GCLK(gclk));
+ sky130_fd_sc_hd__clkinv_1 leaf (.A(gclk), .Y(gclk_n));
+ sky130_fd_sc_hd__dfrtp_1 held (.CLK(gclk_n), .D(d), .RESET_B(en), .Q(held_q));
+ sky130_fd_sc_hd__dfrtp_1 free (.CLK(clk_0), .D(held_q), .RESET_B(en), .Q(free_q));
+ sky130_fd_sc_hd__inv_1 data (.A(free_q), .Y(q));
+ sky130_fd_sc_hd__inv_1 port (.A(en), .Y(en_n));
+endmodule
+"""
+GATED_PORTS = ["clk", "en", "d", "q"]
+GATED_SPEF = "*C_UNIT 1 FF\n*D_NET clk_0 2.5\n*END\n"
+
+
+def kit_cells():
+    return open(KIT_LIBRARY).read()
+
+
+def test_the_clock_is_traced_through_buffers_inverters_and_gates():
+    library = kit_cells()
+    _, _, instances, _ = cell_netlist.read_gates(GATED)
+    classes = cell_netlist.cell_classes(instances, cell_netlist.read_cells(library), "clk", cell_netlist.node_name)
+    assert classes == {"root": "clock", "gate": "clock", "leaf": "clock", "held": "flop", "free": "flop",
+                       "data": "logic", "port": "logic"}
+
+
+def test_each_class_takes_its_own_supply_behind_a_0_v_source():
+    lines = cell_netlist.subcircuit(GATED, kit_cells(), GATED_PORTS, cell_netlist.read_caps(GATED_SPEF), "clk")
+    top = subckt(lines, "top")
+    assert top[0] == ".subckt top clk en d q VDD VSS"
+    assert top[1:4] == ["vclock VDD VDD_clock 0", "vflop VDD VDD_flop 0", "vlogic VDD VDD_logic 0"]
+    assert "xroot clk VSS VSS VDD_clock VDD_clock clk_0 sky130_fd_sc_hd__clkbuf_2" in top
+    assert "xgate clk_0 en VSS VSS VDD_clock VDD_clock gclk sky130_fd_sc_hd__dlclkp_1" in top
+    assert "xheld gclk_n d en VSS VSS VDD_flop VDD_flop held_q sky130_fd_sc_hd__dfrtp_1" in top
+    assert "xdata free_q VSS VSS VDD_logic VDD_logic q sky130_fd_sc_hd__inv_1" in top
+    assert "cw_clk_0 clk_0 VSS 2.5e-15" in top
+    assert "3 clock cells on VDD_clock, 2 flop cells on VDD_flop, 2 logic cells on VDD_logic" in "\n".join(lines)
+
+
+def test_without_the_split_every_cell_stays_on_vdd():
+    lines = cell_netlist.subcircuit(GATED, kit_cells(), GATED_PORTS, cell_netlist.read_caps(GATED_SPEF))
+    assert not any("VDD_" in line for line in lines)
+    assert not any(line.startswith("v") for line in subckt(lines, "top"))
+
+
+def test_the_split_needs_a_clock_port():
+    with pytest.raises(MeasureError, match="the clock clk_0 is not a port"):
+        cell_netlist.subcircuit(GATED, kit_cells(), GATED_PORTS, None, "clk_0")
+
+
+def test_the_command_writes_the_split_beside_an_unchanged_default(tmp_path):
+    (tmp_path / "top.v").write_text(GATED)
+    (tmp_path / "top.spef").write_text(GATED_SPEF)
+    plain, split = tmp_path / "top.sp", tmp_path / "top_split.sp"
+    args = [str(tmp_path / "top.v"), str(tmp_path / "top.spef"), " ".join(GATED_PORTS)]
+    assert cell_netlist.main([*args, str(plain)]) == 0
+    assert cell_netlist.main(["--split", "clk", *args, str(split)]) == 0
+    expected = cell_netlist.subcircuit(GATED, kit_cells(), GATED_PORTS, cell_netlist.read_caps(GATED_SPEF))
+    assert plain.read_text() == "\n".join(expected) + "\n"
+    assert "vclock VDD VDD_clock 0" in split.read_text().splitlines()
+    assert cell_netlist.main(["--split", *args, str(split)]) == 2
