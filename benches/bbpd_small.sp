@@ -89,6 +89,7 @@ setplot const
 let vh = -1
 let vd = -1
 let s0 = 0
+let tckn = 1.7e-9
 tran 10p 3.1n
 let vdm = -1
 meas tran vdm find v(vdd) at=0.3n > /dev/null
@@ -114,36 +115,48 @@ meas tran f10 when v(fb)=$&v10 rise=1 > /dev/null
 meas tran f90 when v(fb)=$&v90 rise=1 > /dev/null
 let frise = (f90 - f10)*1e12
 echo "fb_rise_ps = $&frise"
-let tckn = 1.7e-9 + tr1 - tc1
 if (tr1 lt 0) or (tc1 lt 0) or (tf1 lt 0)
-  let tckn = 1.7e-9
   echo "info: calibration failed: CK left at 1.7 ns, no skew correction"
 else
+  let const.tckn = 1.7e-9 + tr1 - tc1
   let const.s0 = tf1 - tr1
 end
-alterparam tck = $&tckn
 let s0ps = const.s0*1e12
 echo "info: vdd $&vd V, CK start moved from 1.7 ns to $&tckn s, the stages' own skew $&s0ps ps"
 destroy $curplot
 
+* ---- the points: the twelve of each start on one parse ----
+* .ic changes only through a reset, which re-reads the deck: a reset a point took over a quarter of the bench's
+* CPU (run CIT-1). Between points only the sources' edges move (alter), and every run still starts from its own
+* operating point with the latch at its .ic start.
 setplot const
+* $& passes 6 digits: edge times to about 1 fs
+let ckpulse = @vck[pulse]
+let ckpulse[2] = $&tckn
+let fspulse = @vfs[pulse]
+let tref = fspulse[2]
 let nwrong = 0
 let nbad = 0
 let nreads = 0
 let ndep = 0
 let npts = 0
-let d0 = -1
+* the h = 0 decision of each of the 12 skew points
+let d0 = vector(12)*0 - 1
 
-foreach sk -200 -130 -100 -50 -20 -10 10 20 50 100 130 200
+foreach hs 0 1
   setplot const
-  let skn = $sk*1e-12 - s0
-  alterparam skw = $&skn
-  let d0 = -1
-  foreach hs 0 1
-    setplot const
-    let hnew = $hs*vd
+  if $hs eq 1
+    let hnew = vd
     alterparam hinit = $&hnew
     reset
+  end
+  alter @vck[pulse] = ckpulse
+  let ipt = 0
+  foreach sk -200 -130 -100 -50 -20 -10 10 20 50 100 130 200
+    setplot const
+    let skn = $sk*1e-12 - s0
+    let fspulse[2] = tref + $&skn
+    alter @vfs[pulse] = fspulse
     tran 20p 4.4n
     let tf = -100
     let tr = -100
@@ -176,9 +189,9 @@ foreach sk -200 -130 -100 -50 -20 -10 10 20 50 100 130 200
         echo "info: wrong UP at skew $sk ps, start h = $hs"
       end
       if $hs eq 0
-        let const.d0 = u1
+        let const.d0[ipt] = u1
       else
-        let dep = (const.d0 ge 0) and (const.d0 ne u1)
+        let dep = (const.d0[ipt] ge 0) and (const.d0[ipt] ne u1)
         if dep gt 0
           let const.ndep = const.ndep + 1
           echo "info: skew $sk ps: the decision depends on the start"
@@ -187,11 +200,13 @@ foreach sk -200 -130 -100 -50 -20 -10 10 20 50 100 130 200
       echo "point: skew $sk ps, at the pins $&sps ps, start h = $hs, UP $&u1"
     end
     destroy $curplot
+    setplot const
+    let ipt = ipt + 1
   end
-  let const.npts = const.npts + 1
 end
 
 setplot const
+let npts = ipt
 let nwrong = nwrong + nbad
 echo "info: $&npts points from 2 starts, $&nreads reads, $&nbad failed measurements"
 echo "wrong_decisions = $&nwrong"

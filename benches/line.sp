@@ -10,12 +10,28 @@ bittap line bench: clock buffer and delay line at every code (DR-1), two clock c
 *   is faster and D shorter, so the VAR edge moves 1 ns earlier: PHI0 at least 1.3 ns after it.
 * Each tap carries its real load: the next stage (inside the line), one sampler clock pin, and on PHI0 and PHI8 a
 * phase-detector input; the taps' wires outside the line are estimated capacitors, as in spice/bittap.sp (DR-12).
+* The sampler's and the detector's input is the same pair of inverters, and only that pair hangs on a tap. Each
+* load here is that pair as drawn in spice/sampler.sp and spice/bbpd.sp (tests/test_line_bench.py holds them
+* equal), with the gates it drives as a capacitor, and the retime clock pins are capacitors on CK and CKN. The
+* flops behind the pairs set no tap's load, took about 40 % of the run's CPU and moved no D by more than 0.3 ps
+* (run CIT-3).
 * The line's bank drivers are fed through 200 ohm with 100 ps edges.
 * Writes line.txt (code, d_ns); bittap.measure turns it into max_step_ps, lock_step_ps, d0_ns, d40_ns.
 .include ../spice/clkbuf.sp
 .include ../spice/dline.sp
-.include ../spice/sampler.sp
-.include ../spice/bbpd.sp
+
+* ---- a tap's load: the input pair of the sampler and of the phase detector ----
+.subckt tap_load TAP VDD VSS cgate=5f
+* first inverter: the tap's only device
+xm1   ck1  TAP  VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm2   ck1  TAP  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second inverter: the first one's load, which sets its Miller charge
+xm3   c    ck1  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4   c    ck1  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the gates it drives: the TSPC flop's clock, about 5 fF; the detector's arbiter and closer, about 7 fF
+cg    c    VSS  {cgate}
+.ends tap_load
+
 .param tw=8n t0w={17n + (vdd < 1.7 ? 0 : -1n)}
 
 vdd vdd 0 {vdd}
@@ -26,20 +42,21 @@ cclk clk 0 10f
 xcb clk phil ckl ck ckn ckc vdd 0 clkbuf
 cckc ckc 0 20f
 xdl ckl phil phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi8 var0 var1 var2 var3 var4 var5 var6 var7 var8 var9 var10 var11 var12 var13 var14 var15 var16 var17 var18 var19 var20 var21 var22 var23 var24 var25 var26 var27 var28 var29 var30 var31 var32 var33 var34 var35 var36 var37 var38 var39 vdd 0 dline
-* Loads: one sampler on every tap (and a dummy on PHI8), the phase detector on PHI8 and PHI0
-vd dsrc 0 0
-rd dsrc d 200
-
-xs0 d phi0 ck q0 vdd 0 sampler
-xs1 d phi1 ck q1 vdd 0 sampler
-xs2 d phi2 ck q2 vdd 0 sampler
-xs3 d phi3 ck q3 vdd 0 sampler
-xs4 d phi4 ck q4 vdd 0 sampler
-xs5 d phi5 ck q5 vdd 0 sampler
-xs6 d phi6 ck q6 vdd 0 sampler
-xs7 d phi7 ck q7 vdd 0 sampler
-xs8 d phi8 ck q8 vdd 0 sampler
-xpd phi8 phi0 ckn up half vdd 0 bbpd
+* Loads: a sampler's pair on every tap (PHI8's is the dummy's), the phase detector's on PHI8 and PHI0
+xs0 phi0 vdd 0 tap_load cgate=5f
+xs1 phi1 vdd 0 tap_load cgate=5f
+xs2 phi2 vdd 0 tap_load cgate=5f
+xs3 phi3 vdd 0 tap_load cgate=5f
+xs4 phi4 vdd 0 tap_load cgate=5f
+xs5 phi5 vdd 0 tap_load cgate=5f
+xs6 phi6 vdd 0 tap_load cgate=5f
+xs7 phi7 vdd 0 tap_load cgate=5f
+xs8 phi8 vdd 0 tap_load cgate=5f
+xpf phi8 vdd 0 tap_load cgate=7f
+xpr phi0 vdd 0 tap_load cgate=7f
+* the retime clock pins: nine samplers' on CK, the detector's on CKN, about 2.2 fF each
+cck ck 0 20f
+cckn ckn 0 2f
 * The taps' wires outside the line, as in spice/bittap.sp (DR-12): about 40 um each, equal on every tap
 cwt0 phi0 0 6f
 cwt1 phi1 0 6f

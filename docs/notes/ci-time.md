@@ -323,3 +323,70 @@ The model, ctrl and flow benches take about 9.5 minutes together, inside the pla
 took 20 to 35 % less than in CI-8, with the same simulations: the machine's load, not the decks, moves these
 wall times (section 10). `ci_time` stays pending. A landing machine twice as slow would take about 94 minutes,
 within CI's 120 with little margin.
+
+## 13. Shared set-ups in `bbpd_small` and cheaper tap loads in `line` (CIT-1 to CIT-4)
+
+Runs on commit 5830c2c with working copies of the two decks, `signoff sim` on the stock ngspice 45, at most three
+of these processes at once on the 8 cores, which two other streams of work shared (load 2 to 7). CPU seconds are
+user plus system from `/usr/bin/time -v` around `signoff sim`. The same simulation took up to 20 % more or less CPU
+from one run to the next here (runs C and F of CIT-3 are one simulation), so every variant is compared with the
+committed deck figure by figure, and savings under 15 % are not claimed.
+
+Run CIT-1 profiled one `bbpd_small` sample at ss_cold without mismatch with ngspice's `rusage`. The circuit has
+2843 equations, because each of the six half-stages adds 40 VAR sources with a branch each. Each of the 25
+transients took about 1.0 s, which is about 1150 iterations over 270 time points, and 175 of those iterations are
+the operating point, solved by dynamic gmin stepping every time. Each of the 25 resets (one before every point,
+for `alterparam`) re-read the deck in about 0.4 s. The sample took 37.0 CPU s as committed and 26.8 s once the
+points shared their parses.
+
+Run CIT-2 gave `bbpd_small` shared set-ups, and the form is taken. The twelve points of one start run on one
+parse: the h = 0 points use the calibration's parse, and a single reset sets h = 1. Between points only the two
+sources' pulses change, by `alter` on the vectors `@vck[pulse]` and `@vfs[pulse]`, and every point still starts
+from its own operating point with the hold latch at its `.ic` start. The following table compares the two forms
+on the same 20 seeds.
+
+| corner | CPU s, committed | CPU s, shared | wrong_decisions, sum of 20 | start_dependent | per-point lines (480 reads) |
+|---|---|---|---|---|---|
+| ss_cold | 744 | 499 (533 in a second run) | 8 and 8 | 0 and 0 | every line equal, pin skews to the printed fs |
+| ss_hot | 769 | 502 | 6 and 6 | 0 and 0 | every line equal, pin skews to the printed fs |
+| ff_cold | 755 | 593 | 0 and 0 | 0 and 0 | every line equal, pin skews to the printed fs |
+
+The shared form saves 21 to 35 % of the bench's CPU, and more where the transients are shorter (ss).
+
+A first shared form passed each edge time to `alter` as a 6-digit string of the whole time (1.2 ns plus the
+skew), where `alterparam` had rounded only the skew to 6 digits. Its decisions were the same at every point at
+ss_cold and ss_hot (595 and 525 CPU s), but its pin skews moved by up to 0.144 ps, because the source edges and
+so the time steps moved by up to 0.5 fs. The form taken adds the rounded skew to the source's own delay, read
+from `@vfs[pulse]`, and its log lines equal the committed deck's.
+
+Run CIT-3 cut the `line` bench's load devices, and the form is taken. The sampler and the phase detector put the
+same pair of inverters on a tap, and nothing else of either block touches it. Each load became that pair (the
+blocks' own devices, held equal by tests/test_line_bench.py) with the gates it drives as a capacitor (5 fF in the
+sampler, 7 fF in the detector, the blocks' own figures), and the samplers' and the detector's retime clock pins
+became 20 fF on CK and 2 fF on CKN. The bench loses 411 of its 1581 MOS devices. The following table gives the
+figures at tt and ff_cold (largest change is the largest change of D over the 41 codes).
+
+| variant | corner | CPU s | RSS | d0_ns | d40_ns | max_step_ps | lock_step_ps | largest change |
+|---|---|---|---|---|---|---|---|---|
+| committed deck | tt | 692 | 1.27 GB | 2.5321 | 5.3131 | 93.0 | 72.8 | |
+| samplers' pairs, detector whole | tt | 514 | 1.03 GB | 2.5321 | 5.3131 | 92.9 | 72.8 | 0.1 ps |
+| every load as its pair (C) | tt | 425 | 0.94 GB | 2.5321 | 5.3131 | 92.9 | 72.8 | 0.1 ps |
+| the deck as changed (F) | tt | 399 | 0.94 GB | 2.5321 | 5.3131 | 92.9 | 72.8 | 0.1 ps |
+| committed deck | ff_cold | 749 | 1.27 GB | 1.9534 | 4.1673 | 73.7 | 73.7 | |
+| every load as its pair (C) | ff_cold | 512 | 0.94 GB | 1.9533 | 4.1673 | 73.8 | 73.8 | 0.3 ps |
+| the deck as changed (F) | ff_cold | 418 | 0.94 GB | 1.9533 | 4.1673 | 73.8 | 73.8 | 0.3 ps |
+
+F differs from C only by the unused D source and its resistor, and its D values equal C's at every code. The
+saving is 39 to 42 % at tt and 32 to 44 % at ff_cold, and no figure moves by more than 0.1 ps.
+
+Run CIT-4 read code 0 at the third clock edge instead of the fifth (8 ns less set-up, 340 ns), on top of C at
+tt, and the form is not taken. It took 467 CPU s against C's 425, with every D within 0.1 ps of the committed
+deck's, so the 2.3 % it could save is lost in this machine's spread. Codes one clock cycle apart where D is short
+were not run. One cycle a code needs PHI8 to cross before the next VAR edge, 4 ns later, and PHI0 leaves at
+least 1.3 ns after the VAR edge at 1.8 and 1.98 V, so D must stay under about 2.5 ns. That holds at no code at ss,
+at code 0 at tt and at about codes 0 to 10 at ff_cold, at most 44 ns of 348 at ff_cold and about 4 % over the four
+corners.
+
+Scaled by these ratios, CI-10's run folders would take about 35 minutes for `line` (60.9) and about 28 for
+`bbpd_small` (40.4), about 325 minutes in all against 363. That is under CI-10's total and still over the
+240-minute aim. The next clean-clone run measures it.
