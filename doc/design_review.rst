@@ -326,6 +326,133 @@ named in section 2.
      - ``power`` at tt with the controller as cells.
      - Run (POWER-1): the controller as the routed block's cells takes 0.264 mW, not 0.2; the whole IP 2.370 mW,
        over the 2.0 mW row (pending bittap:spec:power).
+   * - DR-30
+     - The double-shot row can't see the line: every stage takes D/8, the samplers share one instant and no
+       mismatch is drawn, so the figure is the quantiser and the limit cycle (200.6 to 207.1 ps read, about
+       208 expected), whatever the line's DNL.
+     - major
+     - A delay per stage and code and an instant per sampler from block benches, with a sigma per stage and per
+       sampler from a short mismatch run; the row reads the worst of 20 model seeds.
+     - ``model`` at four corners; a line with uneven taps and a known figure in the tests.
+     - Open: the model's rework is not built yet (pending model_sees_line).
+   * - DR-31
+     - The tap agreement compares the line with its own average: the model's tap i is i x D/8 with D from the
+       run it is compared with, so PHI0 and PHI8 agree by construction.
+     - major
+     - The model's stage delays from the line and clock buffer alone, compared with the whole circuit's taps at
+       the same code; the line's unevenness a project row of its own, which dline_r_short fails.
+     - ``model`` at four corners; fault dline_r_short on the new row.
+     - Open (pending model_sees_line).
+   * - DR-32
+     - The VAR lines' delay and the reset lag are typed values, and the range packages of model/params/ were
+       generated once and are never checked, so a stale package keeps the controller's bench passing.
+     - major
+     - Every parameter from the corner's own runs, the VAR delay from the routed cells; a project row on the
+       largest difference between fresh parameters and the committed package.
+     - That row at four corners; a stale package in the tests.
+     - Open (pending model_sees_line).
+   * - DR-33
+     - The flow bench can pass broken timing: it parses two slack lines only, ignores check_setup (a log with two
+       unconstrained endpoints passes) and the slew, capacitance and fanout violators, accepts an unconstrained
+       design's huge slack, reads the SPEF before the SDC's loads and times a second route.
+     - major
+     - The bench fails on any check_setup finding, any violator, a slack over the period, and a derate other
+       than 5 %; it times the netlist that ``make build`` routed, reads the SDC's loads after the SPEF and shows
+       one derated path (docs/notes/controller-flow.md, section 6).
+     - Logs with each finding in tests/test_flow.py; ``flow`` (flow rows).
+     - Met (FLOW-7): no finding and no violator at either corner, derate read back as 1.05 and 0.95; the
+       committed SDC of the earlier commit gives 19 findings on the same route (FLOW-6).
+   * - DR-34
+     - The reset test can't see a missing reset: with mode's reset removed the RTL's reset test reads no
+       unknown output, while the routed cells in Icarus give unknown VAR lines, a run made only by hand.
+     - major
+     - The reset test runs on the RTL and on the routed netlist with the kit's functional cell models in CI;
+       reset_unknowns adds both.
+     - ``ctrl`` (ctrl_reset); planted fault ctrl_reset_drop (mode's reset removed).
+     - Met (CTRL-4): 0 unknown outputs of 47 on the RTL and on the routed cells; with the fault 0 on the RTL and
+       47 on the routed cells. boost_left's reset removed shows at no output, on either (docs/notes/ctrl-bench.md,
+       section 8).
+   * - DR-35
+     - The controller's power and its lever are misstated: the 0.063 mW "direction select" came from decks
+       not kept, and a select that moves only on enabled edges saves nothing, since UP turns once a step; most
+       of the 0.264 mW is clock power.
+     - major
+     - The register's flops in four groups, each on its own clock gate and enabled only where the step falls;
+       each group's direction select held low where it can't step; the mode flags gated off once locked; the
+       split kept as a bench (``make ctrl-power``).
+     - ``power`` at tt with the controller as cells; ``make ctrl-power`` (POW-3).
+     - See docs/notes/power.md, section 6.
+   * - DR-36
+     - The logic's benches take stale or ideal inputs: the controller's bench compiles the committed parameter
+       packages, ``ctrl_cells`` drives CKC from an ideal pulse, and power and timing come from two routes.
+     - minor
+     - CKC through 200 ohm and 10 fF in ``ctrl_cells``; one routed netlist for power, timing and the gate-level
+       tests; the packages' freshness row with DR-32.
+     - ``ctrl_cells``; ``flow``; DR-32's row.
+     - Met for CKC and the single route (CELLS-3b, FLOW-7); the freshness row is open with DR-32.
+   * - DR-37
+     - The host can't tell lock or read the code: the stored-code rule needs a code read back, no pin gives
+       one, and the only lock rule is to wait 200 cycles.
+     - major
+     - Outputs ``locked`` (the lock bench's own event, cleared by reset and load) and ``code[5:0]`` in Gray code;
+       the load rule run at its edges with each corner's parameters; load's timing table with the datasheet's
+       rework.
+     - ``ctrl`` (locked and code checks, the load rule's runs); ``lock`` (lock_flag).
+     - Met (CTRL-4, LOCK-3): 0 failures of 2199 locked and 4404 code checks a corner; lock from 0.6 T and 1.4 T
+       (or the line's end where the rule lies outside it) locked at every corner; locked rose on the lock
+       event's own cycle at tt. Load's timing table is open with the datasheet (pending datasheet_integration).
+   * - DR-38
+     - No figure compares the model with the transistors, as the specification asks.
+     - minor
+     - The model's taps over the whole circuit's at four corners, with their difference.
+     - The plot's generator on the final run's folders.
+     - Open (pending model_sees_line).
+   * - DR-39
+     - Records claim more than was run: the crossings' result comes from a run before DR-20 and DR-23, figures
+       differ between the records, and the unmet power row is missing from the datasheet's opening.
+     - minor
+     - ``make crossings``, ``make design`` and ``make latch1`` again on the release circuit; one run a figure;
+       the unmet rows in the datasheet's opening.
+     - The runs recorded in docs/notes/outside-ci-runs.md.
+     - Open (pending datasheet_integration).
+   * - DR-40
+     - The new flow rule would fail on correct constraints: both timing logs list half_s/D and up_s/D as
+       unconstrained endpoints, since their inputs carry a max delay and a hold false path but no input delay.
+     - minor
+     - A zero input delay on clk for up, half and rst_n beside their max delays, and output delays for locked and
+       code, so check_setup is clean with no filter.
+     - ``flow``; a log with one unconstrained endpoint in tests/test_flow.py.
+     - Met (FLOW-7): 0 findings at either corner.
+   * - DR-41
+     - Five groups of eight don't reach the controller's aim: a gate costs about 10 uW at 250 MHz enabled or
+       not, a flop clocked once in four cycles about 3 uW, and UP's turns still reach every multiplexer.
+     - major
+     - Four groups of ten; each group's select held low where it can't step.
+     - ``power`` at tt with the cells; ``make ctrl-power``.
+     - See DR-35.
+   * - DR-42
+     - A binary code can be read torn and stored as a value that never relocks: four bits change between 23 and
+       24 and all six between 31 and 32, and a torn 0 loaded back holds the loop at code 0.
+     - major
+     - ``code`` in Gray code, combinational from the register, one AND a span and an OR of the spans, so a step
+       turns one bit with no glitch.
+     - ``ctrl``: the pins decoded at every cycle, one read a cycle at a random instant, stored codes loaded back.
+     - Met (CTRL-4): 0 code failures at every corner.
+   * - DR-43
+     - A block bench with part of the tap loads puts the agreement row out of reach: the detector's inputs left
+       off PHI0 and PHI8 move the taps 13 ps each at ss_cold, 26 ps against 15.
+     - major
+     - The block bench takes benches/line.sp's loads.
+     - ``model`` at four corners.
+     - Open (pending model_sees_line).
+   * - DR-44
+     - Mismatch and the new row would overrun the CI budget: 20 seeds of the block benches add about 27
+       minutes a corner, and a fault on a row that the model bench prints reruns it at four corners.
+     - major
+     - A few seeds with the stages pooled, the 20 model seeds in one simulator run, the unevenness row in a
+       short bench of its own.
+     - The CI-time note's table, bench by bench.
+     - Open (pending model_sees_line).
 
 2. Runs
 =======

@@ -47,6 +47,8 @@ controller inside the IP.
 | rst_n | input | controller reset, low active: asynchronous assert, released on the second rising CLK edge |
 | load | input | synchronous to CLK: presets the register to load_code |
 | load_code[5:0] | input | preset code, 0 to 40 (larger values clamp to 40) |
+| locked | output | high from the register's first reversal of direction after the start-up climb and boost; cleared by rst_n and by load |
+| code[5:0] | output | the register's position, 0 to 40, in Gray code; one bit changes a step |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ### 2.1 Output timing
@@ -181,12 +183,17 @@ Hold rst_n low while CLK runs, then release it. The register starts at code 0, t
 every four cycles while HALF reads 1 (the line delay D is below T/2 modulo T), then takes twelve more up-steps
 (the boost) and hands over to the phase detector. From reset release the loop locks within 200 cycles at every
 corner (lock_time in section 4). Because the line starts below T at every corner and climbs, it can't lock at 2T.
-Conversions made before lock are not valid; a host should wait 200 cycles after reset release.
+Conversions made before lock are not valid. `locked` rises on the register's first reversal of direction among its
+tracking steps, the lock bench's own event, so a host can start converting once it reads `locked` high. `locked`
+and `code` change on rising CKC edges, a clock buffer's delay after CLK, so the host synchronises them (two flops)
+or reads them on the falling CLK edge.
 
 ### 7.2 The stored code
 
-A code read back after lock can be stored and preset with `load` after a later reset, which skips the climb. The
-load rule of section 2.2 applies.
+A code read back from `code` after lock can be stored and preset with `load` after a later reset, which skips
+the climb. The host converts the Gray code to binary for `load_code` (bit 5 as it is, then each lower bit XOR the
+binary bit above it). One bit changes a step, so a read at any moment returns the position before or after the
+step, never a mix of the two. The load rule of section 2.2 applies.
 
 ### 7.3 Coarse count and decode
 
