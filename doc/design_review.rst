@@ -380,8 +380,11 @@ named in section 2.
      - The register's flops in four groups, each on its own clock gate and enabled only where the step falls;
        each group's direction select held low where it can't step; the mode flags gated off once locked; the
        split kept as a bench (``make ctrl-power``).
-     - ``power`` at tt with the controller as cells; ``make ctrl-power`` (POW-3).
-     - See docs/notes/power.md, section 6.
+     - ``power`` at tt with the controller as cells; ``make ctrl-power`` (POW-3, POW-4).
+     - Not met (CI-11): the controller 0.247 mW in ``power``, 0.264 in CI-10; 263.1 uW in the split bench's limit
+       cycle against 270.5 before the groups. Clock and flops take about 160 uW before any logic, and a turn of UP
+       and HALF about 50 uW through the synthesised next-state logic (docs/notes/power.md, sections 6 and 7;
+       pending ctrl_power).
    * - DR-36
      - The logic's benches take stale or ideal inputs: the controller's bench compiles the committed parameter
        packages, ``ctrl_cells`` drives CKC from an ideal pulse, and power and timing come from two routes.
@@ -398,9 +401,10 @@ named in section 2.
        the load rule run at its edges with each corner's parameters; load's timing table with the datasheet's
        rework.
      - ``ctrl`` (locked and code checks, the load rule's runs); ``lock`` (lock_flag).
-     - Met (CTRL-4, LOCK-3): 0 failures of 2199 locked and 4404 code checks a corner; lock from 0.6 T and 1.4 T
+     - Met (CTRL-4, CI-11): 0 failures of 2199 locked and 4404 code checks a corner; lock from 0.6 T and 1.4 T
        (or the line's end where the rule lies outside it) locked at every corner; locked rose on the lock
-       event's own cycle at tt. Load's timing table is open with the datasheet (pending datasheet_integration).
+       event's cycle at every corner (lock_flag 0, CI-11). Load's timing table is open with the datasheet
+       (pending datasheet_integration).
    * - DR-38
      - No figure compares the model with the transistors, as the specification asks.
      - minor
@@ -429,7 +433,7 @@ named in section 2.
      - major
      - Four groups of ten; each group's select held low where it can't step.
      - ``power`` at tt with the cells; ``make ctrl-power``.
-     - See DR-35.
+     - Not met, as DR-35: four groups of ten (POW-4a).
    * - DR-42
      - A binary code can be read torn and stored as a value that never relocks: four bits change between 23 and
        24 and all six between 31 and 32, and a torn 0 loaded back holds the loop at code 0.
@@ -466,6 +470,11 @@ The results name these runs.
    * - Run
      - What was run
      - Record
+   * - CI-11
+     - ``.ci/run`` in a clean clone of commit f82f711, as CI-10, with the grouped controller, its outputs and the
+       checks that can fail: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending (power,
+       bbpd_small_wrong), SIGNOFF PASS on dline.toml, pytest 620 passed, every planted fault caught, 2888 s.
+     - README.md, docs/notes/ci-time.md
    * - CI-10
      - ``.ci/run`` in a clean clone of commit 4c65bbd, as CI-8, with the model, the controller's benches, the flow
        and the controller as cells: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending
@@ -511,6 +520,23 @@ The results name these runs.
    * - FLOW-4, CELLS-2, POWER-1
      - The ``flow`` bench; the routed controller as cells (``ctrl_cells``); ``power`` at tt with it.
      - docs/notes/controller-flow.md
+   * - CTRL-4
+     - ``python3 -m bittap.ctrl`` on the grouped register and its routed netlist, and on scratch copies with
+       planted slips (a wrong group select, locked without its earlier step, an OR Gray code, mode's and
+       boost_left's resets left out).
+     - docs/notes/ctrl-bench.md
+   * - FLOW-6, FLOW-7, CELLS-3a, CELLS-3b
+     - The flow bench on the routed block before and after the Gray code and the pins were mended; ``ctrl_cells``
+       with CKC through 200 ohm and 10 fF.
+     - docs/notes/controller-flow.md, docs/notes/power.md
+   * - POW-3a to POW-3c, POW-4a to POW-4d
+     - The controller's split bench (``make ctrl-power``) on the committed and the grouped controller, and four
+       attempts at its budget.
+     - docs/notes/power.md
+   * - CIT-1 to CIT-4
+     - ``bbpd_small`` and ``line`` in their cheaper forms against the committed decks, seed by seed and code by
+       code.
+     - docs/notes/ci-time.md
    * - CTRL-1
      - The ``ctrl`` bench at the four corners' parameter packages and the reset test.
      - docs/notes/ctrl-bench.md

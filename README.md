@@ -34,18 +34,18 @@ CLK ------>| clkbuf |<------------- PHIL (lead-in's inner node) ------+      ^
 The line is drawn (`layout/dline.py`) and every whole-circuit bench runs its extracted netlist (capacitance only).
 The other blocks are schematic, with the taps' outside wires as estimates (DR-12). The controller runs in d_cosim
 in the whole-circuit decks and as the kit's cells of its routed block in `power`. Every figure in the table is from
-CI-10:
+CI-11:
 
-- **CI-10**: `.ci/run` in a clean clone of commit 4c65bbd, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an
+- **CI-11**: `.ci/run` in a clean clone of commit f82f711, as CI runs it (`env -i PATH PDK_ROOT PDK CI=true`, an
   empty HOME), on this machine's stock ngspice 45, 8 cores, nothing else running: exit 0, SIGNOFF OPEN on
   bittap.toml (only `power` and `bbpd_small_wrong` fail, both on `signoff/pending`), SIGNOFF PASS on dline.toml,
-  pytest 536 passed, the three planted faults of bittap.toml and the layout fault of dline.toml caught, printed run
-  time 2803 s. Commit 4c65bbd adds the model, the controller's bench and reset test, the flow and the controller as
-  cells. The commits after it change the README, the datasheet, notes, the design review record and pending's
-  reasons only.
-- CI-9 (commit 56ef400, 2883 s) gave the same figures for every row it had, within 0.5 ps: CKC's estimated load fell
-  from 15 to 9 fF, the routed block's clock pin and wire, between the two.
-- The figures of earlier runs (CI-1 to CI-9, FIX-1) are in the git history of this file.
+  pytest 620 passed, the four planted faults of bittap.toml and the layout fault of dline.toml caught, printed run
+  time 2888 s. Commit f82f711 adds the controller's `locked` and `code` outputs, its register in four gated
+  groups, the reset and register tests on the routed cells, the flow bench's checks and the cheaper `bbpd_small` and
+  `line` decks. The commits after it change the README, the datasheet, notes and the design review record only.
+- CI-10 (commit 4c65bbd, 2803 s) gave the same figures within 0.5 ps for every row the two share, but power (2.370
+  mW, the controller 0.264) and the flow's slacks.
+- The figures of earlier runs (CI-1 to CI-10, FIX-1) are in the git history of this file.
 
 The table lists each row at the four corners.
 
@@ -54,10 +54,11 @@ The table lists each row at the four corners.
 | lock_time (lock.lock_cycles) | <= 200 cycles | 90 | 53 | 77 | 145 | extracted line |
 | lock event (lock.lock_event_cycles; DR-20) | - | 101 | 65 | 89 | 157 | extracted line |
 | no_harmonic_lock (lock.delay_periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted line |
-| locked_delay (lock.delay_error_ps, 64 cycles after the event) | <= 150 ps | 70.2 | 55.5 | 36.2 | 50.3 | extracted line |
-| settled limit cycle (lock.settled_error_ps, the window's last 32 cycles; DR-7) | - | 69.8 | 55.5 | 36.2 | 50.3 | extracted line |
+| locked_delay (lock.delay_error_ps, 64 cycles after the event) | <= 150 ps | 70.5 | 55.7 | 35.8 | 50.2 | extracted line |
+| settled limit cycle (lock.settled_error_ps, the window's last 32 cycles; DR-7) | - | 70.5 | 55.3 | 35.6 | 50.2 | extracted line |
 | lock_codes (lock.codes_settled; DR-4) | <= 2 | 2 | 2 | 2 | 2 | extracted line |
-| function_tt, function (lock.conv_error_lsb, the first 16 edges after the event) | <= 1 LSB | 0.253 | 0.688 | 0.688 | 0.254 | extracted line |
+| lock_flag (lock.locked_error_cycles: locked against the event; DR-37) | 0 cycles | 0 | 0 | 0 | 0 | extracted line, controller in d_cosim |
+| function_tt, function (lock.conv_error_lsb, the first 16 edges after the event) | <= 1 LSB | 0.252 | 0.686 | 0.688 | 0.252 | extracted line |
 | dnl (dnl.dnl_lsb, worst of 20 seeds) | <= 0.2 LSB | 0.158 | 0.177 | 0.152 | 0.174 | extracted line |
 | dnl_stretch | <= 0.1 LSB (stretch) | missed | missed | missed | missed | extracted line |
 | thermometric (codes.bubbles) | <= 1 | 0 | 0 | 0 | 0 | extracted line |
@@ -65,14 +66,15 @@ The table lists each row at the four corners.
 | step_slip (step.slips: wrong decisions, D out of range) | 0 | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | extracted line |
 | decisions judged beyond 30 ps (step.decisions_judged) | - | 69 | 66 | 94 | 63 | extracted line |
 | step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
-| power (power.power_mw, whole IP, controller as cells) | <= 2.0 mW (stretch 1.0) | **2.370** (over) | - | - | - | extracted line, routed cells (pending) |
-| controller's share (power.controller_mw) | - | 0.264 | - | - | - | routed cells |
+| power (power.power_mw, whole IP, controller as cells) | <= 2.0 mW (stretch 1.0) | **2.358** (over) | - | - | - | extracted line, routed cells (pending) |
+| controller's share (power.controller_mw) | budget 0.2 mW | **0.247** (over) | - | - | - | routed cells (pending ctrl_power) |
 | dshot_rms (model.dshot_rms_ps, 2000 edges) | <= 230 ps | 200.6 | 207.1 | 204.7 | 204.1 | model |
 | model_taps (model.tap_error_ps) | <= 15 ps | 4.99 | 4.62 | 4.34 | 4.44 | model against extracted line |
-| ctrl_bench, ctrl_reset (ctrl.failures, ctrl.reset_unknowns) | 0, 0 | 0, 0 | | | | model (four corners' parameters), RTL in Icarus |
+| ctrl_bench, ctrl_reset (ctrl.failures, ctrl.reset_unknowns) | 0, 0 | 0, 0 | | | | model (four corners' parameters); RTL and routed cells in Icarus |
+| ctrl_register (ctrl.register_mismatches: against a plain register, 20000 cycles) | 0 | 0 | | | | RTL and routed cells in Icarus |
 | ctrl_cells (ctrl_cells.failures) | 0 | 0 | | | | routed cells |
-| flow setup slack slow / fast (ns) | >= 0 | 0.289 / 0.865 | | | | routed, sky130hd |
-| flow hold slack slow / fast (ns) | >= 0 | 0.251 / 0.106 | | | | routed, sky130hd |
+| flow setup slack slow / fast (ns) | >= 0 | 0.126 / 0.877 | | | | routed, sky130hd |
+| flow hold slack slow / fast (ns) | >= 0 | 0.399 / 0.098 | | | | routed, sky130hd |
 | flow_violations (router and DRC markers) | 0 | 0 | | | | routed, sky130hd |
 | bbpd_wrong (bbpd.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | schematic |
 | bbpd offset (bbpd.offset_ps, no mismatch; hysteresis 0 at every corner) | - | 0.31 | 0.31 | 0.31 | 0.31 | schematic |
@@ -81,11 +83,11 @@ The table lists each row at the four corners.
 | ctrl_smoke (ctrl_smoke.failures) | 0 | 0 | 0 | 0 | 0 | d_cosim, no transistors |
 | line_d0 (line.d0_ns) | <= 3.85 ns at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, extracted (signoff/dline.toml) |
 | line_d40 (line.d40_ns) | >= 4.15 ns at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, extracted |
-| line_max_step (line.max_step_ps) | <= 120 ps | 93.0 | 117.5 | 113.5 | 73.7 | drawn line, extracted |
-| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.7 (38) | drawn line, extracted |
+| line_max_step (line.max_step_ps) | <= 120 ps | 92.9 | 117.5 | 113.5 | 73.8 | drawn line, extracted |
+| line_lock_step (line.lock_step_ps; lock code) | <= 75 ps | 72.8 (24) | 72.0 (9) | 66.7 (4) | 73.8 (38) | drawn line, extracted |
 | drawn line: DRC (KLayout, Magic), LVS, extraction, layout fault | 0, 0, match, done, caught | | | | | SIGNOFF PASS of signoff/dline.toml |
 | planted circuit faults: bbpd_swap, dline_r_short | caught by bbpd_wrong, by model_taps (39 to 50 ps at the four corners) | | | | | signoff/bittap.toml faults: PASS |
-| planted logic fault: ctrl_boost_short | caught by ctrl_bench | | | | | signoff/bittap.toml faults: PASS |
+| planted logic faults: ctrl_boost_short, ctrl_reset_drop | caught by ctrl_bench, by ctrl_reset (the routed cells) | | | | | signoff/bittap.toml faults: PASS |
 
 The line rows beyond their rows' corners (D(0) at tt and ff_cold, D(40) at tt and ss) are the same runs' figures as
 their post script printed them; `signoff` judges d0 at ss and d40 at ff_cold only.
@@ -116,13 +118,18 @@ Notes on the figures:
   sampler's sampling instant and a `.noise` estimate of each stage's jitter (docs/notes/model.md). Its stages are
   alike, so `model_taps` holds the drawn line's taps to even stages. The double-shot figures lie within the
   statistical spread of 1000 pairs (about 5 ps) of the quantisation's 204 ps.
-- **Controller.** The register is clocked through the kit's clock gate once every four cycles (DR-9). The flow
-  meets every row with at least 0.106 ns of slack (docs/notes/controller-flow.md), and the bench around the model
-  and the reset test find nothing (docs/notes/ctrl-bench.md).
-- **Power** at tt is 2.370 mW for the whole IP, over the 2.0 mW row: the analog blocks 2.107 mW, of which the line
-  took 1.605 mW in POW-1 (docs/notes/power.md), and the controller 0.264 mW against its 0.2 mW budget, 0.063 mW of
-  it the direction select turning with UP in the limit cycle. Pending `bittap:spec:power`: the levers of "bittap
-  architecture", section "The line at lower power", are not built yet.
+- **Controller.** The register's 40 flops are clocked in four groups of ten, each through its own kit clock gate,
+  and only the group holding the flop that steps is enabled (DR-35, DR-41). `locked` rises at the register's first
+  reversal among its tracking steps, the cycle of the lock event at every corner (lock_flag), and `code[5:0]` gives
+  the position in Gray code (DR-37, DR-42). The flow bench times the block that `make build` routed and fails on any
+  check_setup finding or violator; every row is met with at least 0.098 ns of slack (docs/notes/controller-flow.md).
+  The bench around the model, the reset test and the register test against a plain register, on the RTL and on the
+  routed cells, find nothing (docs/notes/ctrl-bench.md, section 8).
+- **Power** at tt is 2.358 mW for the whole IP, over the 2.0 mW row: the analog blocks 2.111 mW, of which the line
+  took 1.605 mW in POW-1 (docs/notes/power.md), and the controller 0.247 mW against its 0.2 mW budget (0.264 in
+  CI-10). About 160 uW of the controller is clock and flops before any logic, and a turn of UP and HALF costs about
+  50 uW in the limit cycle (docs/notes/power.md, sections 6 and 7, pending `ctrl_power`). Pending
+  `bittap:spec:power`: the levers of "bittap architecture", section "The line at lower power", are not built yet.
 - **Margins of the line**: D(0) at ss_cold 84 ps under its bound, D(40) at ff_cold 17 ps over it, against the
   re-centring's targets of 3 sigma of mismatch and the wiring's +-14 % (about 200 ps and 150 ps): not met, pending
   `recentre_margin` (docs/notes/dr11-recentre.md).
@@ -138,17 +145,18 @@ Notes on the figures:
 by `make docs/dline_layout.png` (`layout/plot_layout.py`, KLayout's LayoutView) from the GDS that `layout/dline.py`
 draws.
 
-**CI time.** CI-10 printed 2803 s (46.7 minutes) on 8 cores, over the 30-minute aim (pending `ci_time`); CI-9 took
-2883 s without the model, the controller's benches and the flow. The times of CI-10's run folders add up to 363
-minutes: `lock` 83, `codes` 62, `line` 61, `dnl` 58, `bbpd_small` 40, `step` 38, `model` 8, `power` 7, the rest
-7, and the faults took 261 s of wall time. `make build` runs the flow in about 2 minutes before them. The longest
-single run is `lock` at ff_cold, 29 minutes there, over the 20-minute limit for one run (docs/notes/ci-time.md).
-A landing machine twice as slow would take about 94 minutes, within CI's 120 with little margin.
+**CI time.** CI-11 printed 2888 s (48.1 minutes) on 8 cores, over the 30-minute aim (pending `ci_time`). The times
+of its run folders add up to 329 minutes, against CI-10's 363: `lock` 76, `dnl` 62, `codes` 55, `line` 40,
+`step` 36, `bbpd_small` 34, `model` 10, `power` 9, the rest 7. The faults took 300 s of wall time, 39 s more than in
+CI-10, because ctrl_reset_drop routes the controller again. `line` and `bbpd_small` are the cheaper decks of runs
+CIT-2 and CIT-3. The longest single run is still `lock` at ff_cold, 28 minutes, over the 20-minute limit for one
+run, and it sets the wall time (docs/notes/ci-time.md, section 14). A landing machine twice as slow would take
+about 96 minutes, within CI's 120 with little margin.
 
 ## 2. Use
 
     make         # build from source: the controller's d_cosim library and its routed cell netlist (the stock
-                 # OpenROAD flow, about 2 CPU-minutes), the line's netlist and its layout (GDS)
+                 # OpenROAD flow, about 5 CPU-minutes), the line's netlist and its layout (GDS)
     make sim     # the whole circuit at tt: lock from reset and conversion figures
     make test    # build, pytest, and `signoff run` on each configuration in signoff/ (bittap.toml, dline.toml)
     make design  # the 45 % and 55 % clock-duty starts (signoff/extra/design.toml), outside CI
@@ -156,7 +164,8 @@ A landing machine twice as slow would take about 94 minutes, within CI's 120 wit
     make latch1        # lock from reset with the hold latch started at 1 (signoff/extra/latch1.toml), outside CI
     make dr13          # the drawn line with its extracted capacitors x 1.14 / x 0.86 (DR-13), outside CI
     make docs/dline_layout.png  # the layout picture, drawn by KLayout from the GDS
-    make ctrl          # the controller's bench around the model and the Icarus reset test (build/ctrl_bench)
+    make ctrl          # the controller's bench around the model, the reset and register tests (build/ctrl_bench)
+    make ctrl-power    # the controller's supply at tt by activity and by cell class (signoff/extra/ctrl_power.toml)
     make model-records # the model's code density and double-shot records at four corners, outside CI
     make plot          # docs/lock_tt.png from `make sim`'s run
     make line-plot     # docs/line_delay.png from a `signoff run signoff/dline.toml`'s line runs

@@ -97,38 +97,40 @@ run the real-number model with parameters from the same corner's block simulatio
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind, run |
 |---|---|---|---|---|---|---|
-| lock_time, from reset release (cycles) | <= 200 | 90 | 53 | 77 | 145 | extracted, CI-10 |
-| lock event: first reversal after the boost (cycles) | - | 101 | 65 | 89 | 157 | extracted, CI-10 |
-| no_harmonic_lock (periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted, CI-10 |
-| locked_delay, 64 cycles after the event (ps) | <= 150 | 70.2 | 55.5 | 36.2 | 50.3 | extracted, CI-10 |
-| lock_codes, the limit cycle (codes) | <= 2 | 2 | 2 | 2 | 2 | extracted, CI-10 |
-| function_tt, function: 16 edges after lock (LSB) | <= 1 | 0.253 | 0.688 | 0.688 | 0.254 | extracted, CI-10 |
-| thermometric: bubbles in 64 edges | <= 1 | 0 | 0 | 0 | 0 | extracted, CI-10 |
-| ck_skew, PHI0 to CK (ps) | <= 300 | 30 | 62 | 60 | 83 | extracted, CI-10 |
-| step_slip through a 100 mV step (cycles) | 0 | 0 | 0 | 0 | 0 | extracted, CI-10 |
-| step_recovery (cycles) | <= 60 | 4 | 11 | 23 | 3 | extracted, CI-10 |
-| dnl, worst of 20 mismatch seeds (LSB) | <= 0.2 | 0.158 | 0.177 | 0.152 | 0.174 | extracted, CI-10 |
-| dshot_rms, 2000 edges (ps) | <= 230 | 200.6 | 207.1 | 204.7 | 204.1 | model, CI-10 |
-| model_taps (ps) | <= 15 | 4.99 | 4.62 | 4.34 | 4.44 | model against extracted, CI-10 |
-| power, whole IP at 1.8 V, 27 C, 10 MHz input (mW) | <= 2.0 | **2.370** (pending) | - | - | - | extracted line, controller as cells, CI-10 |
-| controller's share of power (mW) | - | 0.264 | - | - | - | routed cells, CI-10 |
-| line D(0) (ns) | <= 3.85 at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, CI-10 |
-| line D(40) (ns) | >= 4.15 at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, CI-10 |
-| line largest step (ps) | <= 120 | 93.0 | 117.5 | 113.5 | 73.7 | drawn line, CI-10 |
-| line step next to lock (ps) | <= 75 | 72.8 | 72.0 | 66.7 | 73.7 | drawn line, CI-10 |
-| bbpd_wrong over +-1.8 ns, and HALF | 0 | 0 | 0 | 0 | 0 | schematic, CI-10 |
-| bbpd_small_wrong, 20 seeds (reads) | 0 | **2** | **6** | **8** | 0 | schematic, CI-10 (pending) |
-| bbpd_small_start, 20 seeds (points) | 0 | 0 | 0 | 0 | 0 | schematic, CI-10 |
-| ctrl_bench (failed checks, four corners' parameters) | 0 | 0 | | | | model, CI-10 |
-| ctrl_reset (unknown outputs, Icarus) | 0 | 0 | | | | RTL, CI-10 |
-| ctrl_cells (failed checks) | 0 | 0 | | | | routed cells, CI-10 |
-| flow setup slack, slow / fast (ns) | >= 0 | 0.289 / 0.865 | | | | routed, sky130hd, CI-10 |
-| flow hold slack, slow / fast (ns) | >= 0 | 0.251 / 0.106 | | | | routed, sky130hd, CI-10 |
-| flow_violations (router and DRC markers) | 0 | 0 | | | | routed, sky130hd, CI-10 |
+| lock_time, from reset release (cycles) | <= 200 | 90 | 53 | 77 | 145 | extracted, CI-11 |
+| lock event: first reversal after the boost (cycles) | - | 101 | 65 | 89 | 157 | extracted, CI-11 |
+| no_harmonic_lock (periods) | 0.5 to 1.5 | 0.992 | 1.005 | 1.000 | 0.997 | extracted, CI-11 |
+| locked_delay, 64 cycles after the event (ps) | <= 150 | 70.5 | 55.7 | 35.8 | 50.2 | extracted, CI-11 |
+| lock_codes, the limit cycle (codes) | <= 2 | 2 | 2 | 2 | 2 | extracted, CI-11 |
+| function_tt, function: 16 edges after lock (LSB) | <= 1 | 0.252 | 0.686 | 0.688 | 0.252 | extracted, CI-11 |
+| thermometric: bubbles in 64 edges | <= 1 | 0 | 0 | 0 | 0 | extracted, CI-11 |
+| ck_skew, PHI0 to CK (ps) | <= 300 | 30 | 62 | 60 | 83 | extracted, CI-11 |
+| step_slip through a 100 mV step (cycles) | 0 | 0 | 0 | 0 | 0 | extracted, CI-11 |
+| step_recovery (cycles) | <= 60 | 4 | 11 | 23 | 3 | extracted, CI-11 |
+| dnl, worst of 20 mismatch seeds (LSB) | <= 0.2 | 0.158 | 0.177 | 0.152 | 0.174 | extracted, CI-11 |
+| dshot_rms, 2000 edges (ps) | <= 230 | 200.6 | 207.1 | 204.7 | 204.1 | model, CI-11 |
+| model_taps (ps) | <= 15 | 4.99 | 4.62 | 4.34 | 4.44 | model against extracted, CI-11 |
+| power, whole IP at 1.8 V, 27 C, 10 MHz input (mW) | <= 2.0 | **2.358** (pending) | - | - | - | extracted line, controller as cells, CI-11 |
+| controller's share of power (mW) | - | 0.247 (budget 0.2, pending) | - | - | - | routed cells, CI-11 |
+| line D(0) (ns) | <= 3.85 at ss | 2.532 | 3.338 | 3.766 | 1.953 | drawn line, CI-11 |
+| line D(40) (ns) | >= 4.15 at ff_cold | 5.313 | 6.926 | 7.105 | 4.167 | drawn line, CI-11 |
+| line largest step (ps) | <= 120 | 92.9 | 117.5 | 113.5 | 73.8 | drawn line, CI-11 |
+| line step next to lock (ps) | <= 75 | 72.8 | 72.0 | 66.7 | 73.8 | drawn line, CI-11 |
+| bbpd_wrong over +-1.8 ns, and HALF | 0 | 0 | 0 | 0 | 0 | schematic, CI-11 |
+| bbpd_small_wrong, 20 seeds (reads) | 0 | **2** | **6** | **8** | 0 | schematic, CI-11 (pending) |
+| bbpd_small_start, 20 seeds (points) | 0 | 0 | 0 | 0 | 0 | schematic, CI-11 |
+| ctrl_bench (failed checks, four corners' parameters) | 0 | 0 | | | | model, CI-11 |
+| ctrl_reset (unknown outputs, Icarus) | 0 | 0 | | | | RTL and routed cells, CI-11 |
+| ctrl_register (cycles unlike a plain register) | 0 | 0 | | | | RTL and routed cells, CI-11 |
+| lock_flag (cycles between locked and the lock event) | 0 | 0 | 0 | 0 | 0 | extracted, CI-11 |
+| ctrl_cells (failed checks) | 0 | 0 | | | | routed cells, CI-11 |
+| flow setup slack, slow / fast (ns) | >= 0 | 0.126 / 0.877 | | | | routed, sky130hd, CI-11 |
+| flow hold slack, slow / fast (ns) | >= 0 | 0.399 / 0.098 | | | | routed, sky130hd, CI-11 |
+| flow_violations (router and DRC markers) | 0 | 0 | | | | routed, sky130hd, CI-11 |
 
 The logic rows have no corners: the controller's bench runs the four corners' parameter packages itself, and the
 flow times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate. The power row is
-over its limit: the line takes 1.6 mW through the fixed load on its nodes, and the controller 0.264 mW against the
+over its limit: the line takes 1.6 mW through the fixed load on its nodes, and the controller 0.247 mW against the
 0.2 mW budgeted for it. The levers are the next design step. The small-skew reads are the phase detector's offset
 with mismatch at the +-10 ps points only, with three recorded attempts.
 
@@ -139,7 +141,7 @@ The stretch rows gate nothing and are printed by every CI run.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | kind, run |
 |---|---|---|---|---|---|---|
 | dnl_stretch | <= 0.1 LSB | 0.158 | 0.177 | 0.152 | 0.174 | extracted, CI-9: missed |
-| power_stretch | <= 1.0 mW | 2.370 | - | - | - | extracted, CI-10: missed |
+| power_stretch | <= 1.0 mW | 2.358 | - | - | - | extracted, CI-11: missed |
 
 ## 5. Crossings and runs outside CI
 
@@ -210,7 +212,8 @@ The figures above come from the runs listed below.
 
 | run | what was run | record |
 |---|---|---|
-| CI-10 | `.ci/run` in a clean clone of commit 4c65bbd, as CI runs it (`env -i`, an empty HOME), 8 cores, nothing else running: exit 0, 2803 s | README.md |
+| CI-11 | `.ci/run` in a clean clone of commit f82f711, as CI runs it (`env -i`, an empty HOME), 8 cores, nothing else running: exit 0, 2888 s | README.md |
+| CI-10 | `.ci/run` in a clean clone of commit 4c65bbd, as CI-11: exit 0, 2803 s | README.md |
 | CI-9 | `.ci/run` in a clean clone of commit 56ef400, as CI runs it | README.md |
 | LINE-2 | `signoff sim signoff/dline.toml line` at the four corners on commit b2960ef, whose line is this release's: the same line figures as CI-10 | docs/line_delay.png |
 | LOCK-2 | `signoff sim signoff/bittap.toml lock --corner tt` on commit b2960ef's circuit: 90 cycles to lock and 70.25 ps locked error, against CI-10's 90 and 70.21 | docs/lock_tt.png |

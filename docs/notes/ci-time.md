@@ -390,3 +390,34 @@ corners.
 Scaled by these ratios, CI-10's run folders would take about 35 minutes for `line` (60.9) and about 28 for
 `bbpd_small` (40.4), about 325 minutes in all against 363. That is under CI-10's total and still over the
 240-minute aim. The next clean-clone run measures it.
+
+## 14. CI-11: the clean-clone run of commit f82f711
+
+The same run as CI-10, nothing else on the machine, with the grouped controller and its checks, the cheaper
+`bbpd_small` and `line` decks of section 13, and one more fault (ctrl_reset_drop, which routes the controller again
+in its copy). Exit 0, printed time **2888 s (48.1 minutes)**: pytest 620 passed, `spec` 2368 s and the faults 300 s
+on bittap.toml, `spec` 621 s on dline.toml. The run folders' times, read as in section 10, add up to 329 minutes.
+
+The table lists each bench's sum over its runs.
+
+| bench | minutes, all runs | CI-10 |
+|---|---|---|
+| lock | 75.7 (ff_cold 28.4) | 82.5 (29.4) |
+| dnl | 62.2 | 57.6 |
+| codes | 54.7 | 61.8 |
+| line (dline.toml) | 39.7 | 60.9 |
+| step | 36.0 | 37.8 |
+| bbpd_small | 34.0 | 40.4 |
+| model | 9.5 | 7.8 |
+| power | 9.4 | 7.3 |
+| ctrl_cells, bbpd, ctrl_smoke, flow, ctrl | 7.2 | 6.6 |
+
+`line` fell by 21 minutes and `bbpd_small` by 6, as CIT-2 and CIT-3 predict. The benches whose decks did not change
+moved by -10 to +29 %, the spread between runs that section 10 records. The flow bench no longer routes (0.1
+minutes), and the routed netlist's new tests in `ctrl` take seconds. The total is under CI-10's 363 minutes and
+still over the 240 of the plan, and `lock` at ff_cold is still over the 20-minute limit for one run and sets the
+wall time, so `ci_time` stays pending.
+
+`codes` keeps one edge every two cycles. Its row is locked with pulses of at least two periods, so the 64 edges
+can't come one a cycle with both edges of every pulse used: a pulse whose fall comes one cycle after its rise is
+one period long. That lever is not taken, and the row's words are not changed.

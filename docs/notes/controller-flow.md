@@ -131,7 +131,7 @@ The SDC gained the following constraints for the new outputs and the asynchronou
 | port | constraint | reason |
 |---|---|---|
 | up, half, rst_n | input 0 ns on clk, beside the 1.0 ns max delay | gives each port a clock, so that the synchroniser flops are timed endpoints; the max delay still sets the bound |
-| locked, code | output 1.0 ns max, 0 min, from the mean clock arrival; 4 fF load | the host's own clk flops, a quarter period for their setup and the wire |
+| locked, code | output 0 ns max, 0 min, from the mean clock arrival; 4 fF load (FLOW-7; 1.0 ns max in FLOW-6) | read through the host's two-flop synchroniser, which the Gray code makes safe at any moment: each must settle within the period |
 
 The flow keeps buf_12, buf_16, bufbuf_16 and clkbuf_16 out of repair (`DONT_USE_CELLS`), so that the register
 groups' direction selects, which turn with UP, are not driven through large buffers.
@@ -179,3 +179,23 @@ within the spread between routes, and the clock gate enables missed by 0.01 to 0
 of the five routes. The code output misses in every route, so `code` needs a shallower decode or a register in the
 RTL, and the met3 stub needs drawn metal under each port (for example a POST_DETAIL_ROUTE_TCL step), before the flow
 rows can pass.
+
+## 7. The release's route (FLOW-7)
+
+Three changes close the rows that FLOW-6 missed. The Gray code is built as an OR of spans (route C's form), whose
+terms never share a flop, so a step turns one term and one bit with no glitch. `locked` and `code` take an output
+delay of 0 ns max, since the host reads them through a synchroniser: they must settle within the period, not a
+quarter period before it. Each group's direction select no longer holds step_en (docs/notes/power.md, section 7),
+which shortened the gate enables' paths. The pins stand on the top and bottom edges only, on met2
+(`PLACE_PINS_ARGS`), so no met3 pin stub is drawn. A route with met3 pins on the side edges of the same RTL left one
+m3.6 marker (POW-4b's route); the three routes with the pins moved left none.
+
+Run FLOW-7 is `make build` and `signoff sim signoff/bittap.toml flow --corner tt` on commit c558362's RTL and flow.
+
+| figure | FLOW-7 |
+|---|---|
+| cells | 463 |
+| setup slack, slow / fast | 0.1259 / 0.8772 ns |
+| hold slack, slow / fast | 0.3992 / 0.0978 ns |
+| check_setup findings, violators | 0, 0 at both corners |
+| router violations, DRC markers | 0, 0 |

@@ -186,3 +186,6 @@ each group, written only when that group is enabled, so that UP's turns stop at 
 the input synchronisers on one gate enabled on the cycle before a step; no clock tree on the free clock, which has
 eleven sinks. The controller stays over its budget, pending `ctrl_power`, with POW-4a's 263.1 uW in this bench as
 the release's figure and the whole circuit's controller_mw in the README.
+
+In the whole circuit's `power` bench of CI-11, with the release's controller (POW-4a's RTL, pins on the top and
+bottom edges), the controller takes 0.247 mW and the whole IP 2.358 mW, against 0.264 and 2.370 mW in CI-10.
