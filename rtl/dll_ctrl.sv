@@ -131,10 +131,10 @@ module dll_ctrl (
     );
 
     always_ff @(posedge group_clk[g] or negedge reset_n) begin
-      if (!reset_n)        units_q <= '0;
-      else if (load)       units_q <= on_load[HIGH:LOW];
+      if (!reset_n)          units_q <= '0;
+      else if (load)         units_q <= on_load[HIGH:LOW];
       else if (select_up[g]) units_q <= shift_up[HIGH:LOW];
-      else                 units_q <= shift_down[HIGH:LOW];
+      else                   units_q <= shift_down[HIGH:LOW];
     end
     assign on_q[HIGH:LOW] = units_q;
   end

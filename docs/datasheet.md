@@ -187,8 +187,8 @@ every four cycles while HALF reads 1 (the line delay D is below T/2 modulo T), t
 corner (lock_time in section 4). Because the line starts below T at every corner and climbs, it can't lock at 2T.
 Conversions made before lock are not valid. `locked` rises on the register's first reversal of direction among its
 tracking steps, the lock bench's own event, so a host can start converting once it reads `locked` high. `locked`
-and `code` change on rising CKC edges, a clock buffer's delay after CLK, so the host synchronises them (two flops)
-or reads them on the falling CLK edge.
+and `code` change after rising CKC edges, a clock buffer's delay after CLK, and settle within the period, so the
+host takes them through a two-flop synchroniser.
 
 ### 7.2 The stored code
 
