@@ -470,6 +470,10 @@ The results name these runs.
    * - Run
      - What was run
      - Record
+   * - CI-12
+     - The same run on commit 8569357 (whitespace in rtl/dll_ctrl.sv, the fault patches regenerated, text): exit 0,
+       every figure the same as CI-11's, 3258 s.
+     - README.md, docs/notes/ci-time.md
    * - CI-11
      - ``.ci/run`` in a clean clone of commit f82f711, as CI-10, with the grouped controller, its outputs and the
        checks that can fail: exit 0, SIGNOFF OPEN on bittap.toml with every failure on signoff/pending (power,

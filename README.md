@@ -43,6 +43,9 @@ CI-11:
   time 2888 s. Commit f82f711 adds the controller's `locked` and `code` outputs, its register in four gated
   groups, the reset and register tests on the routed cells, the flow bench's checks and the cheaper `bbpd_small` and
   `line` decks. The commits after it change the README, the datasheet, notes and the design review record only.
+- CI-12, the same run on commit 8569357 (dll_ctrl.sv's register assignments aligned, the fault patches regenerated,
+  text): exit 0, every figure the same as CI-11's, SIGNOFF OPEN and PASS as there, printed time 3258 s. The 370 s
+  between the two, for the same simulations, is read as the machine's spread from one run to the next.
 - CI-10 (commit 4c65bbd, 2803 s) gave the same figures within 0.5 ps for every row the two share, but power (2.370
   mW, the controller 0.264) and the flow's slacks.
 - The figures of earlier runs (CI-1 to CI-10, FIX-1) are in the git history of this file.

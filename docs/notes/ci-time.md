@@ -421,3 +421,8 @@ wall time, so `ci_time` stays pending.
 `codes` keeps one edge every two cycles. Its row is locked with pulses of at least two periods, so the 64 edges
 can't come one a cycle with both edges of every pulse used: a pulse whose fall comes one cycle after its rise is
 one period long. That lever is not taken, and the row's words are not changed.
+
+CI-12, the same run on commit 8569357 (whitespace in rtl/dll_ctrl.sv, the fault patches regenerated, text): exit 0,
+every figure the same as CI-11's, printed time **3258 s (54.3 minutes)**. The 370 s between the two, for the same
+simulations, is again read as the machine's spread from one run to the next. A landing machine twice as slow would
+take 96 to 109 minutes, within CI's 120 with little margin.
