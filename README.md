@@ -154,7 +154,7 @@ of its run folders add up to 329 minutes, against CI-10's 363: `lock` 76, `dnl` 
 CI-10, because ctrl_reset_drop routes the controller again. `line` and `bbpd_small` are the cheaper decks of runs
 CIT-2 and CIT-3. The longest single run is still `lock` at ff_cold, 28 minutes, over the 20-minute limit for one
 run, and it sets the wall time (docs/notes/ci-time.md, section 14). A landing machine twice as slow would take
-about 96 minutes, within CI's 120 with little margin.
+96 to 109 minutes (CI-11, CI-12), within CI's 120 with little margin.
 
 ## 2. Use
 
