@@ -82,6 +82,12 @@ def first_cycle_after(starts, instant):
     return int(np.searchsorted(starts, instant))
 
 
+def mid_cycle_times(waves, starts, period):
+    """Each cycle's middle (PHI0 edge + T/2), where the controller's outputs are read, up to the file's end."""
+    times = starts + period / 2
+    return times[times <= waves.time[-1]]
+
+
 def cycle_codes(waves, starts, period):
     """The register code of each cycle, read at mid-cycle (PHI0 edge + T/2).
 
@@ -90,8 +96,7 @@ def cycle_codes(waves, starts, period):
     lies past the end of the file are left out, so the result may be shorter
     than `starts`.
     """
-    times = starts + period / 2
-    times = times[times <= waves.time[-1]]
+    times = mid_cycle_times(waves, starts, period)
     if len(times) == 0:
         raise MeasureError(f"{waves.name}: no mid-cycle instant to read the code at")
     values = waves.value_at("code", times)
@@ -197,11 +202,9 @@ def conversion_errors(waves, period, ck_rises, phi0_rises, words, edges):
 
 
 def locked_cycle(waves, starts, period):
-    """The first cycle whose mid-cycle reading (PHI0 edge + T/2, where the code is read) of `locked` is high, or
-    None. Each reading must be at a clear logic level."""
-    times = starts + period / 2
-    times = times[times <= waves.time[-1]]
-    high = np.nonzero(waves.logic_at("locked", times))[0]
+    """The first cycle whose mid-cycle reading of `locked` (where the code is read) is high, or None. Each reading
+    must be at a clear logic level."""
+    high = np.nonzero(waves.logic_at("locked", mid_cycle_times(waves, starts, period)))[0]
     return int(high[0]) if len(high) else None
 
 
