@@ -42,7 +42,8 @@ CI-11:
   pytest 620 passed, the four planted faults of bittap.toml and the layout fault of dline.toml caught, printed run
   time 2888 s. Commit f82f711 adds the controller's `locked` and `code` outputs, its register in four gated
   groups, the reset and register tests on the routed cells, the flow bench's checks and the cheaper `bbpd_small` and
-  `line` decks. The commits after it change the README, the datasheet, notes and the design review record only.
+  `line` decks. The commits after it change text, whitespace in rtl/dll_ctrl.sv and the fault patches (run in
+  CI-12), and, after CI-12, one helper in bittap/measure.py that reads the same instants (pytest 620 passed).
 - CI-12, the same run on commit 8569357 (dll_ctrl.sv's register assignments aligned, the fault patches regenerated,
   text): exit 0, every figure the same as CI-11's, SIGNOFF OPEN and PASS as there, printed time 3258 s. The 370 s
   between the two, for the same simulations, is read as the machine's spread from one run to the next.
