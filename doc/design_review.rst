@@ -139,8 +139,8 @@ named in section 2.
        1.4 T, otherwise the controller is reset without load (the controller's integration rule).
      - ``ctrl_smoke`` (load ends the climb); ``step`` loads the limit cycle's upper code at reset release,
        ``codes`` and ``power`` the lower one.
-     - Met: ctrl_smoke 0 failures, step_slip 0 and step_recovery 3 to 23 cycles at four corners, codes
-       thermometric met (CI-8).
+     - Met: ctrl_smoke 0 failures, step_slip 0 and step_recovery 3 to 23 cycles at four corners at one
+       phase of the limit cycle, codes thermometric met (CI-8).
    * - DR-11
      - The drawn tile carries 10 to 16 fF more on every node than the schematic, which puts D(0) at ss_cold at
        4.0 to 4.4 ns, above T.
@@ -247,7 +247,8 @@ named in section 2.
        budget.
      - Known-answer cases (tests/test_measure.py); ``step`` at four corners (step_slip).
      - Met (CI-8): 0 slips at every corner, none from a decision and none from D's range; 63 to 94 decisions
-       judged a run beyond 30 ps; recovery 4, 11, 23 and 3 cycles (docs/notes/step-slips.md).
+       judged a run beyond 30 ps; recovery 4, 11, 23 and 3 cycles at one phase of the limit cycle
+       (docs/notes/step-slips.md).
    * - DR-22
      - A wrap-bin falling edge's three-cycle window holds the next rising edge's correct word, 00000001, and
        counts it: the one bubble at tt, ss_hot and ss_cold, at the row's limit.
@@ -457,6 +458,12 @@ named in section 2.
        short bench of its own.
      - The CI-time note's table, bench by bench.
      - Open (pending model_sees_line).
+   * - DR-45
+     - Recovery figures given as the IP's come from one phase of the limit cycle and step counter.
+     - minor
+     - Labelled one phase, other phases bounded in the datasheet.
+     - ``step``, one phase a corner.
+     - Met at that phase (CI-11).
 
 2. Runs
 =======

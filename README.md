@@ -69,7 +69,7 @@ The table lists each row at the four corners.
 | ck_skew (codes.skew_max_ps) | <= 300 ps | 30 | 62 | 60 | 83 | extracted line |
 | step_slip (step.slips: wrong decisions, D out of range) | 0 | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | extracted line |
 | decisions judged beyond 30 ps (step.decisions_judged) | - | 69 | 66 | 94 | 63 | extracted line |
-| step_recovery (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
+| step_recovery, one phase of the limit cycle (step.recovery_cycles) | <= 60 cycles | 4 | 11 | 23 | 3 | extracted line |
 | power (power.power_mw, whole IP, controller as cells) | <= 2.0 mW (stretch 1.0) | **2.358** (over) | - | - | - | extracted line, routed cells (pending) |
 | controller's share (power.controller_mw) | budget 0.2 mW | **0.247** (over) | - | - | - | routed cells (pending ctrl_power) |
 | dshot_rms (model.dshot_rms_ps, 2000 edges) | <= 230 ps | 200.6 | 207.1 | 204.7 | 204.1 | model |

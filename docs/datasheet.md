@@ -106,7 +106,7 @@ run the real-number model with parameters from the same corner's block simulatio
 | thermometric: bubbles in 64 edges | <= 1 | 0 | 0 | 0 | 0 | extracted, CI-11 |
 | ck_skew, PHI0 to CK (ps) | <= 300 | 30 | 62 | 60 | 83 | extracted, CI-11 |
 | step_slip through a 100 mV step (cycles) | 0 | 0 | 0 | 0 | 0 | extracted, CI-11 |
-| step_recovery (cycles) | <= 60 | 4 | 11 | 23 | 3 | extracted, CI-11 |
+| step_recovery, one phase of the limit cycle (cycles) | <= 60 | 4 | 11 | 23 | 3 | extracted, CI-11 |
 | dnl, worst of 20 mismatch seeds (LSB) | <= 0.2 | 0.158 | 0.177 | 0.152 | 0.174 | extracted, CI-11 |
 | dshot_rms, 2000 edges (ps) | <= 230 | 200.6 | 207.1 | 204.7 | 204.1 | model, CI-11 |
 | model_taps (ps) | <= 15 | 4.99 | 4.62 | 4.34 | 4.44 | model against extracted, CI-11 |
@@ -127,6 +127,10 @@ run the real-number model with parameters from the same corner's block simulatio
 | flow setup slack, slow / fast (ns) | >= 0 | 0.126 / 0.877 | | | | routed, sky130hd, CI-11 |
 | flow hold slack, slow / fast (ns) | >= 0 | 0.399 / 0.098 | | | | routed, sky130hd, CI-11 |
 | flow_violations (router and DRC markers) | 0 | 0 | | | | routed, sky130hd, CI-11 |
+
+The step_recovery figures are for the one phase of the limit cycle and of the four-cycle step counter that the
+step bench meets. A step that meets another phase takes longer, by up to one tracking step (four cycles) for the
+limit cycle's other code and up to one more for the step counter's phase.
 
 The logic rows have no corners: the controller's bench runs the four corners' parameter packages itself, and the
 flow times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate. The power row is

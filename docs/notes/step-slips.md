@@ -36,7 +36,7 @@ that made it.
 | out_of_range | 0 | 0 |
 | decisions_judged (of the 126 pairs from the step on) | 69 | 63 |
 | out_before_step | 0 | 5 |
-| recovery_cycles | 4 | 3 |
+| recovery_cycles (one phase of the limit cycle) | 4 | 3 |
 | step_error_max_ps | 220.9 | 186.7 |
 | phi0_period_change_max_ps | 8.7 | 8.3 |
 | code_min, code_max | 20, 24 | 34, 38 |
